@@ -1,0 +1,37 @@
+osc: the whole oscillator at mid band (B = 3, VT = 0.54 V) from EN
+* Bench contract (architecture): EN rises at 0.2 ns from the disabled state; one seeded noise
+* current a tank node (R12); 20 fF a side on the outputs; one raw file, deleted before its run.
+* The post script (benches/post_osc.py) prints f_ghz, rej_db, quad_err_deg, quad_deg, swing_mv,
+* startup_ns and power_mw, or the failing values and why.
+.include spice/coils.spice
+.include spice/pp_core.spice
+.include spice/pushpush.spice
+.param code=3 vt=0.54
+.param rcode={floor(code/2)}
+* tank noise: 4kT/Rp with Rp = 300 ohm a side, white to 1/(2 x 1 ps): sigma = 5.3 uA
+.param tstep=1p isig=5.3u
+XDUT vdd 0 en iref vt b0 b1 b2 r0 r1 outp outn pushpush
+Vdd vdd 0 {vdd}
+Iref vdd iref {iref}
+Ven en 0 pwl(0 0 0.2n 0 0.22n {vdd})
+Vt vt 0 {vt}
+Vb0 b0 0 {vdd*(code-2*floor(code/2))}
+Vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vb2 b2 0 {vdd*floor(code/4)}
+Vr0 r0 0 {vdd*(rcode-2*floor(rcode/2))}
+Vr1 r1 0 {vdd*floor(rcode/2)}
+CLP outp 0 20f
+CLN outn 0 20f
+INIP xdut.ip 0 trrandom(2 {tstep} 0 {isig} 0)
+ININ xdut.in 0 trrandom(2 {tstep} 0 {isig} 0)
+INQP xdut.qp 0 trrandom(2 {tstep} 0 {isig} 0)
+INQN xdut.qn 0 trrandom(2 {tstep} 0 {isig} 0)
+.save v(outp) v(outn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.x) v(xdut.y) i(vdd)
+.control
+set num_threads=1
+shell rm -f osc.raw
+tran 1p 20n 0 1p
+set curplottitle = "pushpush tag=osc"
+write osc.raw v(outp) v(outn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.x) v(xdut.y) i(vdd)
+.endc
+.end

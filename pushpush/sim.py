@@ -1,0 +1,82 @@
+"""Running ngspice outside signoff: the corner header, a run folder, one deck a run.
+
+make tables, make osc and make isf use these. The header loads the same corner libraries that
+signoff's header loads for the corners of signoff/pushpush.limits.toml; inside `signoff run` the
+command benches use $SIGNOFF_HEADER instead.
+"""
+import os
+import subprocess
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+MODELS = os.path.join(PDK, "libs.tech", "ngspice", "models")
+OSDI = os.path.join(PDK, "libs.tech", "ngspice", "osdi")
+LEAVES = ["pp_bank_unit", "pp_osc", "pp_bank3", "pp_bank2", "pp_couple", "pp_buf", "pp_bias"]
+UPPER = ["coils", "pp_core", "pushpush"]
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(os.path.join(ROOT, "signoff", "pushpush.limits.toml"), "rb") as f:
+        return {c["name"]: c for c in tomllib.load(f)["corner"]}
+
+
+def model_lines(corner):
+    c = corners()[corner]
+    res = {"typical": "typ", "wcs": "wcs", "bcs": "bcs"}
+    r, cap, hbt = (res[c.get(k, "typical")] for k in ("res", "cap", "hbt"))
+    p = c["process"]
+    return "\n".join([
+        f".lib {MODELS}/cornerMOSlv.lib mos_{p}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{p}",
+        f".lib {MODELS}/cornerRES.lib res_{r}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{hbt}",
+        f".lib {MODELS}/cornerDIO.lib dio_{p}",
+    ])
+
+
+def header(corner, vdd=None, temp=None):
+    """Models, temperature and parameters of a corner, as a deck's first lines."""
+    c = corners()[corner]
+    vdd = c["vdd"] if vdd is None else vdd
+    temp = c["temp"] if temp is None else temp
+    params = " ".join(f"{k}={v}" for k, v in c.get("params", {}).items())
+    return f"{model_lines(corner)}\n.temp {temp}\n.param vdd={vdd} {params}\n"
+
+
+def netlists():
+    """Every block file, leaves first, as .include lines."""
+    return "\n".join(f".include {ROOT}/spice/{b}.spice" for b in LEAVES + UPPER) + "\n"
+
+
+def workdir(name):
+    d = os.path.join(ROOT, "build", name)
+    os.makedirs(d, exist_ok=True)
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\n")
+        for lib in ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]:
+            f.write(f"osdi {OSDI}/{lib}.osdi\n")
+        f.write(f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
+    return d
+
+
+def run_deck(text, work, name, timeout=1800):
+    """Write DECK and run ngspice -b in WORK; a failed run raises SimError."""
+    deck = os.path.join(work, name + ".sp")
+    log = os.path.join(work, name + ".log")
+    with open(deck, "w") as f:
+        f.write(text)
+    with open(log, "w") as f:
+        r = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=f, stderr=subprocess.STDOUT,
+                           timeout=timeout)
+    text = open(log).read()
+    bad = [l for l in text.splitlines()
+           if l.lower().startswith("error") or "timestep too small" in l or "simulation interrupted" in l.lower()]
+    if r.returncode != 0 or bad:
+        raise SimError(f"ngspice failed on {deck} (exit {r.returncode}): {bad[:3]}; see {log}")
+    return text

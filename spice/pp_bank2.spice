@@ -1,0 +1,24 @@
+* pp_bank2: the 2-bit switched MIM bank of the 20 GHz resonator between X and Y.
+* Ports: X Y R0 R1 VDD VSS
+*   X, Y    the cores' common-source nodes (2f resonator)
+*   R0, R1  resonator code bits, static CMOS (VDD = on = lower resonance)
+* The same units, bias scheme and mid level as pp_bank3; sizing tables/nmos_L0.13.csv.
+.subckt pp_bank2 X Y R0 R1 VDD VSS
+* Unit: 8.5 x 8.5 um MIMs (108 fF a side), switch 48 um (Ron 15 ohm, unit Q = 24 at 20 GHz).
+* One unit is about 80 fF a side on against off: three steps take the X/Y resonance from
+* 23.3 to 18 GHz (architecture: X/Y budget, docs/notes/tank-budget.md).
+XU0 X Y R0 RB0 VSS pp_bank_unit wc=8.5u ws=48u ngs=16
+XU1A X Y R1 RB1 VSS pp_bank_unit wc=8.5u ws=48u ngs=16
+XU1B X Y R1 RB1 VSS pp_bank_unit wc=8.5u ws=48u ngs=16
+* Mid level VM = VDD/2 as in pp_bank3.
+XRM1 VDD VM VSS rppd w=0.5u l=114u
+XRM2 VM VSS VSS rppd w=0.5u l=114u
+XCM VM VSS cap_cmim w=11.5u l=11.5u
+XI0N RB0 R0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XI0P RB0 R0 VM VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XI1N RB1 R1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XI1P RB1 R1 VM VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* estimated wire loads (removed once drawn)
+Cw_RB0 RB0 VSS 3f
+Cw_RB1 RB1 VSS 3f
+.ends pp_bank2

@@ -1,0 +1,40 @@
+* pp_couple: the coupling pair that forces X and Y 180 degrees apart at 2f (R1).
+* Ports: X Y VBT VSS
+*   X, Y  common-source nodes of cores I and Q: Mc1 and Mc2 are also the cores' tails
+*   VBT   filtered tail bias from pp_bias (about 0.8 V at tt)
+* Mc1's gate is AC-coupled from Y, Mc2's from X; their sources are joined by Cj (a short at
+* 2f) and each degenerated to VSS by Rs. The architecture's baseline (each gate from its own
+* drain) locked the cores in phase in the transistors: docs/notes/coupling-sign.md. Core I's
+* tail current at 2f, with the source node vs = gm Rs (k vX + k vY) / (2 (1 + gm Rs)):
+*   i(Mc1) = I0 + y_self v_X + y_cross v_Y
+*   y_cross = (gm k / 2) (1 + 1 / (1 + gm Rs)),  y_self = -(gm k / 2) gm Rs / (1 + gm Rs)
+* with gm = 24 mS, k = 0.6, Rs = 40 ohm: gm Rs = 0.96, y_cross = +10.9 mS, y_self = -3.5 mS.
+* Across X - Y the pair is a negative conductance of -(gm k / 2) = -7.2 mS, which with coil_res
+* sustains the antiphase (quadrature) 2f mode; in-phase X, Y see only +3.5 mS: the mode bench
+* (R1) shows quadrature from every start.
+* Sizing: tables/nmos_L0.13.csv.
+.subckt pp_couple X Y VBT VSS
+* Mc1, Mc2: 3 mA each (the core current, set by the mirror alone), gm/ID = 8 S/A at
+* VGS = 0.675 V (row 0.675): 35.7 uA/um -> 84 um, 30 fingers of 2.8 um; gm = 24 mS.
+XMC1 X G1 S1 VSS sg13_lv_nmos w=84u l=0.13u ng=30
+XMC2 Y G2 S2 VSS sg13_lv_nmos w=84u l=0.13u ng=30
+* Cc: k = Cc/(Cc + Cgg) = 0.6 with Cgg = 84 um x 1.3 fF/um = 109 fF -> Cc = 165 fF
+* (10.5 x 10.5 um MIM).
+XCC1 Y G1 cap_cmim w=10.5u l=10.5u
+XCC2 X G2 cap_cmim w=10.5u l=10.5u
+* Rb: 2 kOhm (rppd, 7.6 sq): 14 times the gate's 140 ohm reactance at 20 GHz, so k holds;
+* small so that its thermal noise into the tail (5.8 nV, 60 pA of tail current) stays below
+* the low-frequency phase-noise budget.
+XRB1 G1 VBT VSS rppd w=0.5u l=3.8u
+XRB2 G2 VBT VSS rppd w=0.5u l=3.8u
+* Rs: 40 ohm (rsil, 7.8 ohm/sq, 5.1 sq) for gm Rs = 1: 0.12 V of headroom.
+XRS1 S1 VSS VSS rsil w=4u l=20u
+XRS2 S2 VSS VSS rsil w=4u l=20u
+* Cj: 1 pF (25.8 x 25.8 um), 8 ohm at 20 GHz against Rs = 40 ohm.
+XCJ S1 S2 cap_cmim w=25.8u l=25.8u
+* estimated wire loads (removed once drawn)
+Cw_G1 G1 VSS 3f
+Cw_G2 G2 VSS 3f
+Cw_S1 S1 VSS 5f
+Cw_S2 S2 VSS 5f
+.ends pp_couple
