@@ -40,13 +40,19 @@ def model_lines(corner):
     ])
 
 
+def options():
+    """The simulator options every run uses: [spice] options of signoff/pushpush.toml."""
+    with open(os.path.join(ROOT, "signoff", "pushpush.toml"), "rb") as f:
+        return tomllib.load(f)["spice"]["options"]
+
+
 def header(corner, vdd=None, temp=None):
-    """Models, temperature and parameters of a corner, as a deck's first lines."""
+    """Models, options, temperature and parameters of a corner, as a deck's first lines."""
     c = corners()[corner]
     vdd = c["vdd"] if vdd is None else vdd
     temp = c["temp"] if temp is None else temp
     params = " ".join(f"{k}={v}" for k, v in c.get("params", {}).items())
-    return f"{model_lines(corner)}\n.temp {temp}\n.param vdd={vdd} {params}\n"
+    return f"{model_lines(corner)}\n.option {options()}\n.temp {temp}\n.param vdd={vdd} {params}\n"
 
 
 def netlists():
@@ -55,7 +61,11 @@ def netlists():
 
 
 def workdir(name):
-    d = os.path.join(ROOT, "build", name)
+    """A run folder build/NAME with the kit's .spiceinit (OSDI models, one thread)."""
+    return spiceinit(os.path.join(ROOT, "build", name))
+
+
+def spiceinit(d):
     os.makedirs(d, exist_ok=True)
     with open(os.path.join(d, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ng_nomodcheck\n")
@@ -80,3 +90,23 @@ def run_deck(text, work, name, timeout=1800):
     if r.returncode != 0 or bad:
         raise SimError(f"ngspice failed on {deck} (exit {r.returncode}): {bad[:3]}; see {log}")
     return text
+
+
+def command_setup(name, corner="tt", vdd=None, temp=None):
+    """Run folder and deck head for a command bench.
+
+    Inside `signoff run` or `signoff sim` ($SIGNOFF_HEADER set): the folder is $SIGNOFF_DIR and the
+    head includes signoff's header (models, .temp, vdd, iref, mismatch seed) and netlist (the
+    leaf blocks), then the upper levels. Outside (make isf): build/NAME and this module's own
+    header for CORNER, VDD, T. Returns (folder, head text, vdd, corner name).
+    """
+    upper = "\n".join(f".include {ROOT}/spice/{b}.spice" for b in UPPER) + "\n"
+    if os.environ.get("SIGNOFF_HEADER"):
+        d = spiceinit(os.environ["SIGNOFF_DIR"])
+        head = (f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+                + upper)
+        return d, head, float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
+    c = corners()[corner]
+    vdd = c["vdd"] if vdd is None else vdd
+    d = workdir(name)
+    return d, header(corner, vdd, temp) + netlists(), vdd, corner

@@ -13,7 +13,7 @@ import numpy as np
 
 from pushpush import sim
 
-LENGTHS = {"nmos": [0.13, 0.26, 0.5, 1.0], "pmos": [0.13, 0.5]}
+LENGTHS = {"nmos": [0.13, 0.26, 0.5, 1.0], "pmos": [0.13, 0.26, 0.5]}
 VDS = 0.6          # |VDS| of the sweep: the pair and tail sit near here in oscillation
 W_UM, NG = 10.0, 10
 VGS = np.round(np.arange(0.30, 1.2001, 0.025), 3)
@@ -82,14 +82,14 @@ def main(out="tables"):
             sim.run_deck(sweep_deck(kind, l_um, os.path.abspath(raw)), work, f"{kind}_{l_um}")
             d = read_raw(raw, tag="table", plot="DC transfer characteristic")
             dev = f"@n.x1.nsg13_lv_{kind}"
-            ids = np.abs(d[f"{dev}[ids]"])
+            ids = np.abs(d[f"i({dev}[ids])"])
             gm = d[f"{dev}[gm]"]
             cgg = d[f"{dev}[cgg]"] + d[f"{dev}[cgsol]"] + d[f"{dev}[cgdol]"]
             rows = []
             for k, vgs in enumerate(VGS):
                 rows.append("%.3f,%.4g,%.4g,%.4g,%.4g,%.4g,%.4g\n" % (
                     vgs, ids[k] / W_UM * 1e6, gm[k] / ids[k], gm[k] / (2 * np.pi * cgg[k]) / 1e9,
-                    gm[k] / d[f"{dev}[gds]"][k], cgg[k] / W_UM * 1e15, abs(d[f"{dev}[vth]"][k])))
+                    gm[k] / d[f"{dev}[gds]"][k], cgg[k] / W_UM * 1e15, abs(d[f"v({dev}[vth])"][k])))
             with open(os.path.join(out, f"{kind}_L{l_um:g}.csv"), "w") as f:
                 f.write(head.format(k=kind, l=l_um, vds=VDS) + cols + "".join(rows))
     rows = []
