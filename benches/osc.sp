@@ -1,13 +1,13 @@
 osc: the whole oscillator at mid band (B = 3, VT = 0.54 V) from EN
 * Bench contract (architecture): EN rises at 0.2 ns from the disabled state; one seeded noise
 * current a tank node (R12); 20 fF a side on the outputs; one raw file, deleted before its run.
-* The post script (benches/post_osc.py) prints f_ghz, rej_db, quad_err_deg, quad_deg, swing_mv,
+* The post script (python3 -m pushpush.post osc) prints f_ghz, rej_db, quad_err_deg, quad_deg, swing_mv,
 * startup_ns and power_mw, or the failing values and why.
 .include spice/coils.spice
 .include spice/pp_core.spice
 .include spice/pushpush.spice
 .param code=3 vt=0.54
-.param rcode={floor(code/2)}
+.include spice/band_table.spice
 * tank noise: 4kT/Rp with Rp = 300 ohm a side, white to 1/(2 x 1 ps): sigma = 5.3 uA
 .param tstep=1p isig=5.3u
 XDUT vdd 0 en iref vt b0 b1 b2 r0 r1 outp outn pushpush

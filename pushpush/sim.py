@@ -92,15 +92,16 @@ def run_deck(text, work, name, timeout=1800):
     return text
 
 
-def command_setup(name, corner="tt", vdd=None, temp=None):
+def command_setup(name, corner="tt", vdd=None, temp=None, upper=True):
     """Run folder and deck head for a command bench.
 
     Inside `signoff run` or `signoff sim` ($SIGNOFF_HEADER set): the folder is $SIGNOFF_DIR and the
     head includes signoff's header (models, .temp, vdd, iref, mismatch seed) and netlist (the
-    leaf blocks), then the upper levels. Outside (make isf): build/NAME and this module's own
+    leaf blocks), then the upper levels unless UPPER is False (a deck of benches/ includes them
+    itself). Outside (make isf): build/NAME and this module's own
     header for CORNER, VDD, T. Returns (folder, head text, vdd, corner name).
     """
-    upper = "\n".join(f".include {ROOT}/spice/{b}.spice" for b in UPPER) + "\n"
+    upper = "\n".join(f".include {ROOT}/spice/{b}.spice" for b in UPPER) + "\n" if upper else ""
     if os.environ.get("SIGNOFF_HEADER"):
         d = spiceinit(os.environ["SIGNOFF_DIR"])
         head = (f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
@@ -109,4 +110,5 @@ def command_setup(name, corner="tt", vdd=None, temp=None):
     c = corners()[corner]
     vdd = c["vdd"] if vdd is None else vdd
     d = workdir(name)
-    return d, header(corner, vdd, temp) + netlists(), vdd, corner
+    leaves = "\n".join(f".include {ROOT}/spice/{b}.spice" for b in LEAVES) + "\n"
+    return d, header(corner, vdd, temp) + leaves + upper, vdd, corner

@@ -15,10 +15,11 @@ L2 CT n2 0.5n
 R2 n2 B 2.05
 .ends coil_tank
 
-* coil_res: 250 pH differential. From the X/Y budget (docs/notes/tank-budget.md): the same AC
-* gives X 0.37 pF a side with bank2 off, so 250 pH puts the 2f resonance at 23.3 GHz; bank2's
-* three steps of about 80 fF take it to 18 GHz. R = 2 pi 20.5 GHz 250 pH / 7.9 = 4.08 ohm.
+* coil_res: 217 pH differential. From the X/Y budget (docs/notes/tank-budget.md): an AC of X - Y
+* with the k = 0.9 coupling caps puts the resonance of R = 0 at 21.8 GHz and of R = 3 at 17.3 GHz
+* with 217 pH, the band's 2f below its top, where the lock holds (band table, README).
+* R = 2 pi 20.5 GHz 217 pH / 7.9 = 3.54 ohm.
 .subckt coil_res A B
-L1 A n1 0.25n
-R1 n1 B 4.08
+L1 A n1 0.217n
+R1 n1 B 3.54
 .ends coil_res

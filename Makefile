@@ -1,0 +1,30 @@
+# localosc-pushpush: targets in the order a designer uses them.
+# make osc CORNER=ss_cold VDD=1.08 T=-20 CODE=7 VT=0.98
+CORNER ?= tt
+VDD    ?= 1.2
+T      ?= 27
+CODE   ?= 3
+VT     ?= 0.54
+PYTHON ?= python3
+
+.PHONY: tables osc isf mode layout extract model sweep datasheet test signoff
+
+tables:                       # gm/ID, fT and inverter delay tables of sg13_lv at tt -> tables/
+	$(PYTHON) -m pushpush.tables tables
+
+osc:                          # a transient of the whole oscillator from EN, with its figures
+	$(PYTHON) -m pushpush.run_osc $(CORNER) $(VDD) $(T) $(CODE) $(VT)
+
+isf:                          # the phase-noise estimate (impulse sensitivity and .noise)
+	$(PYTHON) -m pushpush.isf --corner $(CORNER) --vdd $(VDD) --temp $(T)
+
+mode:                         # the mode bench: six starts, the phase each settles to (R1)
+	$(PYTHON) -m pushpush.mode --corner $(CORNER)
+
+layout extract model sweep datasheet:
+	@echo "make $@: not built yet (signoff/pending lists it)" >&2; exit 2
+
+test:                         # the project's tests, then the sign-off run (CI's command)
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/pushpush.toml
+	@echo "--- signoff/pending"; cat signoff/pending

@@ -1,0 +1,54 @@
+tune: the band ends and mid band of the whole oscillator, each from EN
+* Bench contract (architecture): three runs, (B=7, VT=0.1 V), (B=3, VT=0.54 V), (B=0, VT=0.98 V),
+* each from EN rising at 0.2 ns with one seeded noise current a tank node (R12), 20 fF a side on
+* the outputs, one raw file each, all deleted before the first run (R11). The post script
+* (python3 -m pushpush.post tune) prints f_lo_ghz, f_hi_ghz and the worst of the three of rej_db,
+* swing_mv, startup_ns, quad_err_deg and vstress_max_v (R5: largest voltage across any two
+* terminals of the tank-side devices).
+.include spice/coils.spice
+.include spice/pp_core.spice
+.include spice/pushpush.spice
+.param code=7 vt=0.1
+.include spice/band_table.spice
+* tank noise: 4kT/Rp with Rp = 300 ohm a side, white to 1/(2 x 1 ps): sigma = 5.3 uA
+.param tstep=1p isig=5.3u
+XDUT vdd 0 en iref vt b0 b1 b2 r0 r1 outp outn pushpush
+Vdd vdd 0 {vdd}
+Iref vdd iref {iref}
+Ven en 0 pwl(0 0 0.2n 0 0.22n {vdd})
+Vt vt 0 {vt}
+Vb0 b0 0 {vdd*(code-2*floor(code/2))}
+Vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vb2 b2 0 {vdd*floor(code/4)}
+Vr0 r0 0 {vdd*(rcode-2*floor(rcode/2))}
+Vr1 r1 0 {vdd*floor(rcode/2)}
+CLP outp 0 20f
+CLN outn 0 20f
+INIP xdut.ip 0 trrandom(2 {tstep} 0 {isig} 0)
+ININ xdut.in 0 trrandom(2 {tstep} 0 {isig} 0)
+INQP xdut.qp 0 trrandom(2 {tstep} 0 {isig} 0)
+INQN xdut.qn 0 trrandom(2 {tstep} 0 {isig} 0)
+.save v(outp) v(outn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.x) v(xdut.y) i(vdd) v(xdut.xcore.xoi.gp) v(xdut.xcore.xoi.gn) v(xdut.xcore.xbi.xu0.a) v(xdut.xcore.xbi.xu0.b) v(xdut.xcore.xbi.xu1a.a) v(xdut.xcore.xbi.xu1a.b) v(xdut.xcore.xbi.xu1b.a) v(xdut.xcore.xbi.xu1b.b) v(xdut.xcore.xbi.xu2a.a) v(xdut.xcore.xbi.xu2a.b) v(xdut.xcore.xbi.xu2b.a) v(xdut.xcore.xbi.xu2b.b) v(xdut.xcore.xbi.xu2c.a) v(xdut.xcore.xbi.xu2c.b) v(xdut.xcore.xbi.xu2d.a) v(xdut.xcore.xbi.xu2d.b) v(xdut.xcore.xoq.gp) v(xdut.xcore.xoq.gn) v(xdut.xcore.xbq.xu0.a) v(xdut.xcore.xbq.xu0.b) v(xdut.xcore.xbq.xu1a.a) v(xdut.xcore.xbq.xu1a.b) v(xdut.xcore.xbq.xu1b.a) v(xdut.xcore.xbq.xu1b.b) v(xdut.xcore.xbq.xu2a.a) v(xdut.xcore.xbq.xu2a.b) v(xdut.xcore.xbq.xu2b.a) v(xdut.xcore.xbq.xu2b.b) v(xdut.xcore.xbq.xu2c.a) v(xdut.xcore.xbq.xu2c.b) v(xdut.xcore.xbq.xu2d.a) v(xdut.xcore.xbq.xu2d.b) v(xdut.xcore.xbr.xu0.a) v(xdut.xcore.xbr.xu0.b) v(xdut.xcore.xbr.xu1a.a) v(xdut.xcore.xbr.xu1a.b) v(xdut.xcore.xbr.xu1b.a) v(xdut.xcore.xbr.xu1b.b) v(xdut.xcore.xc.g1) v(xdut.xcore.xc.g2) v(xdut.xcore.xc.s1) v(xdut.xcore.xc.s2) v(xdut.xcore.xbufp.g) v(xdut.xcore.xbufn.g)
+.control
+set num_threads=1
+shell rm -f tune_lo.raw tune_mid.raw tune_hi.raw
+tran 1p 20n 0 1p
+set curplottitle = "pushpush tag=tune_lo"
+write tune_lo.raw v(outp) v(outn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.x) v(xdut.y) i(vdd) v(xdut.xcore.xoi.gp) v(xdut.xcore.xoi.gn) v(xdut.xcore.xbi.xu0.a) v(xdut.xcore.xbi.xu0.b) v(xdut.xcore.xbi.xu1a.a) v(xdut.xcore.xbi.xu1a.b) v(xdut.xcore.xbi.xu1b.a) v(xdut.xcore.xbi.xu1b.b) v(xdut.xcore.xbi.xu2a.a) v(xdut.xcore.xbi.xu2a.b) v(xdut.xcore.xbi.xu2b.a) v(xdut.xcore.xbi.xu2b.b) v(xdut.xcore.xbi.xu2c.a) v(xdut.xcore.xbi.xu2c.b) v(xdut.xcore.xbi.xu2d.a) v(xdut.xcore.xbi.xu2d.b) v(xdut.xcore.xoq.gp) v(xdut.xcore.xoq.gn) v(xdut.xcore.xbq.xu0.a) v(xdut.xcore.xbq.xu0.b) v(xdut.xcore.xbq.xu1a.a) v(xdut.xcore.xbq.xu1a.b) v(xdut.xcore.xbq.xu1b.a) v(xdut.xcore.xbq.xu1b.b) v(xdut.xcore.xbq.xu2a.a) v(xdut.xcore.xbq.xu2a.b) v(xdut.xcore.xbq.xu2b.a) v(xdut.xcore.xbq.xu2b.b) v(xdut.xcore.xbq.xu2c.a) v(xdut.xcore.xbq.xu2c.b) v(xdut.xcore.xbq.xu2d.a) v(xdut.xcore.xbq.xu2d.b) v(xdut.xcore.xbr.xu0.a) v(xdut.xcore.xbr.xu0.b) v(xdut.xcore.xbr.xu1a.a) v(xdut.xcore.xbr.xu1a.b) v(xdut.xcore.xbr.xu1b.a) v(xdut.xcore.xbr.xu1b.b) v(xdut.xcore.xc.g1) v(xdut.xcore.xc.g2) v(xdut.xcore.xc.s1) v(xdut.xcore.xc.s2) v(xdut.xcore.xbufp.g) v(xdut.xcore.xbufn.g)
+destroy all
+alterparam code=3
+alterparam vt=0.54
+reset
+tran 1p 20n 0 1p
+set curplottitle = "pushpush tag=tune_mid"
+write tune_mid.raw v(outp) v(outn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.x) v(xdut.y) i(vdd) v(xdut.xcore.xoi.gp) v(xdut.xcore.xoi.gn) v(xdut.xcore.xbi.xu0.a) v(xdut.xcore.xbi.xu0.b) v(xdut.xcore.xbi.xu1a.a) v(xdut.xcore.xbi.xu1a.b) v(xdut.xcore.xbi.xu1b.a) v(xdut.xcore.xbi.xu1b.b) v(xdut.xcore.xbi.xu2a.a) v(xdut.xcore.xbi.xu2a.b) v(xdut.xcore.xbi.xu2b.a) v(xdut.xcore.xbi.xu2b.b) v(xdut.xcore.xbi.xu2c.a) v(xdut.xcore.xbi.xu2c.b) v(xdut.xcore.xbi.xu2d.a) v(xdut.xcore.xbi.xu2d.b) v(xdut.xcore.xoq.gp) v(xdut.xcore.xoq.gn) v(xdut.xcore.xbq.xu0.a) v(xdut.xcore.xbq.xu0.b) v(xdut.xcore.xbq.xu1a.a) v(xdut.xcore.xbq.xu1a.b) v(xdut.xcore.xbq.xu1b.a) v(xdut.xcore.xbq.xu1b.b) v(xdut.xcore.xbq.xu2a.a) v(xdut.xcore.xbq.xu2a.b) v(xdut.xcore.xbq.xu2b.a) v(xdut.xcore.xbq.xu2b.b) v(xdut.xcore.xbq.xu2c.a) v(xdut.xcore.xbq.xu2c.b) v(xdut.xcore.xbq.xu2d.a) v(xdut.xcore.xbq.xu2d.b) v(xdut.xcore.xbr.xu0.a) v(xdut.xcore.xbr.xu0.b) v(xdut.xcore.xbr.xu1a.a) v(xdut.xcore.xbr.xu1a.b) v(xdut.xcore.xbr.xu1b.a) v(xdut.xcore.xbr.xu1b.b) v(xdut.xcore.xc.g1) v(xdut.xcore.xc.g2) v(xdut.xcore.xc.s1) v(xdut.xcore.xc.s2) v(xdut.xcore.xbufp.g) v(xdut.xcore.xbufn.g)
+destroy all
+alterparam code=0
+alterparam vt=0.98
+reset
+tran 1p 20n 0 1p
+set curplottitle = "pushpush tag=tune_hi"
+write tune_hi.raw v(outp) v(outn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.x) v(xdut.y) i(vdd) v(xdut.xcore.xoi.gp) v(xdut.xcore.xoi.gn) v(xdut.xcore.xbi.xu0.a) v(xdut.xcore.xbi.xu0.b) v(xdut.xcore.xbi.xu1a.a) v(xdut.xcore.xbi.xu1a.b) v(xdut.xcore.xbi.xu1b.a) v(xdut.xcore.xbi.xu1b.b) v(xdut.xcore.xbi.xu2a.a) v(xdut.xcore.xbi.xu2a.b) v(xdut.xcore.xbi.xu2b.a) v(xdut.xcore.xbi.xu2b.b) v(xdut.xcore.xbi.xu2c.a) v(xdut.xcore.xbi.xu2c.b) v(xdut.xcore.xbi.xu2d.a) v(xdut.xcore.xbi.xu2d.b) v(xdut.xcore.xoq.gp) v(xdut.xcore.xoq.gn) v(xdut.xcore.xbq.xu0.a) v(xdut.xcore.xbq.xu0.b) v(xdut.xcore.xbq.xu1a.a) v(xdut.xcore.xbq.xu1a.b) v(xdut.xcore.xbq.xu1b.a) v(xdut.xcore.xbq.xu1b.b) v(xdut.xcore.xbq.xu2a.a) v(xdut.xcore.xbq.xu2a.b) v(xdut.xcore.xbq.xu2b.a) v(xdut.xcore.xbq.xu2b.b) v(xdut.xcore.xbq.xu2c.a) v(xdut.xcore.xbq.xu2c.b) v(xdut.xcore.xbq.xu2d.a) v(xdut.xcore.xbq.xu2d.b) v(xdut.xcore.xbr.xu0.a) v(xdut.xcore.xbr.xu0.b) v(xdut.xcore.xbr.xu1a.a) v(xdut.xcore.xbr.xu1a.b) v(xdut.xcore.xbr.xu1b.a) v(xdut.xcore.xbr.xu1b.b) v(xdut.xcore.xc.g1) v(xdut.xcore.xc.g2) v(xdut.xcore.xc.s1) v(xdut.xcore.xc.s2) v(xdut.xcore.xbufp.g) v(xdut.xcore.xbufn.g)
+destroy all
+.endc
+.end

@@ -1,0 +1,771 @@
+"""isf: the phase-noise estimate of the LO at 1 MHz from its 20 GHz output (make isf; R4, R9).
+
+    python3 -m pushpush.isf [--corner tt] [--vdd V] [--temp T]
+
+Inside `signoff run` or `signoff sim` the corner comes from signoff's environment (sim.command_setup)
+and the flags do nothing. Mid band throughout: B = 3, R = B >> 1 = 1, VT = 0.54 V, iref and VDD from
+the header, 20 fF on each output, EN rising at 0.2 ns as in benches/osc.sp.
+
+ngspice has no phase-noise analysis; this estimate joins three kinds of simulation, all run here:
+
+1. Impulse sensitivity function (ISF), one transient per tank node IP, IN, QP, QN, X, Y. From
+   T_START (the envelope checked settled) K = 16 current pulses of 2 ps, alternately Q_SMALL and
+   Q_LARGE, are spaced by an integer number of core periods plus 1/K of one, so that they fall
+   at K phases spread over the 10 GHz core's cycle. Each phase step is read on OUTP - OUTN with
+   measure.phase_step (straight-line fits of zero-crossing times before and after the pulse,
+   read midway, so that a linear drift of frequency cancels), averaged over the two parities of
+   the 20 GHz crossings (the 10 GHz leakage moves alternate crossings in opposite directions).
+   The fits start G_AFTER after a pulse: the I-Q locking mode relaxes in about 0.2 ns. So the
+   ISF h(theta) is in radians of the 20 GHz output per coulomb, theta being the phase of the
+   node's own core (I for IP, IN, X; Q for QP, QN, Y) from its rising differential zero crossing.
+   It is fitted as h = a0 + sum_m (a_m cos m theta + b_m sin m theta), m <= M_ISF; c0 = a0 and
+   c_m = hypot(a_m, b_m). The two sizes give the linearity ratio (step per charge of the large
+   pulses over the small ones, from one fit with a free scale on the large ones). One run with
+   no pulses, read at the same instants, bounds the numerical drift (isf_drift_rad).
+   Seeded start-up noise: osc.sp's trrandom currents, gated off at T_NOISE_OFF so that they
+   do not move the phase during the readings (the draws still come from signoff's seed).
+2. RF (white) sources: .noise at K_FR frozen points of one core cycle of the pulse-free run.
+   At each point the six tank and common nodes are held by ideal sources at their voltages of
+   that instant (each source's current is the Norton noise current into that node), and the
+   inner nodes behind capacitors (varactor gates, Mc gates and sources) are biased through 1 H
+   at theirs, free at every frequency of interest. One noise output is the ISF-weighted sum
+   sum_n h_n(theta_k) i_n of the six currents: its density is that of d(phase)/dt, with the
+   correlation of a device between two nodes kept. Transistors of the pairs and Mc, whose noise
+   follows the cycle, are read on the full ISF (cyclostationary white noise: the cycle mean of
+   the frozen density; pairs at f0, Mc at 2 f0 where the X/Y ISF lives). Every other device is
+   taken as stationary and read on each harmonic's weights alone at its own frequency m f0,
+   m = 1..M_ISF: sum_m c_m^2 / 2 S(m f0). The m = 0 (baseband) term of those is left to part 3.
+3. Low-frequency sources at FM = 1 MHz, weighted by sensitivities measured in one transient
+   with steps after T_START, each against the pulse-free run at the same windows (the bias
+   settling cancels): a 1% step of both tail currents (current sinks at X and Y: pushing), a
+   VB_VAR step (all four varactor gates, precharged) and a step of one gate (GP of core I, the
+   DC fed through its resistor and taken back from VB_VAR). The frequency is read against the
+   window-mean voltage of the gates (quasi-static).
+   - tail current (pp_bias's VBT network and mirror, Rb, Rs, Mc flicker): noise output
+     i(X) + i(Y) of the frozen points at FM, each generator averaged over the cycle in
+     amplitude (a slow source through a periodic gain), weighted by half the pushing per tail;
+     the mirror's part, common to both tails, adds in amplitude by construction.
+   - VB_VAR (pp_bias's varactor bias and its filter) and the four 5 kOhm gate resistors: .noise
+     of the DC operating point at v(vb_var) and at each gate, weighted by K_vbvar and K_gate.
+   - flicker of the pair transistors: the frozen points' ISF-weighted output at FM, averaged
+     over the cycle in amplitude with the sign of the ISF (the c0 of the effective ISF).
+   S_phi = S_f / FM^2 for a frequency source, S_(dphi/dt) / (2 pi FM)^2 for a phase-rate one,
+   and L(1 MHz) = 10 log10(S_phi / 2), per source and in total.
+
+Every figure comes from this run's simulations; a failed simulation, a raw file that is not
+complete, a failed reading or a NaN makes the command print why and exit non-zero.
+"""
+import argparse
+import math
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+from scipy.optimize import minimize_scalar
+
+from pushpush import measure, sim
+
+WORKERS = 3             # ngspice processes at once (one thread each)
+CODE, VT = 3, 0.54      # mid band; the resonator code is CODE >> 1
+NODES = ["ip", "in", "qp", "qn", "x", "y"]
+CORE_OF = {"ip": "i", "in": "i", "x": "i", "qp": "q", "qn": "q", "y": "q"}
+CORE_NODES = {"i": ("ip", "in"), "q": ("qp", "qn")}
+K = 16                  # pulses a node
+T_START = 16e-9         # first pulse: after start-up and the fast-start's end (12 ns)
+SPACING = 2.2e-9        # pulse spacing, rounded to (N + 1/K) core periods
+T_NOISE_OFF = 8e-9      # start-up noise gated off here
+PULSE = 2e-12           # triangular current pulse, base width
+Q_SMALL, Q_LARGE = 2e-15, 4e-15   # about 0.5% and 1% of a tank node's 0.4 pC charge swing
+G_BEFORE, G_AFTER, N_FIT = 0.15e-9, 1.0e-9, 20   # phase-step fit windows
+M_ISF, M_LIN = 4, 3     # harmonics of the ISF fit and of the linearity fit
+K_FR = 16               # frozen points of the cycle for the RF .noise
+FM = 1e6                # offset frequency
+TSTEP = 1e-12           # transient step and maximum step
+ISIG = 5.3e-6           # start-up noise as benches/osc.sp: 4kT/300 ohm white to 1/(2 x 1 ps)
+SETTLE_TOL = 0.005      # envelope change allowed between the two 1 ns windows before T_START
+# Sensitivity run: three steps from T_START, 3 ns apart (_t_steps), each read over [t + 1 ns, t + 3 ns] against the window
+# before it; pre-step window [T_START - 2 ns, T_START].
+DI_TAIL = 30e-6         # 1% of the 3 mA tail current, sunk at X and at Y
+DV_VAR = 5e-3           # VB_VAR step, and one gate's step
+C_GATE_EST = 0.60e-12   # precharge estimates only (the step is read on the measured voltages):
+C_VBVAR_EST = 4.0e-12   #   gate island 0.49 pF MIM + varactor; VB_VAR's 4 pF filter MIM
+R_GATE = 5e3            # pp_osc's gate resistor, feeds the DC of the gate step
+
+
+def _t_steps():
+    """Instants of the sensitivity run's three steps, 3 ns apart from T_START."""
+    return (T_START, T_START + 3e-9, T_START + 6e-9)
+
+
+IDS_MC1 = "@n.xdut.xcore.xc.xmc1.nsg13_lv_nmos[ids]"
+GATES = ["xcore.xoi.gp", "xcore.xoi.gn", "xcore.xoq.gp", "xcore.xoq.gn"]
+INNER = ["xcore.xc.g1", "xcore.xc.g2", "xcore.xc.s1", "xcore.xc.s2"] + GATES
+NOISE_PLOT = "Noise Spectral Density Curves"
+
+# Source groups: (name, regular expression on the device path, how it is read).
+# 'pair'/'mc': full ISF (cyclostationary); 'stat': harmonic weights; LF groups separately.
+RF_GROUPS = [
+    ("pair", r"xdut\.xcore\.xo[iq]\.xm[12]\.", "full_f0"),
+    ("couple_rf", r"xdut\.xcore\.xc\.xmc[12]\.", "full_2f0"),
+    ("couple_rf", r"xdut\.xcore\.xc\.", "stat"),
+    ("tank", r"xdut\.xl[iq]\.|xdut\.xcore\.xb[iq]\.", "stat"),
+    ("var_rf", r"xdut\.xcore\.xo[iq]\.", "stat"),
+    ("res", r"xdut\.xlr\.|xdut\.xcore\.xbr\.", "stat"),
+    ("buf", r"xdut\.xcore\.xbuf[pn]\.", "stat"),
+    ("bias_rf", r"xdut\.xbias\.", "stat"),
+    ("other_rf", r".", "stat"),
+]
+TAIL_GROUPS = [
+    ("mc_flicker", r"xdut\.xcore\.xc\.xmc[12]\."),
+    ("rs", r"xdut\.xcore\.xc\.xrs[12]\."),
+    ("vbt", r"xdut\.xcore\.xc\.xrb[12]\.|xdut\.xbias\."),
+]
+PAIR_DEVICES = {  # device path -> (drain node, source node), for the sign of its ISF
+    f"xdut.xcore.xo{c}.xm{k}.": ((p if k == 1 else n), s)
+    for c, p, n, s in (("i", "ip", "in", "x"), ("q", "qp", "qn", "y")) for k in (1, 2)}
+
+
+class IsfError(RuntimeError):
+    """A simulation or a reading that gives no figure."""
+
+
+# ---------------------------------------------------------------------------------------------
+# Pure functions (tests/test_isf.py)
+
+def core_phase(crossings, t):
+    """Phase in radians, in [0, 2 pi), of times t on the cycle whose rising zero crossings are
+    `crossings`: 0 at a crossing, linear in time to the next one. NaN outside them."""
+    t = np.asarray(t, dtype=float)
+    k = np.searchsorted(crossings, t, side="right") - 1
+    ok = (k >= 0) & (k < len(crossings) - 1)
+    kc = np.clip(k, 0, len(crossings) - 2)
+    frac = (t - crossings[kc]) / (crossings[kc + 1] - crossings[kc])
+    return np.where(ok, 2 * np.pi * frac, np.nan)
+
+
+def _basis(theta, m):
+    theta = np.asarray(theta, dtype=float)
+    cols = [np.ones_like(theta)]
+    for n in range(1, m + 1):
+        cols += [np.cos(n * theta), np.sin(n * theta)]
+    return np.column_stack(cols)
+
+
+def fourier_fit(theta, y, m):
+    """Least-squares coefficients [a0, a1, b1, ..., am, bm] of y = a0 + sum a_n cos + b_n sin."""
+    if len(theta) < 2 * m + 1:
+        raise ValueError(f"fourier_fit: {len(theta)} points for {2 * m + 1} coefficients")
+    return np.linalg.lstsq(_basis(theta, m), np.asarray(y, dtype=float), rcond=None)[0]
+
+
+def fourier_eval(coef, theta, only=None):
+    """The series at theta; with only=m, its m-th harmonic alone (m = 0: the mean)."""
+    m = (len(coef) - 1) // 2
+    b = _basis(theta, m)
+    if only is None:
+        return b @ coef
+    keep = [0] if only == 0 else [2 * only - 1, 2 * only]
+    return b[:, keep] @ coef[keep]
+
+
+def harmonics(coef):
+    """[c0, c1, ..., cm]: the mean, then each harmonic's amplitude hypot(a_n, b_n)."""
+    return np.array([coef[0]] + [math.hypot(coef[2 * n - 1], coef[2 * n])
+                                 for n in range(1, (len(coef) - 1) // 2 + 1)])
+
+
+def linearity_fit(theta, y, large, m):
+    """Scale rho of the large pulses' step per charge against the small ones' at equal phase:
+    y_k = s_k h(theta_k), s = 1 (small) or rho (large), h a series of m harmonics, in least
+    squares over h and rho. Returns rho (1 = linear)."""
+    theta, y, large = np.asarray(theta), np.asarray(y, dtype=float), np.asarray(large, bool)
+    b = _basis(theta, m)
+
+    def cost(rho):
+        s = np.where(large, rho, 1.0)
+        coef = np.linalg.lstsq(b * s[:, None], y, rcond=None)[0]
+        return float(np.sum((y - s * (b @ coef)) ** 2))
+
+    res = minimize_scalar(cost, bounds=(0.25, 4.0), method="bounded",
+                          options={"xatol": 1e-6})
+    return float(res.x)
+
+
+def tail_isf_angle_deg(coef_p, coef_n, coef_tail):
+    """Core-cycle degrees from the tail current's peak to the smallest |h_P - h_N| (the ISF of
+    a differential charge into the core), wrapped to (-90, 90]: both repeat every half cycle.
+    Positive: the ISF minimum comes after the tail peak."""
+    grid = np.linspace(0, 2 * np.pi, 7200, endpoint=False)
+    diff = np.abs(fourier_eval(coef_p, grid) - fourier_eval(coef_n, grid))
+    tail = fourier_eval(coef_tail, grid)
+    d = math.degrees(grid[np.argmin(diff)] - grid[np.argmax(tail)])
+    d = (d + 90.0) % 180.0 - 90.0
+    return 90.0 if d == -90.0 else d
+
+
+def window_mean(t, v, t0, t1):
+    """Time average of v over [t0, t1] (trapezoids on the samples, end points interpolated)."""
+    if t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"window {t0 * 1e9:.4g} to {t1 * 1e9:.4g} ns outside the run")
+    inside = (t > t0) & (t < t1)
+    tw = np.concatenate([[t0], t[inside], [t1]])
+    vw = np.concatenate([[np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]])
+    return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (t1 - t0))
+
+
+def window_frequency(t, v, t0, t1):
+    """Zero-crossing frequency of v in Hz over [t0, t1] (measure.frequency_ghz on that window)."""
+    if t0 < t[0] or t1 > t[-1] * (1 + 1e-9):
+        raise ValueError(f"window {t0 * 1e9:.4g} to {t1 * 1e9:.4g} ns outside the run")
+    keep = t <= t1
+    f = measure.frequency_ghz(t[keep], v[keep], window_ns=(t1 - t0) * 1e9)
+    return f * 1e9
+
+
+def read_step(t, v, t_imp, f_hz, g_before=G_BEFORE, g_after=G_AFTER, n_fit=N_FIT):
+    """Phase step of v (rad of its f tone) at t_imp, from measure.phase_step with fits ending
+    g_before before and starting g_after after t_imp, averaged over the two parities of the
+    crossings (the windows moved by one period): a tone at f/2 moves alternate crossings by
+    +-d, which biases a line fitted to an even count of them; the two parities' biases are
+    opposite. Raises ValueError where phase_step can't read."""
+    period = 1 / f_hz
+    guard = (g_after + g_before) / 2 / period
+    centre = t_imp + (g_after - g_before) / 2
+    steps = [measure.phase_step(t, v, centre + p * period, f_hz, n_fit=n_fit,
+                                guard_periods=guard)[0] for p in (0, 1)]
+    return float(np.mean(steps))
+
+
+def pulse_times(f_core, t_start=T_START, spacing=SPACING, k=K):
+    """Pulse instants: spaced by (N + 1/k) core periods, N the whole periods nearest spacing,
+    so that k pulses step once around the core's cycle."""
+    period = 1 / f_core
+    step = (round(spacing / period) + 1 / k) * period
+    return t_start + step * np.arange(k)
+
+
+def pwl_pulses(times, charges, width=PULSE):
+    """PWL text of triangular current pulses of the given charges starting at the given times."""
+    pts = ["0 0"]
+    for t0, q in zip(times, charges):
+        peak = 2 * q / width
+        pts += [f"{t0:.6e} 0", f"{t0 + width / 2:.6e} {peak:.6e}", f"{t0 + width:.6e} 0"]
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def dbc(s_phi):
+    """L = 10 log10(S_phi / 2) in dBc/Hz from a one-sided phase density in rad^2/Hz."""
+    return 10 * math.log10(s_phi / 2) if s_phi > 0 else -math.inf
+
+
+def device_totals(names):
+    """Split noise vector names 'onoise_DEV' and 'onoise_DEV_GEN' into device totals and
+    generators: a name is a generator when another name plus '_' starts it."""
+    onoise = [n for n in names if n.startswith("onoise_") and n != "onoise_spectrum"]
+    pool = set(onoise)
+    gens, totals = [], []
+    for n in onoise:
+        base = n.split("#")[0]
+        parts = base.split("_")
+        is_gen = any("_".join(parts[:j]) in pool for j in range(1, len(parts)))
+        (gens if is_gen else totals).append(n)
+    return totals, gens
+
+
+def group_of(name, groups):
+    """The first group whose pattern is found in the vector's device path, or None."""
+    for g in groups:
+        if re.search(g[1], name):
+            return g
+    return None
+
+
+# ---------------------------------------------------------------------------------------------
+# Raw files
+
+def dedupe_raw(path):
+    """ngspice's noise plot names some generators twice (PSP103's two 'flicker'): a copy of the
+    raw file with repeats renamed NAME#2, NAME#3 (measure.read_raw refuses repeats)."""
+    if not os.path.isfile(path):
+        raise measure.RawError(f"{path}: no such file")
+    data = open(path, "rb").read()
+    found = [data.find(m) for m in (b"\nBinary:\n", b"\nValues:\n") if data.find(m) >= 0]
+    if not found:
+        raise measure.RawError(f"{path}: header unparsed: no 'Binary:' or 'Values:' line")
+    cut = min(found) + 1
+    lines = data[:cut].decode("utf-8", "replace").split("\n")
+    seen = {}
+    if "Variables:" in lines:
+        k = lines.index("Variables:") + 1
+        while k < len(lines) and re.match(r"^\s+\d+\s", lines[k]):
+            fields = lines[k].split()
+            seen[fields[1]] = seen.get(fields[1], 0) + 1
+            if seen[fields[1]] > 1:
+                fields[1] = f"{fields[1]}#{seen[fields[1]]}"
+                lines[k] = "\t" + "\t".join(fields)
+            k += 1
+    out = path + ".dedup"
+    with open(out, "wb") as f:
+        f.write("\n".join(lines).encode() + data[cut:])
+    return out
+
+
+def read_noise(path, tag, freqs):
+    """A noise raw file of run tag `tag` at the frequencies freqs (Hz): {name: array}."""
+    raw = measure.read_raw(dedupe_raw(path), tag=tag, plot=NOISE_PLOT)
+    f = raw.get("frequency")
+    if f is None or len(f) != len(freqs) or not np.allclose(f, freqs, rtol=1e-9):
+        raise measure.RawError(f"{path}: frequencies {f} are not the expected {freqs}")
+    return raw
+
+
+# ---------------------------------------------------------------------------------------------
+# Decks
+
+def stimulus(en_dc=False):
+    """The bench's sources: the instance of pushpush as benches/osc.sp, mid band."""
+    rcode = CODE >> 1
+    bits = [(f"b{k}", (CODE >> k) & 1) for k in range(3)] + [(f"r{k}", (rcode >> k) & 1)
+                                                            for k in range(2)]
+    lines = ["XDUT vdd 0 en iref vt b0 b1 b2 r0 r1 outp outn pushpush",
+             "Vdd vdd 0 {vdd}",
+             "Iref vdd iref {iref}",
+             "Ven en 0 {vdd}" if en_dc else "Ven en 0 pwl(0 0 0.2n 0 0.22n {vdd})",
+             f"Vt vt 0 {VT}"]
+    lines += [f"V{b} {b} 0 {'{vdd}' if on else 0}" for b, on in bits]
+    lines += ["CLP outp 0 20f", "CLN outn 0 20f"]
+    return "\n".join(lines) + "\n"
+
+
+def startup_noise():
+    """benches/osc.sp's seeded noise current a tank node (R12), gated off at T_NOISE_OFF. The
+    trrandom draws go into 1 ohm (a trrandom voltage source stops the run at EN's edge)."""
+    lines = [f"VNGATE ngate 0 pwl(0 1 {T_NOISE_OFF:.4e} 1 {T_NOISE_OFF + 0.1e-9:.4e} 0)"]
+    for n in ["ip", "in", "qp", "qn"]:
+        lines += [f"INS{n} 0 ns{n} trrandom(2 {TSTEP:.4e} 0 {ISIG:.4e} 0)",
+                  f"RNS{n} ns{n} 0 1",
+                  f"BNS{n} xdut.{n} 0 I=v(ns{n})*v(ngate)"]
+    return "\n".join(lines) + "\n"
+
+
+def transient_deck(name, head, tstop, extra, saves):
+    """One transient from EN with start-up noise, EXTRA sources, saving SAVES into NAME.raw."""
+    vec = " ".join(saves)
+    return (f"isf {name}: pushpush at mid band from EN\n{head}{stimulus()}{startup_noise()}"
+            f"{extra}.save {vec}\n.control\nset num_threads=1\nshell rm -f {name}.raw\n"
+            f"tran {TSTEP:.4e} {tstop:.6e} 0 {TSTEP:.4e}\n"
+            f"set curplottitle = \"isf tag={name}\"\nwrite {name}.raw {vec}\n.endc\n.end\n")
+
+
+def noise_block(name, output, freqs):
+    """Control lines of one noise analysis at freqs (lin, equally spaced), written to NAME.raw
+    with its tag. Every plot is destroyed after it, so that the next analysis's spectral plot is
+    noise1 again and a failed one leaves none to write (read_noise then refuses the file)."""
+    if len(freqs) == 1:
+        sweep = f"lin 1 {freqs[0]:.12e} {freqs[0]:.12e}"
+    else:
+        sweep = f"lin {len(freqs)} {freqs[0]:.12e} {freqs[-1]:.12e}"
+    return (f"shell rm -f {name}.raw\nnoise v({output}) vnin {sweep} 1\n"
+            f"setplot noise1\nset curplottitle = \"isf tag={name}\"\nwrite {name}.raw\n"
+            "destroy all\n")
+
+
+def noise_deck(title, head, extra, blocks):
+    return (f"isf {title}\n{head}{stimulus(en_dc=True)}"
+            "vnin nnin 0 dc 0 ac 1\nrnin nnin 0 1k\n"
+            f"{extra}.control\nset num_threads=1\n{''.join(blocks)}.endc\n.end\n")
+
+
+# ---------------------------------------------------------------------------------------------
+# Running
+
+class Runner:
+    """Decks run by ngspice in one folder, at most WORKERS at once; every failure kept."""
+
+    def __init__(self, work):
+        self.work = work
+        self.pool = ThreadPoolExecutor(max_workers=WORKERS)
+        self.cpu = 0.0
+
+    def submit(self, name, text):
+        for ext in (".raw", ".log"):
+            p = os.path.join(self.work, name + ext)
+            if os.path.exists(p):
+                os.remove(p)
+        return self.pool.submit(self._run, name, text)
+
+    def _run(self, name, text):
+        t0 = time.time()
+        try:
+            sim.run_deck(text, self.work, name, timeout=1800)
+        finally:
+            self.cpu += time.time() - t0
+        return os.path.join(self.work, name)
+
+
+def wait(futures):
+    """Results of the futures; the first failure raises IsfError (after all have ended)."""
+    out, errors = [], []
+    for fu in futures:
+        try:
+            out.append(fu.result())
+        except Exception as e:  # noqa: BLE001 - a failed run of any kind is reported
+            errors.append(str(e))
+            out.append(None)
+    if errors:
+        raise IsfError("; ".join(errors))
+    return out
+
+
+def read_tran(base, name, tstop):
+    return measure.rename_dut(measure.read_raw(base + ".raw", tag=name, tstop=tstop))
+
+
+# ---------------------------------------------------------------------------------------------
+# The estimate
+
+def _tstop():
+    """Stop time of the pulse runs: the last pulse's fits, down to 15 GHz at the output."""
+    return T_START + K * SPACING + 1.5e-9
+
+
+def _sens_extra():
+    """The sensitivity run's steps (see the module's docstring, part 3)."""
+    t1, t2, t3 = _t_steps()
+    ramp = 10e-12
+    lines = [f"ISX xdut.x 0 pwl(0 0 {t1:.5e} 0 {t1 + ramp:.5e} {DI_TAIL:.5e})",
+             f"ISY xdut.y 0 pwl(0 0 {t1:.5e} 0 {t1 + ramp:.5e} {DI_TAIL:.5e})"]
+    # VB_VAR: precharge its filter capacitor and the four gates in 20 ps, then hold the DC
+    # (dV / 1 MOhm into the filter resistor, negligible but kept).
+    w = 20e-12
+    hold = DV_VAR / 1e6
+    qv = C_VBVAR_EST * DV_VAR
+    lines.append(f"ISV 0 xdut.vb_var pwl(0 0 {t2:.5e} 0 {t2 + w / 2:.5e} {2 * qv / w:.5e} "
+                 f"{t2 + w:.5e} {hold:.5e})")
+    qg = C_GATE_EST * DV_VAR
+    for k, g in enumerate(GATES):
+        lines.append(f"ISG{k} 0 xdut.{g} pwl(0 0 {t2:.5e} 0 {t2 + w / 2:.5e} {2 * qg / w:.5e} "
+                     f"{t2 + w:.5e} 0)")
+    # One gate (GP of core I): precharge, feed dV / R_GATE through its resistor and take the
+    # same current back out of VB_VAR so that VB_VAR's DC stays.
+    ig = DV_VAR / R_GATE
+    lines.append(f"ISGP 0 xdut.{GATES[0]} pwl(0 0 {t3:.5e} 0 {t3 + w / 2:.5e} {2 * qg / w:.5e} "
+                 f"{t3 + w:.5e} {ig:.5e})")
+    lines.append(f"ISGV xdut.vb_var 0 pwl(0 0 {t3:.5e} 0 {t3 + w:.5e} {ig:.5e})")
+    return "\n".join(lines) + "\n"
+
+
+def _settled(t, v, f_hz, t0):
+    """Relative change of the envelope of v between [t0 - 2 ns, t0 - 1 ns] and [t0 - 1 ns, t0]."""
+    tm, amp = measure.envelope(t, v, f_hz)
+    a = amp[(tm >= t0 - 2e-9) & (tm < t0 - 1e-9)]
+    b = amp[(tm >= t0 - 1e-9) & (tm < t0)]
+    if not len(a) or not len(b):
+        return math.nan
+    return abs(b.mean() - a.mean()) / b.mean()
+
+
+def _core(raw, core):
+    p, n = CORE_NODES[core]
+    return raw[f"v({p})"] - raw[f"v({n})"]
+
+
+def _noise_values(raw, index):
+    """{vector name: density^2 at frequency index} of the onoise vectors of a noise raw file."""
+    return {k: float(v[index]) ** 2 for k, v in raw.items() if k.startswith("onoise_")}
+
+
+def _leaf_generators(values):
+    """Generators, and device totals without generators, of a noise raw file's values."""
+    totals, gens = device_totals(list(values))
+    with_gens = {g.split("#")[0].rsplit("_", 1)[0] for g in gens}
+    return gens + [t for t in totals if t not in with_gens]
+
+
+def estimate(corner="tt", vdd=None, temp=None):
+    """Run every simulation and return (figures, notes): figures {name: float}, notes [text]."""
+    inside = bool(os.environ.get("SIGNOFF_HEADER"))
+    tstop, t_steps = _tstop(), _t_steps()
+    t_sens_stop = t_steps[-1] + 3e-9
+    work, head, vdd, corner = sim.command_setup("isf", corner, vdd, temp)
+    if not inside:
+        head = ".option seed=1\n" + head   # fixed seed outside signoff (signoff sets its own)
+    netlist = open(os.environ["SIGNOFF_NETLIST"]).read() if inside else \
+        open(os.path.join(sim.ROOT, "spice", "pp_couple.spice")).read()
+    tail_probe = re.search(r"^XMC1\s", netlist, re.M | re.I) is not None
+    notes = []
+    run = Runner(work)
+    t_wall = time.time()
+
+    # --- stage 1: pulse-free run, sensitivity steps, .noise of the DC operating point
+    saves_core = ["v(outp)", "v(outn)"] + [f"v(xdut.{n})" for n in NODES]
+    drift_saves = saves_core + [f"v(xdut.{n})" for n in INNER] + ["v(xdut.vb_var)"]
+    if tail_probe:
+        drift_saves.append(IDS_MC1)
+    sens_saves = ["v(outp)", "v(outn)", "v(xdut.ip)", "v(xdut.in)"] + \
+        [f"v(xdut.{g})" for g in GATES] + ["v(xdut.vb_var)"]
+    fu_drift = run.submit("isf_drift", transient_deck("isf_drift", head, tstop, "", drift_saves))
+    fu_sens = run.submit("isf_sens", transient_deck("isf_sens", head, t_sens_stop, _sens_extra(),
+                                                    sens_saves))
+    lf_blocks = [noise_block("isf_lf_vbvar", "xdut.vb_var", [FM])]
+    lf_blocks += [noise_block(f"isf_lf_g{k}", f"xdut.{g}", [FM]) for k, g in enumerate(GATES)]
+    fu_lf = run.submit("isf_lf", noise_deck("lf: .noise of the DC operating point at 1 MHz", head,
+                                            "", lf_blocks))
+
+    # --- stage 2: the six pulse runs, scheduled on the core frequency of the sensitivity run's
+    # pre-step window (the same circuit and start-up as every run here)
+    wait([fu_sens])
+    sens = read_tran(os.path.join(work, "isf_sens"), "isf_sens", t_sens_stop)
+    t_s = sens["time"]
+    f_core = window_frequency(t_s, _core(sens, "i"), T_START - 2e-9, T_START)
+    if not 3e9 < f_core < 20e9:
+        raise IsfError(f"core frequency {f_core:.6g} Hz before T_START: no oscillation")
+    times = pulse_times(f_core, T_START, SPACING, K)
+    t_imp = times + PULSE / 2
+    charges = np.where(np.arange(K) % 2 == 0, Q_SMALL, Q_LARGE)
+    step = times[1] - times[0]
+    t_out = 1 / (2 * f_core)
+    need = max(G_AFTER + G_BEFORE + N_FIT * t_out, G_AFTER + (N_FIT + 1) * t_out)
+    if step < need or t_imp[-1] + G_AFTER + (N_FIT + 2) * t_out > tstop:
+        raise IsfError(f"pulse spacing {step * 1e9:.4g} ns does not hold the fit windows "
+                       f"({need * 1e9:.4g} ns) before the stop time at {f_core / 1e9:.4g} GHz")
+    pulses = pwl_pulses(times, charges)
+    fu_isf = {}
+    for n in NODES:
+        p, q = CORE_NODES[CORE_OF[n]]
+        name = f"isf_{n}"
+        extra = f"IPULSE 0 xdut.{n} {pulses}\n"
+        fu_isf[n] = run.submit(name, transient_deck(name, head, tstop, extra,
+                                                    ["v(outp)", "v(outn)", f"v(xdut.{p})",
+                                                     f"v(xdut.{q})"]))
+    wait([fu_drift, fu_lf] + list(fu_isf.values()))
+
+    # --- the pulse-free run: validity, settling, drift bound, frozen points, tail current
+    drift = read_tran(os.path.join(work, "isf_drift"), "isf_drift", tstop)
+    t_d = drift["time"]
+    out_d = drift["v(outp)"] - drift["v(outn)"]
+    ok, reason = measure.validity(t_d, out_d, _core(drift, "i"), _core(drift, "q"), tstop)
+    if not ok:
+        raise IsfError(f"pulse-free run does not count: {reason}")
+    f_out_d = window_frequency(t_d, out_d, T_START - 2e-9, T_START)
+    settle = _settled(t_d, _core(drift, "i"), f_core, T_START)
+    if not settle <= SETTLE_TOL:
+        raise IsfError(f"envelope not settled at the first pulse: {100 * settle:.3g}% change "
+                       f"over the last ns (allowed {100 * SETTLE_TOL:.3g}%)")
+    drift_steps = np.array([read_step(t_d, out_d, ti, f_out_d) for ti in t_imp])
+    drift_bound = float(np.max(np.abs(drift_steps)))
+
+    # --- ISF per node
+    coefs, lin, steps_all, resid = {}, {}, {}, {}
+    for n in NODES:
+        raw = read_tran(os.path.join(work, f"isf_{n}"), f"isf_{n}", tstop)
+        t = raw["time"]
+        out = raw["v(outp)"] - raw["v(outn)"]
+        core = _core(raw, CORE_OF[n])
+        s = _settled(t, core, f_core, T_START)
+        if not s <= SETTLE_TOL:
+            raise IsfError(f"isf_{n}: envelope not settled at the first pulse ({100 * s:.3g}%)")
+        f_out = window_frequency(t, out, T_START - 2e-9, T_START)
+        theta = core_phase(measure._rising_crossings(t, core), t_imp)
+        if np.any(~np.isfinite(theta)):
+            raise IsfError(f"isf_{n}: no core phase at some pulse")
+        stp = np.array([read_step(t, out, ti, f_out) for ti in t_imp])
+        y = stp / charges
+        coefs[n] = fourier_fit(theta, y, M_ISF)
+        lin[n] = linearity_fit(theta, y, charges == Q_LARGE, M_LIN)
+        resid[n] = float(np.sqrt(np.mean((y - fourier_eval(coefs[n], theta)) ** 2)))
+        steps_all[n] = stp
+
+    def h_at(n, theta, only=None):
+        return float(fourier_eval(coefs[n], np.array([theta]), only)[0])
+
+    # --- tail current's peak against the ISF of core I
+    zi = measure._rising_crossings(t_d, _core(drift, "i"))
+    zq = measure._rising_crossings(t_d, _core(drift, "q"))
+    win = (t_d >= T_START) & (t_d <= T_START + 3e-9)
+    th_win = core_phase(zi, t_d[win])
+    if tail_probe:
+        key = [k for k in drift if "xmc1" in k and "ids" in k]
+        if not key:
+            raise IsfError("pulse-free run lacks Mc1's drain current")
+        tail_sig = drift[key[0]][win]
+        tail_what = "Mc1's channel current (ids)"
+    else:
+        tail_sig = (drift["v(xcore.xc.g1)"] - drift["v(xcore.xc.s1)"])[win]
+        tail_what = "proxy: Mc1's gate-source voltage (no Mc1 instance in the netlist)"
+    good = np.isfinite(th_win)
+    coef_tail = fourier_fit(th_win[good], tail_sig[good], M_ISF)
+    tail_deg = tail_isf_angle_deg(coefs["ip"], coefs["in"], coef_tail)
+    notes.append(f"tail_isf_deg reads {tail_what} against |h_IP - h_IN|")
+
+    # --- frozen points: one core-I cycle of the pulse-free run from T_START
+    k0 = np.searchsorted(zi, T_START)
+    tz0, tz1 = zi[k0], zi[k0 + 1]
+    t_fr = tz0 + (tz1 - tz0) * np.arange(K_FR) / K_FR
+    th_i = 2 * np.pi * np.arange(K_FR) / K_FR
+    th_q = core_phase(zq, t_fr)
+    volt = {n: np.interp(t_fr, t_d, drift[f"v({n})"]) for n in NODES + INNER}
+    fr_futures = []
+    for j in range(K_FR):
+        th = {n: (th_i[j] if CORE_OF[n] == "i" else th_q[j]) for n in NODES}
+        lines = [f"VF{n} xdut.{n} 0 dc {volt[n][j]:.9g}" for n in NODES]
+        for k, n in enumerate(INNER):
+            lines += [f"LFB{k} xdut.{n} nfb{k} 1", f"VFB{k} nfb{k} 0 dc {volt[n][j]:.9g}"]
+        full = " + ".join(f"({h_at(n, th[n]):.9g})*i(VF{n})" for n in NODES)
+        lines.append(f"BOA oa 0 V={full}")
+        for m in range(1, M_ISF + 1):
+            hm = " + ".join(f"({h_at(n, th[n], m):.9g})*i(VF{n})" for n in NODES)
+            lines.append(f"BOM{m} om{m} 0 V={hm}")
+        lines.append("BOT ot 0 V=i(VFx)+i(VFy)")
+        blocks = [noise_block(f"isf_fr{j}_a", "oa", [f_core, 2 * f_core]),
+                  noise_block(f"isf_fr{j}_l", "oa", [FM]),
+                  noise_block(f"isf_fr{j}_t", "ot", [FM])]
+        blocks += [noise_block(f"isf_fr{j}_m{m}", f"om{m}", [m * f_core])
+                   for m in range(1, M_ISF + 1)]
+        fr_futures.append(run.submit(f"isf_fr{j}", noise_deck(f"frozen point {j} of {K_FR}",
+                                                              head, "\n".join(lines) + "\n",
+                                                              blocks)))
+
+    # --- sensitivities (the pulse-free run is the reference at each window)
+    out_s = sens["v(outp)"] - sens["v(outn)"]
+    wins = [(T_START - 2e-9, T_START)] + [(t + 1e-9, t + 3e-9) for t in t_steps]
+    df = [window_frequency(t_s, out_s, a, b) - window_frequency(t_d, out_d, a, b)
+          for a, b in wins]
+    dv = [[window_mean(t_s, sens[f"v({g})"], a, b) - window_mean(t_d, drift[f"v({g})"], a, b)
+           for g in GATES] for a, b in wins]
+    pushing = (df[1] - df[0]) / DI_TAIL                              # Hz per A, both tails
+    dv_var = np.mean(dv[2]) - np.mean(dv[1])
+    dv_gate = dv[3][0] - dv[2][0]
+    for what, x in (("VB_VAR", dv_var), ("gate GP", dv_gate)):
+        if not abs(x) > 0.2 * DV_VAR:
+            raise IsfError(f"the {what} step moved the gates by {x * 1e3:.3g} mV only")
+    k_vbvar = (df[2] - df[1]) / dv_var                               # Hz per V
+    others = sum(dv[3][k] - dv[2][k] for k in range(1, len(GATES)))
+    k_gate = ((df[3] - df[2]) - k_vbvar / len(GATES) * others) / dv_gate
+    notes.append(f"sensitivity run against the pulse-free run before its steps: "
+                 f"{df[0] / 1e3:.4g} kHz; gate steps {1e3 * dv_var:.4g} mV (all), "
+                 f"{1e3 * dv_gate:.4g} mV (GP)")
+
+    wait(fr_futures)
+
+    # --- white part
+    white = {}
+    for j in range(K_FR):
+        raw_a = read_noise(os.path.join(work, f"isf_fr{j}_a.raw"), f"isf_fr{j}_a",
+                           [f_core, 2 * f_core])
+        ra, ra2 = _noise_values(raw_a, 0), _noise_values(raw_a, 1)
+        rm = {m: _noise_values(read_noise(os.path.join(work, f"isf_fr{j}_m{m}.raw"),
+                                          f"isf_fr{j}_m{m}", [m * f_core]), 0)
+              for m in range(1, M_ISF + 1)}
+        totals, _ = device_totals(list(ra))
+        for name in totals:
+            g = group_of(name, RF_GROUPS)
+            if g[2] == "full_f0":
+                val = ra[name]
+            elif g[2] == "full_2f0":
+                val = ra2[name]
+            else:
+                val = sum(rm[m].get(name, 0.0) for m in rm)
+            white[g[0]] = white.get(g[0], 0.0) + val / K_FR
+    s_phi = {f"{g}": v / (2 * np.pi * FM) ** 2 for g, v in white.items()}
+
+    # --- low-frequency part
+    amp_tail, amp_pair = {}, {}
+    for j in range(K_FR):
+        rt = _noise_values(read_noise(os.path.join(work, f"isf_fr{j}_t.raw"), f"isf_fr{j}_t",
+                                      [FM]), 0)
+        for name in _leaf_generators(rt):
+            g = group_of(name, TAIL_GROUPS)
+            if g is not None:
+                amp_tail.setdefault((g[0], name), []).append(math.sqrt(rt[name]))
+        rl = _noise_values(read_noise(os.path.join(work, f"isf_fr{j}_l.raw"), f"isf_fr{j}_l",
+                                      [FM]), 0)
+        th = {n: (th_i[j] if CORE_OF[n] == "i" else th_q[j]) for n in NODES}
+        for name in _leaf_generators(rl):
+            if "_flicker" not in name:
+                continue
+            for dev, (dn, sn) in PAIR_DEVICES.items():
+                if dev in name:
+                    sign = math.copysign(1.0, h_at(sn, th[sn]) - h_at(dn, th[dn]))
+                    amp_pair.setdefault(name, []).append(sign * math.sqrt(rl[name]))
+    s_tail = {}
+    for (g, name), a in amp_tail.items():
+        if len(a) != K_FR:
+            raise IsfError(f"{name} missing at some frozen point")
+        s_tail[g] = s_tail.get(g, 0.0) + np.mean(a) ** 2
+    for g, v in s_tail.items():
+        s_phi[g] = (pushing / 2) ** 2 * v / FM ** 2
+    s_phi["pair_flicker"] = sum(np.mean(a) ** 2 for a in amp_pair.values()) / (2 * np.pi * FM) ** 2
+
+    rv = _noise_values(read_noise(os.path.join(work, "isf_lf_vbvar.raw"), "isf_lf_vbvar", [FM]), 0)
+    gate_res = r"xdut\.xcore\.xo[iq]\.xrg[pn]\."
+    totals, _ = device_totals(list(rv))
+    s_vbvar = sum(rv[n] for n in totals if not re.search(gate_res, n))
+    s_phi["vbvar"] = k_vbvar ** 2 * s_vbvar / FM ** 2
+    s_gates = 0.0
+    for k, g in enumerate(GATES):
+        rg = _noise_values(read_noise(os.path.join(work, f"isf_lf_g{k}.raw"), f"isf_lf_g{k}",
+                                      [FM]), 0)
+        own = g.replace(".gp", ".xrgp.").replace(".gn", ".xrgn.")
+        mine = [n for n in device_totals(list(rg))[0] if f"xdut.{own}" in n]
+        if len(mine) != 1:
+            raise IsfError(f"no single noise total of the gate resistor of {g}: {mine}")
+        s_gates += rg[mine[0]]
+    s_phi["gates"] = k_gate ** 2 * s_gates / FM ** 2
+
+    white_names = sorted({g[0] for g in RF_GROUPS})
+    lowf_names = ["vbt", "rs", "mc_flicker", "pair_flicker", "vbvar", "gates"]
+    s_white = sum(s_phi.get(g, 0.0) for g in white_names)
+    s_lowf = sum(s_phi.get(g, 0.0) for g in lowf_names)
+    fig = {"pn_1mhz_dbc": dbc(s_white + s_lowf), "pn_white_dbc": dbc(s_white),
+           "pn_lowf_dbc": dbc(s_lowf)}
+    for g in white_names + lowf_names:
+        if g == "other_rf" and not s_phi.get(g):
+            continue        # no device outside the named groups
+        fig[f"share_{g}_dbc"] = dbc(s_phi.get(g, 0.0))
+    fig.update({"pushing_mhz_per_ma": pushing * 1e-9, "kvbvar_ghz_per_v": k_vbvar * 1e-9,
+                "kgate_ghz_per_v": k_gate * 1e-9, "tail_isf_deg": tail_deg,
+                "isf_linearity": max(lin.values(), key=lambda r: abs(r - 1)),
+                "isf_drift_rad": drift_bound, "f_ghz": f_out_d * 1e-9})
+    for n in NODES:
+        c = harmonics(coefs[n]) * 1e-12
+        for m in range(M_ISF + 1):
+            fig[f"isf_c{m}_{n}_rad_per_pc"] = c[m]
+        fig[f"isf_linearity_{n}"] = lin[n]
+    rms_step = float(np.sqrt(np.mean(np.concatenate(list(steps_all.values())) ** 2)))
+    notes.append(f"pulse steps rms {rms_step:.4g} rad against the drift bound {drift_bound:.3g} "
+                 f"rad; fit residual rms (rad/pC): "
+                 + ", ".join(f"{n} {resid[n] * 1e-12:.3g}" for n in NODES))
+    notes.append(f"wall {time.time() - t_wall:.0f} s, ngspice {run.cpu / 60:.1f} CPU-min "
+                 f"({WORKERS} workers), corner {corner}, VDD {vdd:g} V")
+    return fig, notes
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--vdd", type=float, default=None)
+    ap.add_argument("--temp", type=float, default=None)
+    args = ap.parse_args(argv)
+    try:
+        fig, notes = estimate(args.corner, args.vdd, args.temp)
+    except (IsfError, sim.SimError, measure.RawError, ValueError, KeyError, OSError) as e:
+        print(f"* isf: no figures: {type(e).__name__}: {e}")
+        return 1
+    bad = [k for k, v in fig.items() if not math.isfinite(v)]
+    print("* pn_1mhz_dbc is an estimate: impulse sensitivity function and .noise densities")
+    for line in notes:
+        print(f"* {line}")
+    if bad:
+        print(f"* isf: no figures: not finite: {', '.join(bad)}")
+        return 1
+    for k, v in fig.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

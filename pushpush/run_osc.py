@@ -1,0 +1,113 @@
+"""run_osc: make osc. A transient of the whole oscillator from enable, at any corner, supply,
+temperature, core code and tuning voltage.
+
+python3 -m pushpush.run_osc CORNER VDD T CODE VT
+    CORNER  a corner of signoff/pushpush.limits.toml (its process, res/cap/hbt and iref)
+    VDD     supply in V, T temperature in C (they replace the corner's own)
+    CODE    core bank code, an integer 0 to 7 (7 = lowest band); the resonator code follows
+            it by the deck's own rule, rcode = floor(code / 2)
+    VT      tuning voltage, 0 to 1.32 V
+
+The deck is benches/osc.sp itself: its title line gives way to a title, sim.header (models,
+options, .temp, vdd, iref) and the leaf blocks, so that its own includes of the upper levels
+resolve from the project root (sim.workdir's .spiceinit); `.param code=CODE vt=VT` follows its
+own .param line (ngspice keeps the last definition). It runs in build/osc/; osc.raw is read
+with its tag and stop time and measured as the osc bench measures it (measure.osc_figures):
+frequency, 10 GHz rejection, swing, quadrature error, start-up time, power, and whether the run
+counts (R7), with the reason. Bad arguments: one line on stderr, exit 2, nothing simulated.
+A failed or missing simulation: exit 1.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+from pushpush import measure, sim
+
+DECK = os.path.join(sim.ROOT, "benches", "osc.sp")
+TSTOP = 20e-9
+VT_MAX = 1.32  # the highest supply of the corners: VT is a pin voltage within it
+
+USAGE = "usage: python3 -m pushpush.run_osc CORNER VDD T CODE VT"
+
+
+class ArgError(ValueError):
+    pass
+
+
+def number(text, what):
+    try:
+        x = float(text)
+    except ValueError:
+        raise ArgError(f"{what} '{text}' is not a number") from None
+    if not math.isfinite(x):
+        raise ArgError(f"{what} '{text}' is not a finite number")
+    return x
+
+
+def parse(argv):
+    """(corner, vdd, temp, code, vt) from the five arguments; ArgError says what is wrong."""
+    if len(argv) != 5:
+        raise ArgError(f"{USAGE} (got {len(argv)} arguments)")
+    corner, vdd, temp, code, vt = argv
+    known = sim.corners()
+    if corner not in known:
+        raise ArgError(f"unknown corner '{corner}' (corners: {', '.join(known)})")
+    vdd = number(vdd, "VDD")
+    temp = number(temp, "T")
+    if not re.fullmatch(r"[+-]?\d+", code.strip()) or not 0 <= int(code) <= 7:
+        raise ArgError(f"CODE '{code}' is not an integer 0 to 7")
+    vt = number(vt, "VT")
+    if not 0 <= vt <= VT_MAX:
+        raise ArgError(f"VT {vt:g} V is outside 0 to {VT_MAX} V")
+    return corner, vdd, temp, int(code), vt
+
+
+def osc_deck(osc_text, corner, vdd, temp, code, vt):
+    """benches/osc.sp with its title replaced by a title, the corner header and the leaf blocks,
+    and .param code and vt set after its own .param line."""
+    lines = osc_text.splitlines()
+    leaves = "\n".join(f".include {sim.ROOT}/spice/{b}.spice" for b in sim.LEAVES)
+    out = [f"osc: whole oscillator from EN, corner {corner}, VDD {vdd:g} V, T {temp:g} C, "
+           f"code {code}, VT {vt:g} V",
+           sim.header(corner, vdd, temp).rstrip("\n"), leaves]
+    placed = 0
+    for line in lines[1:]:
+        out.append(line)
+        if re.match(r"^\.param\s+code=", line, re.I):
+            out.append(f".param code={code} vt={vt!r}")
+            placed += 1
+    if placed != 1:
+        raise ValueError(f"{DECK}: expected one '.param code=' line, found {placed}")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    try:
+        corner, vdd, temp, code, vt = parse(sys.argv[1:] if argv is None else argv)
+    except ArgError as e:
+        print(f"run_osc: {e}", file=sys.stderr)
+        return 2
+    work = sim.workdir("osc")
+    raw_path = os.path.join(work, "osc.raw")
+    if os.path.exists(raw_path):
+        os.remove(raw_path)
+    deck = osc_deck(open(DECK).read(), corner, vdd, temp, code, vt)
+    start = time.time()
+    try:
+        sim.run_deck(deck, work, "osc")
+        raw = measure.rename_dut(measure.read_raw(raw_path, tag="osc", tstop=TSTOP))
+        d = measure.osc_figures(raw, vdd, TSTOP)
+    except (sim.SimError, measure.RawError, OSError, subprocess.TimeoutExpired) as e:
+        print(f"* osc: no figures: {e}")
+        return 1
+    print(f"* osc: corner {corner}, VDD {vdd:g} V, T {temp:g} C, code {code} "
+          f"(resonator code {code // 2}), VT {vt:g} V; {time.time() - start:.0f} s")
+    measure.print_figures(d)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

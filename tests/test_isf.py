@@ -1,0 +1,170 @@
+"""Tests of the pure functions of pushpush/isf.py: the ISF's Fourier weighting on a synthetic ISF,
+the linearity fit, the tail-to-ISF angle, the phase-step read on a waveform with a known step, the
+pulse schedule, and the noise raw file's repeated names. No ngspice: every input is built here
+from the numbers stated beside it.
+"""
+import math
+
+import numpy as np
+import pytest
+
+from pushpush import isf, measure
+from pushpush.measure import RawError
+
+
+def synthetic_isf(theta):
+    """h = 0.1 + 1.0 cos(theta - 0.3) + 0.2 sin(2 theta) + 0.05 cos(3 theta + 1)."""
+    return 0.1 + np.cos(theta - 0.3) + 0.2 * np.sin(2 * theta) + 0.05 * np.cos(3 * theta + 1)
+
+
+def spread_phases(k=16, seed=3):
+    """k phases about one cycle, each moved from k uniform ones by up to a tenth of a step."""
+    rng = np.random.default_rng(seed)
+    return (2 * np.pi * (np.arange(k) + 0.2 * rng.uniform(-0.5, 0.5, k)) / k) % (2 * np.pi)
+
+
+def test_core_phase_is_linear_between_crossings():
+    crossings = np.array([0.0, 1.0, 2.5])
+    theta = isf.core_phase(crossings, [0.25, 1.0, 1.75, 3.0, -0.1])
+    assert theta[:3] == pytest.approx([np.pi / 2, 0.0, np.pi])
+    assert np.isnan(theta[3]) and np.isnan(theta[4])
+
+
+def test_fourier_fit_recovers_the_harmonics_of_a_synthetic_isf():
+    theta = spread_phases()
+    coef = isf.fourier_fit(theta, synthetic_isf(theta), 4)
+    assert isf.harmonics(coef) == pytest.approx([0.1, 1.0, 0.2, 0.05, 0.0], abs=1e-9)
+    grid = np.linspace(0, 2 * np.pi, 50)
+    assert isf.fourier_eval(coef, grid) == pytest.approx(synthetic_isf(grid), abs=1e-9)
+    assert isf.fourier_eval(coef, grid, only=2) == pytest.approx(0.2 * np.sin(2 * grid), abs=1e-9)
+    assert isf.fourier_eval(coef, grid, only=0) == pytest.approx(np.full(50, 0.1), abs=1e-9)
+    with pytest.raises(ValueError):
+        isf.fourier_fit(theta[:8], synthetic_isf(theta[:8]), 4)
+
+
+def test_harmonic_weights_give_c_n_squared_over_two():
+    """The white weighting: the cycle mean of the m-th harmonic's square at K uniform frozen
+    points is c_m^2 / 2, and of the whole ISF c0^2 + sum c_m^2 / 2 (Parseval)."""
+    theta = spread_phases()
+    coef = isf.fourier_fit(theta, synthetic_isf(theta), 4)
+    frozen = 2 * np.pi * np.arange(16) / 16
+    c = isf.harmonics(coef)
+    for m in range(1, 5):
+        assert np.mean(isf.fourier_eval(coef, frozen, only=m) ** 2) == pytest.approx(
+            c[m] ** 2 / 2, abs=1e-12)
+    whole = np.mean(isf.fourier_eval(coef, frozen) ** 2)
+    assert whole == pytest.approx(c[0] ** 2 + np.sum(c[1:] ** 2) / 2, abs=1e-12)
+
+
+@pytest.mark.parametrize("rho", [1.0, 0.93, 1.06])
+def test_linearity_fit_reads_the_large_pulses_scale(rho):
+    theta = spread_phases()
+    large = np.arange(16) % 2 == 1
+    y = synthetic_isf(theta) * np.where(large, rho, 1.0)
+    assert isf.linearity_fit(theta, y, large, 3) == pytest.approx(rho, abs=2e-3)
+
+
+def test_tail_isf_angle_from_the_tail_peak_to_the_isf_minimum():
+    theta = spread_phases(32)
+    a, b = 0.5, 0.3   # ISF zero of the differential charge at a (and a + pi); tail peak at b
+    hp = np.sin(theta - a)
+    coef_p = isf.fourier_fit(theta, hp, 4)
+    coef_n = isf.fourier_fit(theta, -hp, 4)
+    coef_t = isf.fourier_fit(theta, 1 + np.cos(2 * (theta - b)), 4)
+    assert isf.tail_isf_angle_deg(coef_p, coef_n, coef_t) == pytest.approx(
+        math.degrees(a - b), abs=0.1)
+    # 100 degrees apart is -80: both repeat every half cycle
+    coef_t = isf.fourier_fit(theta, 1 + np.cos(2 * (theta - a + math.radians(100))), 4)
+    assert isf.tail_isf_angle_deg(coef_p, coef_n, coef_t) == pytest.approx(-80, abs=0.1)
+
+
+def test_read_step_on_a_waveform_with_a_known_step_and_a_half_rate_tone():
+    """20.4 GHz with a 0.5% tone at 10.2 GHz (52 dB rejection, as the LO's output) that moves
+    alternate crossings by about +-25 fs, a phase step of +2 mrad (advance) and a drift of 1 MHz
+    a ns, on 0.25 ps steps. At six placements of the step against the crossings, the parity
+    average reads it within 2 urad; one parity alone is off by 2 mrad at some of them."""
+    f = 20.4e9
+    t = np.arange(12e-9, 20e-9, 0.25e-12)
+    step = 2e-3
+    worst_single = 0.0
+    for k in range(6):
+        t_imp = 16e-9 + k * 0.37 / f
+        phase = 2 * np.pi * f * t + np.pi * 1e15 * (t - 12e-9) ** 2 + np.where(t > t_imp, step, 0)
+        v = np.sin(phase) + 0.005 * np.sin(phase / 2 + 0.7)
+        assert isf.read_step(t, v, t_imp, f, 0.15e-9, 1.0e-9, 20) == pytest.approx(step, abs=2e-6)
+        single = measure.phase_step(t, v, t_imp + 0.425e-9, f, n_fit=20,
+                                    guard_periods=0.575e-9 * f)[0]
+        worst_single = max(worst_single, abs(single - step))
+        no_step = np.sin(phase - np.where(t > t_imp, step, 0)) + 0.005 * np.sin(phase / 2 + 0.7)
+        assert abs(isf.read_step(t, no_step, t_imp, f, 0.15e-9, 1.0e-9, 20)) < 2e-6
+    assert worst_single > 1e-3
+
+
+def test_pulse_times_step_once_around_the_core_cycle():
+    f_core = 10.37e9
+    times = isf.pulse_times(f_core, t_start=16e-9, spacing=2.2e-9, k=16)
+    frac = (times - times[0]) * f_core % 1.0
+    assert frac == pytest.approx(np.arange(16) / 16, abs=1e-6)
+    assert np.diff(times) == pytest.approx(np.full(15, (23 + 1 / 16) / f_core), rel=1e-12)
+
+
+def test_pwl_pulses_carry_their_charges():
+    text = isf.pwl_pulses([1e-9, 3e-9], [2e-15, 4e-15], width=2e-12)
+    pts = np.array(text[4:-1].split(), dtype=float).reshape(-1, 2)
+    assert np.all(np.diff(pts[:, 0]) > 0)
+    charge = np.sum(0.5 * (pts[1:, 1] + pts[:-1, 1]) * np.diff(pts[:, 0]))
+    assert charge == pytest.approx(6e-15, rel=1e-6)
+
+
+def test_dbc_and_window_mean():
+    assert isf.dbc(2e-10) == pytest.approx(-100.0)
+    assert isf.dbc(0.0) == -math.inf
+    t = np.linspace(0, 1e-9, 10001)
+    v = 0.85 + 0.4 * np.sin(2 * np.pi * 10e9 * t)
+    assert isf.window_mean(t, v, 0.1e-9, 0.9e-9) == pytest.approx(0.85, abs=1e-6)
+
+
+def test_device_totals_and_groups():
+    names = ["frequency", "onoise_spectrum", "onoise_r.xdut.xli.r1", "onoise_r.xdut.xli.r1_thermal",
+             "onoise_r.xdut.xli.r1_1overf", "onoise_n.xdut.xcore.xoi.xm1.nsg13_lv_nmos",
+             "onoise_n.xdut.xcore.xoi.xm1.nsg13_lv_nmos_flicker",
+             "onoise_n.xdut.xcore.xoi.xm1.nsg13_lv_nmos_flicker#2",
+             "onoise_n.xdut.xbias.xid_n.nsg13_lv_nmos"]
+    totals, gens = isf.device_totals(names)
+    assert totals == ["onoise_r.xdut.xli.r1", "onoise_n.xdut.xcore.xoi.xm1.nsg13_lv_nmos",
+                      "onoise_n.xdut.xbias.xid_n.nsg13_lv_nmos"]
+    assert len(gens) == 4
+    assert isf.group_of(totals[0], isf.RF_GROUPS)[0] == "tank"
+    assert isf.group_of(totals[1], isf.RF_GROUPS)[0] == "pair"
+    assert isf.group_of("onoise_n.xdut.xcore.xc.xmc2.nsg13_lv_nmos", isf.RF_GROUPS)[2] == "full_2f0"
+    assert isf.group_of("onoise_n.xdut.xcore.xoq.xrgn.nr1", isf.RF_GROUPS)[0] == "var_rf"
+    assert isf.group_of("onoise_n.xdut.xcore.xc.xrb1.nr1", isf.TAIL_GROUPS)[0] == "vbt"
+    assert isf.group_of(totals[1], isf.TAIL_GROUPS) is None
+
+
+def write_noise_raw(path, names, values, title="isf tag=case"):
+    head = ["Title: " + title, "Date: synthetic", "Command: tests/test_isf.py",
+            "Plotname: Noise Spectral Density Curves", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(values)}", "Variables:"]
+    head += [f"\t{k}\t{n}\t{'frequency' if k == 0 else 'voltage-density'}"
+             for k, n in enumerate(names)]
+    data = np.asarray(values, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + data)
+
+
+def test_noise_raw_with_repeated_names_is_read_and_checked(tmp_path):
+    names = ["frequency", "onoise_spectrum", "onoise_m1", "onoise_m1_flicker", "onoise_m1_flicker"]
+    path = tmp_path / "n.raw"
+    write_noise_raw(path, names, [[1e6, 3e-9, 2e-9, 1e-9, 0.0]])
+    raw = isf.read_noise(str(path), "case", [1e6])
+    assert raw["onoise_m1_flicker"][0] == 1e-9 and raw["onoise_m1_flicker#2"][0] == 0.0
+    with pytest.raises(RawError):
+        isf.read_noise(str(path), "other", [1e6])          # another run's tag
+    with pytest.raises(RawError):
+        isf.read_noise(str(path), "case", [2e6])           # another frequency
+    short = tmp_path / "short.raw"
+    short.write_bytes(path.read_bytes()[:-8])              # truncated
+    with pytest.raises(RawError):
+        isf.read_noise(str(short), "case", [1e6])
+    with pytest.raises(RawError):
+        isf.read_noise(str(tmp_path / "missing.raw"), "case", [1e6])

@@ -1,0 +1,83 @@
+# localosc-pushpush
+
+localosc-pushpush is a 20 GHz differential local oscillator on IHP SG13G2 (sg13_lv MOS, 1.08 to
+1.32 V, -20 to 85 C) for a 60 GHz transceiver, covering 19.0 to 22.0 GHz so that a later
+injection-locked tripler spans 57 to 66 GHz. It is a push-push quadrature VCO: two 10 GHz NMOS
+cross-coupled LC cores, each with a 3-bit MIM bank and MIM-coupled MOS varactors, whose common
+nodes X and Y are forced 180 degrees apart by a coupling pair, so that the cores lock in quadrature
+and X - Y carries the 20 GHz second harmonic, filtered by a 2-bit switched resonator and buffered
+by two common-source stages. A mirror takes the 100 uA bench reference; the tail and varactor
+biases are filtered below 1 MHz behind an enable fast-start. This first cut is transistor-level
+schematics (with estimated wire loads); the drawn core, its extraction and the frequency model
+are later work (signoff/pending).
+
+## Block diagram
+
+```
+   VDD--CT coil_tank I                          VDD--CT coil_tank Q
+      IP o------------o IN                         QP o------------o QN
+         | pp_osc I: pair,|  varactors via MIM        | pp_osc Q      |
+         | pp_bank3 I     |  (VT, VB_VAR)             | pp_bank3 Q    |  B2..B0
+         +------X---------+                           +------Y--------+
+                |  \________ coil_res  ||  pp_bank2 (R1..R0) _______/  |
+                |   pp_couple: Mc1 (d=X, gate AC-coupled from Y) and    |
+                |   Mc2 (d=Y, gate from X), sources joined at 2f and    |
+                |   degenerated: the cores' tails, and across X - Y a   |
+                |   negative conductance that holds X, Y in antiphase   |
+             pp_buf -> OUTP                                    pp_buf -> OUTN
+   IREF, EN -> pp_bias -> VBT (1 MOhm / 5 pF, fast-started), VBB, VB_VAR (1 MOhm / 4 pF)
+```
+
+## Results
+
+RESULTS_TABLE
+
+Only `signoff`'s last line decides: SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
+failing item is on signoff/pending, which CI prints.
+
+## On a fresh machine
+
+```
+python3 -m pip install -r requirements.txt && make osc      # sets up and runs make osc on the defaults
+bash .ci/run                                                 # the tests: pytest, then signoff run
+```
+
+The test command that CI runs is `make test`: the pytest cases, `signoff run
+signoff/pushpush.toml`, then signoff/pending.
+
+## Make targets
+
+| target | what it does |
+|---|---|
+| `make tables` | gm/ID, fT, gm/gds and current-density tables of sg13_lv_nmos and _pmos at tt, and an inverter delay table, into tables/ (every size in spice/ cites a row) |
+| `make osc CORNER=tt VDD=1.2 T=27 CODE=3 VT=0.54` | a transient of the whole oscillator from EN; prints frequency, 10 GHz rejection, swing, quadrature error and start-up time. Any corner of signoff/pushpush.toml, any VDD, T, CODE 0 to 7, VT 0 to 1.32 V; bad arguments give a one-line error and exit 2 |
+| `make isf CORNER=tt` | the phase-noise estimate: impulse sensitivity per tank node, .noise densities, pushing and bias sensitivities |
+| `make mode CORNER=tt` | the mode bench: five seeded starts and an in-phase start, the phase each settles to |
+| `make band CORNER=tt` | the band sweep: every core code at both VT ends against every resonator code, into docs/band_sweep.csv |
+| `make test` | the pytest cases, then `signoff run signoff/pushpush.toml`, then signoff/pending |
+| `make layout`, `make extract`, `make model`, `make sweep`, `make datasheet` | not built yet (signoff/pending); they exit 2 |
+
+## Pins
+
+| pin | what it is |
+|---|---|
+| VDD, VSS | 1.08 to 1.32 V supply, ground |
+| EN | enable, static CMOS; low: every current off, IREF shunted to VSS |
+| IREF | 100 uA from a source at VDD |
+| VT | tuning voltage, 0.1 to 0.98 V (higher VT: higher frequency) |
+| B2..B0 | core code, static CMOS, shared by both cores (7: lowest band) |
+| R1..R0 | resonator code, static CMOS, from the band table |
+| OUTP, OUTN | 20 GHz differential output, DC near VDD - 0.3 V, to be AC-coupled; 20 fF a side in the benches |
+
+## Band table
+
+BAND_TABLE
+
+## Tools the project needs
+
+- ngspice (45 here) with the OSDI models of IHP SG13G2 under $PDK_ROOT/ihp-sg13g2 (PSP 103, r3_cmc).
+- Python 3.11 with numpy, scipy, matplotlib, gdstk and pytest (requirements.txt).
+- `signoff`, the project's sign-off (`signoff help`): it runs every bench at every corner of the
+  specification and judges the rows. Its last line is the verdict, and only SIGNOFF PASS is
+  signed off.
+- make, bash.
