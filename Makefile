@@ -7,7 +7,7 @@ CODE   ?= 3
 VT     ?= 0.54
 PYTHON ?= python3
 
-.PHONY: tables osc isf mode layout extract model sweep datasheet test signoff
+.PHONY: tables osc isf mode band layout extract model sweep datasheet test
 
 tables:                       # gm/ID, fT and inverter delay tables of sg13_lv at tt -> tables/
 	$(PYTHON) -m pushpush.tables tables
@@ -20,6 +20,9 @@ isf:                          # the phase-noise estimate (impulse sensitivity an
 
 mode:                         # the mode bench: six starts, the phase each settles to (R1)
 	$(PYTHON) -m pushpush.mode --corner $(CORNER)
+
+band:                         # the band sweep: every core code, both VT ends, every resonator code
+	$(PYTHON) -m pushpush.band --sweep --corner $(CORNER)
 
 layout extract model sweep datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)" >&2; exit 2

@@ -2,9 +2,10 @@
 
     python3 -m pushpush.isf [--corner tt] [--vdd V] [--temp T]
 
-Inside `signoff run` or `signoff sim` the corner comes from signoff's environment (sim.command_setup)
-and the flags do nothing. Mid band throughout: B = 3, R = B >> 1 = 1, VT = 0.54 V, iref and VDD from
-the header, 20 fF on each output, EN rising at 0.2 ns as in benches/osc.sp.
+Inside `signoff run` or `signoff sim` the corner comes from signoff's environment
+(sim.command_setup) and the flags do nothing. Mid band throughout: B = 3, R from
+spice/band_table.spice (1 at B = 3), VT = 0.54 V, iref and VDD from the header, 20 fF on each
+output, EN rising at 0.2 ns as in benches/osc.sp.
 
 ngspice has no phase-noise analysis; this estimate joins three kinds of simulation, all run here:
 
@@ -19,9 +20,11 @@ ngspice has no phase-noise analysis; this estimate joins three kinds of simulati
    ISF h(theta) is in radians of the 20 GHz output per coulomb, theta being the phase of the
    node's own core (I for IP, IN, X; Q for QP, QN, Y) from its rising differential zero crossing.
    It is fitted as h = a0 + sum_m (a_m cos m theta + b_m sin m theta), m <= M_ISF; c0 = a0 and
-   c_m = hypot(a_m, b_m). The two sizes give the linearity ratio (step per charge of the large
-   pulses over the small ones, from one fit with a free scale on the large ones). One run with
-   no pulses, read at the same instants, bounds the numerical drift (isf_drift_rad).
+   c_m = hypot(a_m, b_m). The two sizes give the linearity ratio isf_linearity: the step per
+   charge of the large pulses over the small ones' at equal phase, one scale fitted for all six
+   nodes (each with its own series; each node's alone as isf_linearity_NODE). One run with no
+   pulses, read at the same instants, bounds the numerical drift (isf_drift_rad). The pulses
+   are scheduled on the core frequency of the sensitivity run's window before its steps.
    Seeded start-up noise: osc.sp's trrandom currents, gated off at T_NOISE_OFF so that they
    do not move the phase during the readings (the draws still come from signoff's seed).
 2. RF (white) sources: .noise at K_FR frozen points of one core cycle of the pulse-free run.
@@ -52,6 +55,27 @@ ngspice has no phase-noise analysis; this estimate joins three kinds of simulati
    S_phi = S_f / FM^2 for a frequency source, S_(dphi/dt) / (2 pi FM)^2 for a phase-rate one,
    and L(1 MHz) = 10 log10(S_phi / 2), per source and in total.
 
+Prints, 'name = value' one a line: pn_1mhz_dbc, pn_white_dbc, pn_lowf_dbc, share_GROUP_dbc for
+each source group (RF_GROUPS and the low-frequency ones), pushing_mhz_per_ma (output frequency
+change per mA more in each tail, both tails), kvbvar_ghz_per_v, kgate_ghz_per_v, tail_isf_deg,
+isf_linearity, isf_drift_rad, f_ghz, and each node's harmonics isf_cM_NODE_rad_per_pc; comment
+lines ('* ') say what was read and how well.
+
+Approximations (each is the estimate's, and is why it is labelled one):
+- The ISF is read at K phases and fitted to M_ISF harmonics; each reading carries about 0.3 mrad
+  of numerical wander (isf_drift_rad bounds it), a few percent of c1.
+- Frozen points are quasi-static: each device's noise at its instantaneous bias. The bank
+  switches' inner nodes and the buffers' gates sit at their DC operating point there.
+- Stationary devices take real harmonic weights, so a device between two nodes keeps its
+  correlation only as far as its transfers to both are in phase; their m = 0 term is left out.
+- Mc is read on the full ISF at 2 f0, as if its source network did not depend on frequency.
+- One pushing for both tails, and K_gate measured on GP of core I for all four gates (the cores
+  are symmetric without mismatch). The part of a gate resistor's noise that reaches the other
+  gates through VB_VAR, and the mirror gate's noise that reaches both VBT and VB_VAR, are left
+  out of the correlations.
+- The VB_VAR and gate densities are those of the DC operating point; the tail's are the cycle
+  average of the frozen points.
+
 Every figure comes from this run's simulations; a failed simulation, a raw file that is not
 complete, a failed reading or a NaN makes the command print why and exit non-zero.
 """
@@ -59,6 +83,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -69,12 +94,13 @@ from scipy.optimize import minimize_scalar
 from pushpush import measure, sim
 
 WORKERS = 3             # ngspice processes at once (one thread each)
-CODE, VT = 3, 0.54      # mid band; the resonator code is CODE >> 1
+CODE, VT = 3, 0.54      # mid band; the resonator code from spice/band_table.spice
 NODES = ["ip", "in", "qp", "qn", "x", "y"]
 CORE_OF = {"ip": "i", "in": "i", "x": "i", "qp": "q", "qn": "q", "y": "q"}
 CORE_NODES = {"i": ("ip", "in"), "q": ("qp", "qn")}
 K = 16                  # pulses a node
-T_START = 16e-9         # first pulse: after start-up and the fast-start's end (12 ns)
+T_START = 22e-9         # first pulse: after start-up, the fast-start's end (12 ns) and the
+                        # frequency's settling after it (about 4 ns: 1 MHz left at 22 ns, tt)
 SPACING = 2.2e-9        # pulse spacing, rounded to (N + 1/K) core periods
 T_NOISE_OFF = 8e-9      # start-up noise gated off here
 PULSE = 2e-12           # triangular current pulse, base width
@@ -86,20 +112,14 @@ FM = 1e6                # offset frequency
 TSTEP = 1e-12           # transient step and maximum step
 ISIG = 5.3e-6           # start-up noise as benches/osc.sp: 4kT/300 ohm white to 1/(2 x 1 ps)
 SETTLE_TOL = 0.005      # envelope change allowed between the two 1 ns windows before T_START
-# Sensitivity run: three steps from T_START, 3 ns apart (_t_steps), each read over [t + 1 ns, t + 3 ns] against the window
-# before it; pre-step window [T_START - 2 ns, T_START].
+FREQ_TOL = 3e-5         # and frequency change (a curving drift biases the phase steps)
+# Sensitivity run: three steps from T_START, 3 ns apart (_t_steps), each read over [t + 1 ns,
+# t + 3 ns] against the window before it; the window before the first: [T_START - 2 ns, T_START].
 DI_TAIL = 30e-6         # 1% of the 3 mA tail current, sunk at X and at Y
 DV_VAR = 5e-3           # VB_VAR step, and one gate's step
 C_GATE_EST = 0.60e-12   # precharge estimates only (the step is read on the measured voltages):
 C_VBVAR_EST = 4.0e-12   #   gate island 0.49 pF MIM + varactor; VB_VAR's 4 pF filter MIM
 R_GATE = 5e3            # pp_osc's gate resistor, feeds the DC of the gate step
-
-
-def _t_steps():
-    """Instants of the sensitivity run's three steps, 3 ns apart from T_START."""
-    return (T_START, T_START + 3e-9, T_START + 6e-9)
-
-
 IDS_MC1 = "@n.xdut.xcore.xc.xmc1.nsg13_lv_nmos[ids]"
 GATES = ["xcore.xoi.gp", "xcore.xoi.gn", "xcore.xoq.gp", "xcore.xoq.gn"]
 INNER = ["xcore.xc.g1", "xcore.xc.g2", "xcore.xc.s1", "xcore.xc.s2"] + GATES
@@ -180,14 +200,20 @@ def harmonics(coef):
 def linearity_fit(theta, y, large, m):
     """Scale rho of the large pulses' step per charge against the small ones' at equal phase:
     y_k = s_k h(theta_k), s = 1 (small) or rho (large), h a series of m harmonics, in least
-    squares over h and rho. Returns rho (1 = linear)."""
-    theta, y, large = np.asarray(theta), np.asarray(y, dtype=float), np.asarray(large, bool)
-    b = _basis(theta, m)
+    squares over h and rho. theta and y may be lists of arrays, one per node, each with its own
+    h and one rho for all (pooled). Returns rho (1 = linear)."""
+    if not isinstance(theta, list):
+        theta, y = [theta], [y]
+    large = np.asarray(large, bool)
+    sets = [(_basis(th, m), np.asarray(yy, dtype=float)) for th, yy in zip(theta, y)]
 
     def cost(rho):
         s = np.where(large, rho, 1.0)
-        coef = np.linalg.lstsq(b * s[:, None], y, rcond=None)[0]
-        return float(np.sum((y - s * (b @ coef)) ** 2))
+        total = 0.0
+        for b, yy in sets:
+            coef = np.linalg.lstsq(b * s[:, None], yy, rcond=None)[0]
+            total += float(np.sum((yy - s * (b @ coef)) ** 2))
+        return total
 
     res = minimize_scalar(cost, bounds=(0.25, 4.0), method="bounded",
                           options={"xatol": 1e-6})
@@ -208,7 +234,7 @@ def tail_isf_angle_deg(coef_p, coef_n, coef_tail):
 
 def window_mean(t, v, t0, t1):
     """Time average of v over [t0, t1] (trapezoids on the samples, end points interpolated)."""
-    if t0 < t[0] or t1 > t[-1]:
+    if t0 < t[0] or t1 > t[-1] + 1e-15:
         raise ValueError(f"window {t0 * 1e9:.4g} to {t1 * 1e9:.4g} ns outside the run")
     inside = (t > t0) & (t < t1)
     tw = np.concatenate([[t0], t[inside], [t1]])
@@ -218,7 +244,7 @@ def window_mean(t, v, t0, t1):
 
 def window_frequency(t, v, t0, t1):
     """Zero-crossing frequency of v in Hz over [t0, t1] (measure.frequency_ghz on that window)."""
-    if t0 < t[0] or t1 > t[-1] * (1 + 1e-9):
+    if t0 < t[0] or t1 > t[-1] + 1e-15:
         raise ValueError(f"window {t0 * 1e9:.4g} to {t1 * 1e9:.4g} ns outside the run")
     keep = t <= t1
     f = measure.frequency_ghz(t[keep], v[keep], window_ns=(t1 - t0) * 1e9)
@@ -326,18 +352,23 @@ def read_noise(path, tag, freqs):
 # Decks
 
 def stimulus(en_dc=False):
-    """The bench's sources: the instance of pushpush as benches/osc.sp, mid band."""
-    rcode = CODE >> 1
-    bits = [(f"b{k}", (CODE >> k) & 1) for k in range(3)] + [(f"r{k}", (rcode >> k) & 1)
-                                                            for k in range(2)]
-    lines = ["XDUT vdd 0 en iref vt b0 b1 b2 r0 r1 outp outn pushpush",
-             "Vdd vdd 0 {vdd}",
-             "Iref vdd iref {iref}",
-             "Ven en 0 {vdd}" if en_dc else "Ven en 0 pwl(0 0 0.2n 0 0.22n {vdd})",
-             f"Vt vt 0 {VT}"]
-    lines += [f"V{b} {b} 0 {'{vdd}' if on else 0}" for b, on in bits]
-    lines += ["CLP outp 0 20f", "CLN outn 0 20f"]
-    return "\n".join(lines) + "\n"
+    """The bench's sources, as benches/osc.sp: mid band (CODE, VT), the resonator code from
+    spice/band_table.spice, 20 fF a side on the outputs; EN rising at 0.2 ns, or held high."""
+    return "\n".join([
+        f".param code={CODE} vt={VT}",
+        f".include {sim.ROOT}/spice/band_table.spice",
+        "XDUT vdd 0 en iref vt b0 b1 b2 r0 r1 outp outn pushpush",
+        "Vdd vdd 0 {vdd}",
+        "Iref vdd iref {iref}",
+        "Ven en 0 {vdd}" if en_dc else "Ven en 0 pwl(0 0 0.2n 0 0.22n {vdd})",
+        "Vt vt 0 {vt}",
+        "Vb0 b0 0 {vdd*(code-2*floor(code/2))}",
+        "Vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}",
+        "Vb2 b2 0 {vdd*floor(code/4)}",
+        "Vr0 r0 0 {vdd*(rcode-2*floor(rcode/2))}",
+        "Vr1 r1 0 {vdd*floor(rcode/2)}",
+        "CLP outp 0 20f",
+        "CLN outn 0 20f"]) + "\n"
 
 
 def startup_noise():
@@ -388,7 +419,6 @@ class Runner:
     def __init__(self, work):
         self.work = work
         self.pool = ThreadPoolExecutor(max_workers=WORKERS)
-        self.cpu = 0.0
 
     def submit(self, name, text):
         for ext in (".raw", ".log"):
@@ -398,11 +428,7 @@ class Runner:
         return self.pool.submit(self._run, name, text)
 
     def _run(self, name, text):
-        t0 = time.time()
-        try:
-            sim.run_deck(text, self.work, name, timeout=1800)
-        finally:
-            self.cpu += time.time() - t0
+        sim.run_deck(text, self.work, name, timeout=1800)
         return os.path.join(self.work, name)
 
 
@@ -424,31 +450,33 @@ def read_tran(base, name, tstop):
     return measure.rename_dut(measure.read_raw(base + ".raw", tag=name, tstop=tstop))
 
 
+
 # ---------------------------------------------------------------------------------------------
-# The estimate
+# The estimate, stage by stage
 
 def _tstop():
     """Stop time of the pulse runs: the last pulse's fits, down to 15 GHz at the output."""
     return T_START + K * SPACING + 1.5e-9
 
 
-def _sens_extra():
-    """The sensitivity run's steps (see the module's docstring, part 3)."""
-    t1, t2, t3 = _t_steps()
-    ramp = 10e-12
-    lines = [f"ISX xdut.x 0 pwl(0 0 {t1:.5e} 0 {t1 + ramp:.5e} {DI_TAIL:.5e})",
-             f"ISY xdut.y 0 pwl(0 0 {t1:.5e} 0 {t1 + ramp:.5e} {DI_TAIL:.5e})"]
-    # VB_VAR: precharge its filter capacitor and the four gates in 20 ps, then hold the DC
-    # (dV / 1 MOhm into the filter resistor, negligible but kept).
-    w = 20e-12
-    hold = DV_VAR / 1e6
-    qv = C_VBVAR_EST * DV_VAR
+def _t_steps():
+    """Instants of the sensitivity run's three steps, 3 ns apart from T_START."""
+    return (T_START, T_START + 3e-9, T_START + 6e-9)
+
+
+def _sens_extra(t_steps):
+    """The sensitivity run's steps (the module's docstring, part 3)."""
+    t1, t2, t3 = t_steps
+    w = 20e-12          # precharge pulses
+    lines = [f"ISX xdut.x 0 pwl(0 0 {t1:.5e} 0 {t1 + w:.5e} {DI_TAIL:.5e})",
+             f"ISY xdut.y 0 pwl(0 0 {t1:.5e} 0 {t1 + w:.5e} {DI_TAIL:.5e})"]
+    # VB_VAR: precharge its filter capacitor and the four gates, then hold the DC (dV / 1 MOhm
+    # into the filter resistor, negligible but kept).
+    qv, qg = C_VBVAR_EST * DV_VAR, C_GATE_EST * DV_VAR
     lines.append(f"ISV 0 xdut.vb_var pwl(0 0 {t2:.5e} 0 {t2 + w / 2:.5e} {2 * qv / w:.5e} "
-                 f"{t2 + w:.5e} {hold:.5e})")
-    qg = C_GATE_EST * DV_VAR
-    for k, g in enumerate(GATES):
-        lines.append(f"ISG{k} 0 xdut.{g} pwl(0 0 {t2:.5e} 0 {t2 + w / 2:.5e} {2 * qg / w:.5e} "
-                     f"{t2 + w:.5e} 0)")
+                 f"{t2 + w:.5e} {DV_VAR / 1e6:.5e})")
+    lines += [f"ISG{k} 0 xdut.{g} pwl(0 0 {t2:.5e} 0 {t2 + w / 2:.5e} {2 * qg / w:.5e} "
+              f"{t2 + w:.5e} 0)" for k, g in enumerate(GATES)]
     # One gate (GP of core I): precharge, feed dV / R_GATE through its resistor and take the
     # same current back out of VB_VAR so that VB_VAR's DC stays.
     ig = DV_VAR / R_GATE
@@ -459,13 +487,24 @@ def _sens_extra():
 
 
 def _settled(t, v, f_hz, t0):
-    """Relative change of the envelope of v between [t0 - 2 ns, t0 - 1 ns] and [t0 - 1 ns, t0]."""
+    """Relative change of the envelope of v, and of its zero-crossing frequency, between
+    [t0 - 2 ns, t0 - 1 ns] and [t0 - 1 ns, t0]."""
     tm, amp = measure.envelope(t, v, f_hz)
     a = amp[(tm >= t0 - 2e-9) & (tm < t0 - 1e-9)]
     b = amp[(tm >= t0 - 1e-9) & (tm < t0)]
     if not len(a) or not len(b):
-        return math.nan
-    return abs(b.mean() - a.mean()) / b.mean()
+        return math.nan, math.nan
+    fa = window_frequency(t, v, t0 - 2e-9, t0 - 1e-9)
+    fb = window_frequency(t, v, t0 - 1e-9, t0)
+    return abs(b.mean() - a.mean()) / b.mean(), abs(fb - fa) / fb
+
+
+def _check_settled(name, t, v, f_hz):
+    env, freq = _settled(t, v, f_hz, T_START)
+    if not (env <= SETTLE_TOL and freq <= FREQ_TOL):
+        raise IsfError(f"{name}: not settled at the first pulse: envelope {100 * env:.3g}% and "
+                       f"frequency {1e6 * freq:.3g} ppm over the last ns (allowed "
+                       f"{100 * SETTLE_TOL:.3g}% and {1e6 * FREQ_TOL:.3g} ppm)")
 
 
 def _core(raw, core):
@@ -473,8 +512,13 @@ def _core(raw, core):
     return raw[f"v({p})"] - raw[f"v({n})"]
 
 
-def _noise_values(raw, index):
-    """{vector name: density^2 at frequency index} of the onoise vectors of a noise raw file."""
+def _out(raw):
+    return raw["v(outp)"] - raw["v(outn)"]
+
+
+def _noise(work, name, freqs, index=0):
+    """{onoise vector: density^2} at freqs[index] of the noise raw file NAME."""
+    raw = read_noise(os.path.join(work, name + ".raw"), name, freqs)
     return {k: float(v[index]) ** 2 for k, v in raw.items() if k.startswith("onoise_")}
 
 
@@ -485,262 +529,288 @@ def _leaf_generators(values):
     return gens + [t for t in totals if t not in with_gens]
 
 
-def estimate(corner="tt", vdd=None, temp=None):
-    """Run every simulation and return (figures, notes): figures {name: float}, notes [text]."""
-    inside = bool(os.environ.get("SIGNOFF_HEADER"))
-    tstop, t_steps = _tstop(), _t_steps()
-    t_sens_stop = t_steps[-1] + 3e-9
-    work, head, vdd, corner = sim.command_setup("isf", corner, vdd, temp)
-    if not inside:
-        head = ".option seed=1\n" + head   # fixed seed outside signoff (signoff sets its own)
-    netlist = open(os.environ["SIGNOFF_NETLIST"]).read() if inside else \
-        open(os.path.join(sim.ROOT, "spice", "pp_couple.spice")).read()
-    tail_probe = re.search(r"^XMC1\s", netlist, re.M | re.I) is not None
-    notes = []
-    run = Runner(work)
-    t_wall = time.time()
+def _start(run, head, tail_probe):
+    """Stage 1: the pulse-free run, the sensitivity run and the .noise of the DC operating point."""
+    drift_saves = (["v(outp)", "v(outn)"] + [f"v(xdut.{n})" for n in NODES + INNER]
+                   + ["v(xdut.vb_var)"] + ([IDS_MC1] if tail_probe else []))
+    sens_saves = (["v(outp)", "v(outn)", "v(xdut.ip)", "v(xdut.in)"]
+                  + [f"v(xdut.{g})" for g in GATES] + ["v(xdut.vb_var)"])
+    t_steps = _t_steps()
+    futures = [run.submit("isf_drift", transient_deck("isf_drift", head, _tstop(), "",
+                                                      drift_saves)),
+               run.submit("isf_sens", transient_deck("isf_sens", head, t_steps[-1] + 3e-9,
+                                                     _sens_extra(t_steps), sens_saves))]
+    blocks = [noise_block("isf_lf_vbvar", "xdut.vb_var", [FM])]
+    blocks += [noise_block(f"isf_lf_g{k}", f"xdut.{g}", [FM]) for k, g in enumerate(GATES)]
+    futures.append(run.submit("isf_lf", noise_deck("lf: .noise of the DC operating point at 1 MHz",
+                                                   head, "", blocks)))
+    return futures
 
-    # --- stage 1: pulse-free run, sensitivity steps, .noise of the DC operating point
-    saves_core = ["v(outp)", "v(outn)"] + [f"v(xdut.{n})" for n in NODES]
-    drift_saves = saves_core + [f"v(xdut.{n})" for n in INNER] + ["v(xdut.vb_var)"]
-    if tail_probe:
-        drift_saves.append(IDS_MC1)
-    sens_saves = ["v(outp)", "v(outn)", "v(xdut.ip)", "v(xdut.in)"] + \
-        [f"v(xdut.{g})" for g in GATES] + ["v(xdut.vb_var)"]
-    fu_drift = run.submit("isf_drift", transient_deck("isf_drift", head, tstop, "", drift_saves))
-    fu_sens = run.submit("isf_sens", transient_deck("isf_sens", head, t_sens_stop, _sens_extra(),
-                                                    sens_saves))
-    lf_blocks = [noise_block("isf_lf_vbvar", "xdut.vb_var", [FM])]
-    lf_blocks += [noise_block(f"isf_lf_g{k}", f"xdut.{g}", [FM]) for k, g in enumerate(GATES)]
-    fu_lf = run.submit("isf_lf", noise_deck("lf: .noise of the DC operating point at 1 MHz", head,
-                                            "", lf_blocks))
 
-    # --- stage 2: the six pulse runs, scheduled on the core frequency of the sensitivity run's
-    # pre-step window (the same circuit and start-up as every run here)
-    wait([fu_sens])
-    sens = read_tran(os.path.join(work, "isf_sens"), "isf_sens", t_sens_stop)
-    t_s = sens["time"]
-    f_core = window_frequency(t_s, _core(sens, "i"), T_START - 2e-9, T_START)
-    if not 3e9 < f_core < 20e9:
-        raise IsfError(f"core frequency {f_core:.6g} Hz before T_START: no oscillation")
+def _pulse_runs(run, head, f_core):
+    """Stage 2: the six pulse runs. Returns (futures, pulse centres, charges)."""
     times = pulse_times(f_core, T_START, SPACING, K)
-    t_imp = times + PULSE / 2
     charges = np.where(np.arange(K) % 2 == 0, Q_SMALL, Q_LARGE)
-    step = times[1] - times[0]
     t_out = 1 / (2 * f_core)
     need = max(G_AFTER + G_BEFORE + N_FIT * t_out, G_AFTER + (N_FIT + 1) * t_out)
-    if step < need or t_imp[-1] + G_AFTER + (N_FIT + 2) * t_out > tstop:
-        raise IsfError(f"pulse spacing {step * 1e9:.4g} ns does not hold the fit windows "
-                       f"({need * 1e9:.4g} ns) before the stop time at {f_core / 1e9:.4g} GHz")
+    last = times[-1] + PULSE / 2 + G_AFTER + (N_FIT + 2) * t_out
+    if times[1] - times[0] < need or last > _tstop():
+        raise IsfError(f"pulse spacing {(times[1] - times[0]) * 1e9:.4g} ns does not hold the "
+                       f"fit windows ({need * 1e9:.4g} ns) before the stop time at "
+                       f"{f_core / 1e9:.4g} GHz")
     pulses = pwl_pulses(times, charges)
-    fu_isf = {}
+    futures = {}
     for n in NODES:
         p, q = CORE_NODES[CORE_OF[n]]
         name = f"isf_{n}"
-        extra = f"IPULSE 0 xdut.{n} {pulses}\n"
-        fu_isf[n] = run.submit(name, transient_deck(name, head, tstop, extra,
-                                                    ["v(outp)", "v(outn)", f"v(xdut.{p})",
-                                                     f"v(xdut.{q})"]))
-    wait([fu_drift, fu_lf] + list(fu_isf.values()))
+        futures[n] = run.submit(name, transient_deck(
+            name, head, _tstop(), f"IPULSE 0 xdut.{n} {pulses}\n",
+            ["v(outp)", "v(outn)", f"v(xdut.{p})", f"v(xdut.{q})"]))
+    return futures, times + PULSE / 2, charges
 
-    # --- the pulse-free run: validity, settling, drift bound, frozen points, tail current
-    drift = read_tran(os.path.join(work, "isf_drift"), "isf_drift", tstop)
-    t_d = drift["time"]
-    out_d = drift["v(outp)"] - drift["v(outn)"]
-    ok, reason = measure.validity(t_d, out_d, _core(drift, "i"), _core(drift, "q"), tstop)
-    if not ok:
-        raise IsfError(f"pulse-free run does not count: {reason}")
-    f_out_d = window_frequency(t_d, out_d, T_START - 2e-9, T_START)
-    settle = _settled(t_d, _core(drift, "i"), f_core, T_START)
-    if not settle <= SETTLE_TOL:
-        raise IsfError(f"envelope not settled at the first pulse: {100 * settle:.3g}% change "
-                       f"over the last ns (allowed {100 * SETTLE_TOL:.3g}%)")
-    drift_steps = np.array([read_step(t_d, out_d, ti, f_out_d) for ti in t_imp])
-    drift_bound = float(np.max(np.abs(drift_steps)))
 
-    # --- ISF per node
-    coefs, lin, steps_all, resid = {}, {}, {}, {}
+def _isf(work, t_imp, charges, f_core):
+    """ISF of every node: {node: (coefficients, linearity, steps, phases, fit residual rms)}."""
+    res = {}
     for n in NODES:
-        raw = read_tran(os.path.join(work, f"isf_{n}"), f"isf_{n}", tstop)
-        t = raw["time"]
-        out = raw["v(outp)"] - raw["v(outn)"]
-        core = _core(raw, CORE_OF[n])
-        s = _settled(t, core, f_core, T_START)
-        if not s <= SETTLE_TOL:
-            raise IsfError(f"isf_{n}: envelope not settled at the first pulse ({100 * s:.3g}%)")
+        raw = read_tran(os.path.join(work, f"isf_{n}"), f"isf_{n}", _tstop())
+        t, out, core = raw["time"], _out(raw), _core(raw, CORE_OF[n])
+        _check_settled(f"isf_{n}", t, core, f_core)
         f_out = window_frequency(t, out, T_START - 2e-9, T_START)
         theta = core_phase(measure._rising_crossings(t, core), t_imp)
         if np.any(~np.isfinite(theta)):
             raise IsfError(f"isf_{n}: no core phase at some pulse")
-        stp = np.array([read_step(t, out, ti, f_out) for ti in t_imp])
-        y = stp / charges
-        coefs[n] = fourier_fit(theta, y, M_ISF)
-        lin[n] = linearity_fit(theta, y, charges == Q_LARGE, M_LIN)
-        resid[n] = float(np.sqrt(np.mean((y - fourier_eval(coefs[n], theta)) ** 2)))
-        steps_all[n] = stp
+        steps = np.array([read_step(t, out, ti, f_out) for ti in t_imp])
+        y = steps / charges
+        coef = fourier_fit(theta, y, M_ISF)
+        rho = linearity_fit(theta, y, charges == Q_LARGE, M_LIN)
+        resid = float(np.sqrt(np.mean((y - fourier_eval(coef, theta)) ** 2)))
+        res[n] = (coef, rho, steps, theta, resid)
+    return res
 
-    def h_at(n, theta, only=None):
-        return float(fourier_eval(coefs[n], np.array([theta]), only)[0])
 
-    # --- tail current's peak against the ISF of core I
-    zi = measure._rising_crossings(t_d, _core(drift, "i"))
-    zq = measure._rising_crossings(t_d, _core(drift, "q"))
-    win = (t_d >= T_START) & (t_d <= T_START + 3e-9)
-    th_win = core_phase(zi, t_d[win])
+def _h(coefs, n, theta, only=None):
+    return float(fourier_eval(coefs[n], np.array([theta]), only)[0])
+
+
+def _tail_angle(drift, coefs, tail_probe):
+    """tail_isf_deg over three ns from T_START of the pulse-free run, and what it read."""
+    t = drift["time"]
+    win = (t >= T_START) & (t <= T_START + 3e-9)
+    theta = core_phase(measure._rising_crossings(t, _core(drift, "i")), t[win])
     if tail_probe:
-        key = [k for k in drift if "xmc1" in k and "ids" in k]
-        if not key:
-            raise IsfError("pulse-free run lacks Mc1's drain current")
-        tail_sig = drift[key[0]][win]
-        tail_what = "Mc1's channel current (ids)"
+        key = [k for k in drift if "xmc1" in k and "[ids]" in k]
+        if len(key) != 1:
+            raise IsfError("the pulse-free run lacks Mc1's drain current")
+        sig, what = drift[key[0]][win], "Mc1's channel current (ids)"
     else:
-        tail_sig = (drift["v(xcore.xc.g1)"] - drift["v(xcore.xc.s1)"])[win]
-        tail_what = "proxy: Mc1's gate-source voltage (no Mc1 instance in the netlist)"
-    good = np.isfinite(th_win)
-    coef_tail = fourier_fit(th_win[good], tail_sig[good], M_ISF)
-    tail_deg = tail_isf_angle_deg(coefs["ip"], coefs["in"], coef_tail)
-    notes.append(f"tail_isf_deg reads {tail_what} against |h_IP - h_IN|")
+        sig = (drift["v(xcore.xc.g1)"] - drift["v(xcore.xc.s1)"])[win]
+        what = "a proxy, Mc1's gate-source voltage (no XMC1 in the netlist)"
+    good = np.isfinite(theta)
+    coef = fourier_fit(theta[good], sig[good], M_ISF)
+    return tail_isf_angle_deg(coefs["ip"], coefs["in"], coef), what
 
-    # --- frozen points: one core-I cycle of the pulse-free run from T_START
+
+def _frozen_runs(run, head, drift, coefs, f_core):
+    """Stage 3: .noise at K_FR frozen points of one core-I cycle of the pulse-free run (the
+    docstring, part 2). Returns (futures, phases of core I, phases of core Q)."""
+    t = drift["time"]
+    zi = measure._rising_crossings(t, _core(drift, "i"))
+    zq = measure._rising_crossings(t, _core(drift, "q"))
     k0 = np.searchsorted(zi, T_START)
-    tz0, tz1 = zi[k0], zi[k0 + 1]
-    t_fr = tz0 + (tz1 - tz0) * np.arange(K_FR) / K_FR
+    t_fr = zi[k0] + (zi[k0 + 1] - zi[k0]) * np.arange(K_FR) / K_FR
     th_i = 2 * np.pi * np.arange(K_FR) / K_FR
     th_q = core_phase(zq, t_fr)
-    volt = {n: np.interp(t_fr, t_d, drift[f"v({n})"]) for n in NODES + INNER}
-    fr_futures = []
+    if np.any(~np.isfinite(th_q)):
+        raise IsfError("no core-Q phase at some frozen point")
+    volt = {n: np.interp(t_fr, t, drift[f"v({n})"]) for n in NODES + INNER}
+    futures = []
     for j in range(K_FR):
         th = {n: (th_i[j] if CORE_OF[n] == "i" else th_q[j]) for n in NODES}
         lines = [f"VF{n} xdut.{n} 0 dc {volt[n][j]:.9g}" for n in NODES]
         for k, n in enumerate(INNER):
             lines += [f"LFB{k} xdut.{n} nfb{k} 1", f"VFB{k} nfb{k} 0 dc {volt[n][j]:.9g}"]
-        full = " + ".join(f"({h_at(n, th[n]):.9g})*i(VF{n})" for n in NODES)
-        lines.append(f"BOA oa 0 V={full}")
-        for m in range(1, M_ISF + 1):
-            hm = " + ".join(f"({h_at(n, th[n], m):.9g})*i(VF{n})" for n in NODES)
-            lines.append(f"BOM{m} om{m} 0 V={hm}")
+        weights = [" + ".join(f"({_h(coefs, n, th[n], m):.9g})*i(VF{n})" for n in NODES)
+                   for m in [None] + list(range(1, M_ISF + 1))]
+        lines.append(f"BOA oa 0 V={weights[0]}")
+        lines += [f"BOM{m} om{m} 0 V={weights[m]}" for m in range(1, M_ISF + 1)]
         lines.append("BOT ot 0 V=i(VFx)+i(VFy)")
         blocks = [noise_block(f"isf_fr{j}_a", "oa", [f_core, 2 * f_core]),
                   noise_block(f"isf_fr{j}_l", "oa", [FM]),
                   noise_block(f"isf_fr{j}_t", "ot", [FM])]
         blocks += [noise_block(f"isf_fr{j}_m{m}", f"om{m}", [m * f_core])
                    for m in range(1, M_ISF + 1)]
-        fr_futures.append(run.submit(f"isf_fr{j}", noise_deck(f"frozen point {j} of {K_FR}",
-                                                              head, "\n".join(lines) + "\n",
-                                                              blocks)))
+        futures.append(run.submit(f"isf_fr{j}", noise_deck(
+            f"frozen point {j} of {K_FR}", head, "\n".join(lines) + "\n", blocks)))
+    return futures, th_i, th_q
 
-    # --- sensitivities (the pulse-free run is the reference at each window)
-    out_s = sens["v(outp)"] - sens["v(outn)"]
-    wins = [(T_START - 2e-9, T_START)] + [(t + 1e-9, t + 3e-9) for t in t_steps]
-    df = [window_frequency(t_s, out_s, a, b) - window_frequency(t_d, out_d, a, b)
+
+def _sensitivities(sens, drift):
+    """(pushing in Hz per A of each tail, K_vbvar and K_gate in Hz per V, a note)."""
+    t_s, t_d = sens["time"], drift["time"]
+    wins = [(T_START - 2e-9, T_START)] + [(t + 1e-9, t + 3e-9) for t in _t_steps()]
+    df = [window_frequency(t_s, _out(sens), a, b) - window_frequency(t_d, _out(drift), a, b)
           for a, b in wins]
     dv = [[window_mean(t_s, sens[f"v({g})"], a, b) - window_mean(t_d, drift[f"v({g})"], a, b)
            for g in GATES] for a, b in wins]
-    pushing = (df[1] - df[0]) / DI_TAIL                              # Hz per A, both tails
-    dv_var = np.mean(dv[2]) - np.mean(dv[1])
+    pushing = (df[1] - df[0]) / DI_TAIL
+    dv_var = float(np.mean(dv[2]) - np.mean(dv[1]))
     dv_gate = dv[3][0] - dv[2][0]
     for what, x in (("VB_VAR", dv_var), ("gate GP", dv_gate)):
         if not abs(x) > 0.2 * DV_VAR:
             raise IsfError(f"the {what} step moved the gates by {x * 1e3:.3g} mV only")
-    k_vbvar = (df[2] - df[1]) / dv_var                               # Hz per V
+    k_vbvar = (df[2] - df[1]) / dv_var
     others = sum(dv[3][k] - dv[2][k] for k in range(1, len(GATES)))
     k_gate = ((df[3] - df[2]) - k_vbvar / len(GATES) * others) / dv_gate
-    notes.append(f"sensitivity run against the pulse-free run before its steps: "
-                 f"{df[0] / 1e3:.4g} kHz; gate steps {1e3 * dv_var:.4g} mV (all), "
-                 f"{1e3 * dv_gate:.4g} mV (GP)")
+    note = (f"sensitivity run against the pulse-free run before its steps: {df[0] / 1e3:.4g} kHz; "
+            f"gate steps {1e3 * dv_var:.4g} mV (all four), {1e3 * dv_gate:.4g} mV (GP)")
+    return pushing, k_vbvar, k_gate, note
 
-    wait(fr_futures)
 
-    # --- white part
-    white = {}
+def _white(work, f_core):
+    """RF (white) part: {group: S_phi at FM in rad^2/Hz} from the frozen points."""
+    s = {}
     for j in range(K_FR):
-        raw_a = read_noise(os.path.join(work, f"isf_fr{j}_a.raw"), f"isf_fr{j}_a",
-                           [f_core, 2 * f_core])
-        ra, ra2 = _noise_values(raw_a, 0), _noise_values(raw_a, 1)
-        rm = {m: _noise_values(read_noise(os.path.join(work, f"isf_fr{j}_m{m}.raw"),
-                                          f"isf_fr{j}_m{m}", [m * f_core]), 0)
-              for m in range(1, M_ISF + 1)}
-        totals, _ = device_totals(list(ra))
-        for name in totals:
-            g = group_of(name, RF_GROUPS)
-            if g[2] == "full_f0":
-                val = ra[name]
-            elif g[2] == "full_2f0":
-                val = ra2[name]
+        pa = [_noise(work, f"isf_fr{j}_a", [f_core, 2 * f_core], i) for i in (0, 1)]
+        pm = {m: _noise(work, f"isf_fr{j}_m{m}", [m * f_core]) for m in range(1, M_ISF + 1)}
+        for name in device_totals(list(pa[0]))[0]:
+            group, _, how = group_of(name, RF_GROUPS)
+            if how == "full_f0":
+                val = pa[0][name]
+            elif how == "full_2f0":
+                val = pa[1][name]
             else:
-                val = sum(rm[m].get(name, 0.0) for m in rm)
-            white[g[0]] = white.get(g[0], 0.0) + val / K_FR
-    s_phi = {f"{g}": v / (2 * np.pi * FM) ** 2 for g, v in white.items()}
+                val = sum(pm[m].get(name, 0.0) for m in pm)
+            s[group] = s.get(group, 0.0) + val / K_FR
+    return {g: v / (2 * np.pi * FM) ** 2 for g, v in s.items()}
 
-    # --- low-frequency part
+
+def _lowf(work, coefs, th_i, th_q, pushing, k_vbvar, k_gate):
+    """Low-frequency part: {group: S_phi at FM in rad^2/Hz} (the docstring, part 3)."""
     amp_tail, amp_pair = {}, {}
     for j in range(K_FR):
-        rt = _noise_values(read_noise(os.path.join(work, f"isf_fr{j}_t.raw"), f"isf_fr{j}_t",
-                                      [FM]), 0)
-        for name in _leaf_generators(rt):
+        th = {n: (th_i[j] if CORE_OF[n] == "i" else th_q[j]) for n in NODES}
+        pt = _noise(work, f"isf_fr{j}_t", [FM])
+        for name in _leaf_generators(pt):
             g = group_of(name, TAIL_GROUPS)
             if g is not None:
-                amp_tail.setdefault((g[0], name), []).append(math.sqrt(rt[name]))
-        rl = _noise_values(read_noise(os.path.join(work, f"isf_fr{j}_l.raw"), f"isf_fr{j}_l",
-                                      [FM]), 0)
-        th = {n: (th_i[j] if CORE_OF[n] == "i" else th_q[j]) for n in NODES}
-        for name in _leaf_generators(rl):
-            if "_flicker" not in name:
-                continue
-            for dev, (dn, sn) in PAIR_DEVICES.items():
-                if dev in name:
-                    sign = math.copysign(1.0, h_at(sn, th[sn]) - h_at(dn, th[dn]))
-                    amp_pair.setdefault(name, []).append(sign * math.sqrt(rl[name]))
-    s_tail = {}
+                amp_tail.setdefault((g[0], name), []).append(math.sqrt(pt[name]))
+        pl = _noise(work, f"isf_fr{j}_l", [FM])
+        for name in _leaf_generators(pl):
+            dev = [d for d in PAIR_DEVICES if d in name]
+            if "_flicker" in name and dev:
+                drain, source = PAIR_DEVICES[dev[0]]
+                sign = math.copysign(1.0, _h(coefs, source, th[source])
+                                     - _h(coefs, drain, th[drain]))
+                amp_pair.setdefault(name, []).append(sign * math.sqrt(pl[name]))
+    s = {}
     for (g, name), a in amp_tail.items():
         if len(a) != K_FR:
             raise IsfError(f"{name} missing at some frozen point")
-        s_tail[g] = s_tail.get(g, 0.0) + np.mean(a) ** 2
-    for g, v in s_tail.items():
-        s_phi[g] = (pushing / 2) ** 2 * v / FM ** 2
-    s_phi["pair_flicker"] = sum(np.mean(a) ** 2 for a in amp_pair.values()) / (2 * np.pi * FM) ** 2
-
-    rv = _noise_values(read_noise(os.path.join(work, "isf_lf_vbvar.raw"), "isf_lf_vbvar", [FM]), 0)
-    gate_res = r"xdut\.xcore\.xo[iq]\.xrg[pn]\."
-    totals, _ = device_totals(list(rv))
-    s_vbvar = sum(rv[n] for n in totals if not re.search(gate_res, n))
-    s_phi["vbvar"] = k_vbvar ** 2 * s_vbvar / FM ** 2
+        s[g] = s.get(g, 0.0) + (pushing / 2) ** 2 * np.mean(a) ** 2 / FM ** 2
+    s["pair_flicker"] = sum(np.mean(a) ** 2 for a in amp_pair.values()) / (2 * np.pi * FM) ** 2
+    pv = _noise(work, "isf_lf_vbvar", [FM])
+    own = r"xdut\.xcore\.xo[iq]\.xrg[pn]\."
+    s["vbvar"] = k_vbvar ** 2 * sum(pv[n] for n in device_totals(list(pv))[0]
+                                    if not re.search(own, n)) / FM ** 2
     s_gates = 0.0
     for k, g in enumerate(GATES):
-        rg = _noise_values(read_noise(os.path.join(work, f"isf_lf_g{k}.raw"), f"isf_lf_g{k}",
-                                      [FM]), 0)
-        own = g.replace(".gp", ".xrgp.").replace(".gn", ".xrgn.")
-        mine = [n for n in device_totals(list(rg))[0] if f"xdut.{own}" in n]
+        pg = _noise(work, f"isf_lf_g{k}", [FM])
+        res = f"xdut.{g.rsplit('.', 1)[0]}.xr{g.rsplit('.', 1)[1]}."     # xcore.xoi.gp -> .xrgp.
+        mine = [n for n in device_totals(list(pg))[0] if res in n]
         if len(mine) != 1:
-            raise IsfError(f"no single noise total of the gate resistor of {g}: {mine}")
-        s_gates += rg[mine[0]]
-    s_phi["gates"] = k_gate ** 2 * s_gates / FM ** 2
+            raise IsfError(f"no single noise total of the resistor of {g}: {mine}")
+        s_gates += pg[mine[0]]
+    s["gates"] = k_gate ** 2 * s_gates / FM ** 2
+    return s
 
-    white_names = sorted({g[0] for g in RF_GROUPS})
-    lowf_names = ["vbt", "rs", "mc_flicker", "pair_flicker", "vbvar", "gates"]
-    s_white = sum(s_phi.get(g, 0.0) for g in white_names)
-    s_lowf = sum(s_phi.get(g, 0.0) for g in lowf_names)
+
+def estimate(corner="tt", vdd=None, temp=None):
+    """Run every simulation and return (figures, notes): figures {name: float}, notes [text]."""
+    inside = bool(os.environ.get("SIGNOFF_HEADER"))
+    work, head, vdd, corner = sim.command_setup("isf", corner, vdd, temp)
+    if not inside:
+        head = ".option seed=1\n" + head   # a fixed seed outside signoff (signoff sets its own)
+    netlist = open(os.environ["SIGNOFF_NETLIST"]).read() if inside else \
+        open(os.path.join(sim.ROOT, "spice", "pp_couple.spice")).read()
+    tail_probe = re.search(r"^XMC1\s", netlist, re.M | re.I) is not None
+    run = Runner(work)
+    t0 = time.time()
+    try:
+        fig, notes = _estimate(run, work, head, tail_probe)
+    finally:
+        run.pool.shutdown(wait=True, cancel_futures=True)   # after a failure no queued deck runs
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    notes.append(f"run time: wall {time.time() - t0:.0f} s, ngspice "
+                 f"{(cpu.ru_utime + cpu.ru_stime) / 60:.1f} CPU-min ({WORKERS} workers), "
+                 f"corner {corner}, VDD {vdd:g} V")
+    return fig, notes
+
+
+def _estimate(run, work, head, tail_probe):
+    notes = []
+    fu_drift, fu_sens, fu_lf = _start(run, head, tail_probe)
+    # the pulses are scheduled on the core frequency of the sensitivity run's pre-step window
+    # (the same circuit and start-up as every run here)
+    wait([fu_sens])
+    sens = read_tran(os.path.join(work, "isf_sens"), "isf_sens", _t_steps()[-1] + 3e-9)
+    f_core = window_frequency(sens["time"], _core(sens, "i"), T_START - 2e-9, T_START)
+    if not 3e9 < f_core < 20e9:
+        raise IsfError(f"core frequency {f_core:.6g} Hz before the first pulse: no oscillation")
+    fu_isf, t_imp, charges = _pulse_runs(run, head, f_core)
+    wait([fu_drift, fu_lf] + list(fu_isf.values()))
+
+    drift = read_tran(os.path.join(work, "isf_drift"), "isf_drift", _tstop())
+    t_d, out_d = drift["time"], _out(drift)
+    ok, reason = measure.validity(t_d, out_d, _core(drift, "i"), _core(drift, "q"), _tstop())
+    if not ok:
+        raise IsfError(f"the pulse-free run does not count: {reason}")
+    _check_settled("isf_drift", t_d, _core(drift, "i"), f_core)
+    f_out = window_frequency(t_d, out_d, T_START - 2e-9, T_START)
+    drift_steps = np.array([read_step(t_d, out_d, ti, f_out) for ti in t_imp])
+
+    res = _isf(work, t_imp, charges, f_core)
+    coefs = {n: r[0] for n, r in res.items()}
+    fu_fr, th_i, th_q = _frozen_runs(run, head, drift, coefs, f_core)
+    tail_deg, tail_what = _tail_angle(drift, coefs, tail_probe)
+    pushing, k_vbvar, k_gate, note = _sensitivities(sens, drift)
+    notes += [f"tail_isf_deg reads {tail_what} against |h_IP - h_IN|", note]
+    wait(fu_fr)
+    s_phi = _white(work, f_core)
+    s_phi.update(_lowf(work, coefs, th_i, th_q, pushing, k_vbvar, k_gate))
+
+    white = sorted({g[0] for g in RF_GROUPS})
+    lowf = ["vbt", "rs", "mc_flicker", "pair_flicker", "vbvar", "gates"]
+    s_white = sum(s_phi.get(g, 0.0) for g in white)
+    s_lowf = sum(s_phi.get(g, 0.0) for g in lowf)
     fig = {"pn_1mhz_dbc": dbc(s_white + s_lowf), "pn_white_dbc": dbc(s_white),
            "pn_lowf_dbc": dbc(s_lowf)}
-    for g in white_names + lowf_names:
-        if g == "other_rf" and not s_phi.get(g):
-            continue        # no device outside the named groups
-        fig[f"share_{g}_dbc"] = dbc(s_phi.get(g, 0.0))
+    for g in white + lowf:
+        if g != "other_rf" or s_phi.get(g):     # other_rf: devices outside the named groups
+            fig[f"share_{g}_dbc"] = dbc(s_phi.get(g, 0.0))
+    lin = {n: r[1] for n, r in res.items()}
     fig.update({"pushing_mhz_per_ma": pushing * 1e-9, "kvbvar_ghz_per_v": k_vbvar * 1e-9,
                 "kgate_ghz_per_v": k_gate * 1e-9, "tail_isf_deg": tail_deg,
-                "isf_linearity": max(lin.values(), key=lambda r: abs(r - 1)),
-                "isf_drift_rad": drift_bound, "f_ghz": f_out_d * 1e-9})
+                "isf_linearity": linearity_fit([r[3] for r in res.values()],
+                                               [r[2] / charges * 1e-12 for r in res.values()],
+                                               charges == Q_LARGE, M_LIN),
+                "isf_drift_rad": float(np.max(np.abs(drift_steps))), "f_ghz": f_out * 1e-9})
     for n in NODES:
         c = harmonics(coefs[n]) * 1e-12
-        for m in range(M_ISF + 1):
-            fig[f"isf_c{m}_{n}_rad_per_pc"] = c[m]
+        fig.update({f"isf_c{m}_{n}_rad_per_pc": c[m] for m in range(M_ISF + 1)})
         fig[f"isf_linearity_{n}"] = lin[n]
-    rms_step = float(np.sqrt(np.mean(np.concatenate(list(steps_all.values())) ** 2)))
-    notes.append(f"pulse steps rms {rms_step:.4g} rad against the drift bound {drift_bound:.3g} "
-                 f"rad; fit residual rms (rad/pC): "
-                 + ", ".join(f"{n} {resid[n] * 1e-12:.3g}" for n in NODES))
-    notes.append(f"wall {time.time() - t_wall:.0f} s, ngspice {run.cpu / 60:.1f} CPU-min "
-                 f"({WORKERS} workers), corner {corner}, VDD {vdd:g} V")
+
+    # checks of the method, printed as notes
+    lin_se = float(np.std(list(lin.values()), ddof=1) / math.sqrt(len(lin)))
+    c0_push = -(coefs["x"][0] + coefs["y"][0]) / (2 * np.pi)
+    rms = float(np.sqrt(np.mean(np.concatenate([r[2] for r in res.values()]) ** 2)))
+    notes += [f"pulse steps rms {rms:.4g} rad against the drift bound {fig['isf_drift_rad']:.3g} "
+              f"rad; ISF fit residual rms (rad/pC): "
+              + ", ".join(f"{n} {r[4] * 1e-12:.3g}" for n, r in res.items()),
+              f"isf_linearity is one ratio for the six nodes; the spread of the nodes' own "
+              f"(isf_linearity_NODE) gives it a standard error of {lin_se:.3g}",
+              f"pushing from the ISF's c0 at X and Y: {c0_push * 1e-9:.4g} MHz/mA (the step "
+              f"reads {pushing * 1e-9:.4g})"]
     return fig, notes
 
 
@@ -755,10 +825,10 @@ def main(argv=None):
     except (IsfError, sim.SimError, measure.RawError, ValueError, KeyError, OSError) as e:
         print(f"* isf: no figures: {type(e).__name__}: {e}")
         return 1
-    bad = [k for k, v in fig.items() if not math.isfinite(v)]
     print("* pn_1mhz_dbc is an estimate: impulse sensitivity function and .noise densities")
     for line in notes:
         print(f"* {line}")
+    bad = [k for k, v in fig.items() if not math.isfinite(v)]
     if bad:
         print(f"* isf: no figures: not finite: {', '.join(bad)}")
         return 1

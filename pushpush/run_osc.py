@@ -5,13 +5,13 @@ python3 -m pushpush.run_osc CORNER VDD T CODE VT
     CORNER  a corner of signoff/pushpush.limits.toml (its process, res/cap/hbt and iref)
     VDD     supply in V, T temperature in C (they replace the corner's own)
     CODE    core bank code, an integer 0 to 7 (7 = lowest band); the resonator code follows
-            it by the deck's own rule, rcode = floor(code / 2)
+            it by the band table (spice/band_table.spice, included by the deck)
     VT      tuning voltage, 0 to 1.32 V
 
-The deck is benches/osc.sp itself: its title line gives way to a title, sim.header (models,
-options, .temp, vdd, iref) and the leaf blocks, so that its own includes of the upper levels
-resolve from the project root (sim.workdir's .spiceinit); `.param code=CODE vt=VT` follows its
-own .param line (ngspice keeps the last definition). It runs in build/osc/; osc.raw is read
+The deck is benches/osc.sp itself (sim.osc_deck): its title line gives way to a title,
+sim.header (models, options, .temp, vdd, iref) and the leaf blocks, so that its own includes of
+the upper levels resolve from the project root (sim.workdir's .spiceinit); `.param code=CODE
+vt=VT` follows its own lines (ngspice keeps the last definition). It runs in build/osc/; osc.raw is read
 with its tag and stop time and measured as the osc bench measures it (measure.osc_figures):
 frequency, 10 GHz rejection, swing, quadrature error, start-up time, power, and whether the run
 counts (R7), with the reason. Bad arguments: one line on stderr, exit 2, nothing simulated.
@@ -65,23 +65,13 @@ def parse(argv):
     return corner, vdd, temp, int(code), vt
 
 
-def osc_deck(osc_text, corner, vdd, temp, code, vt):
-    """benches/osc.sp with its title replaced by a title, the corner header and the leaf blocks,
-    and .param code and vt set after its own .param line."""
-    lines = osc_text.splitlines()
-    leaves = "\n".join(f".include {sim.ROOT}/spice/{b}.spice" for b in sim.LEAVES)
-    out = [f"osc: whole oscillator from EN, corner {corner}, VDD {vdd:g} V, T {temp:g} C, "
-           f"code {code}, VT {vt:g} V",
-           sim.header(corner, vdd, temp).rstrip("\n"), leaves]
-    placed = 0
-    for line in lines[1:]:
-        out.append(line)
-        if re.match(r"^\.param\s+code=", line, re.I):
-            out.append(f".param code={code} vt={vt!r}")
-            placed += 1
-    if placed != 1:
-        raise ValueError(f"{DECK}: expected one '.param code=' line, found {placed}")
-    return "\n".join(out) + "\n"
+def osc_deck(corner, vdd, temp, code, vt):
+    """benches/osc.sp at this corner, supply and temperature, with CODE and VT (sim.osc_deck)."""
+    head = sim.header(corner, vdd, temp) + "\n".join(
+        f".include {sim.ROOT}/spice/{b}.spice" for b in sim.LEAVES) + "\n"
+    title = (f"osc: whole oscillator from EN, corner {corner}, VDD {vdd:g} V, T {temp:g} C, "
+             f"code {code}, VT {vt:g} V")
+    return sim.osc_deck(head, code, vt, title=title)
 
 
 def main(argv=None):
@@ -94,7 +84,7 @@ def main(argv=None):
     raw_path = os.path.join(work, "osc.raw")
     if os.path.exists(raw_path):
         os.remove(raw_path)
-    deck = osc_deck(open(DECK).read(), corner, vdd, temp, code, vt)
+    deck = osc_deck(corner, vdd, temp, code, vt)
     start = time.time()
     try:
         sim.run_deck(deck, work, "osc")
@@ -104,7 +94,7 @@ def main(argv=None):
         print(f"* osc: no figures: {e}")
         return 1
     print(f"* osc: corner {corner}, VDD {vdd:g} V, T {temp:g} C, code {code} "
-          f"(resonator code {code // 2}), VT {vt:g} V; {time.time() - start:.0f} s")
+          f"(resonator code from spice/band_table.spice), VT {vt:g} V; {time.time() - start:.0f} s")
     measure.print_figures(d)
     return 0
 

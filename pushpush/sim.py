@@ -112,3 +112,15 @@ def command_setup(name, corner="tt", vdd=None, temp=None, upper=True):
     d = workdir(name)
     leaves = "\n".join(f".include {ROOT}/spice/{b}.spice" for b in LEAVES) + "\n"
     return d, header(corner, vdd, temp) + leaves + upper, vdd, corner
+
+
+def osc_deck(head, code, vt, rcode=None, title=None):
+    """benches/osc.sp with HEAD (models, options, leaf blocks) after its title line and CODE, VT
+    (and the resonator code RCODE, else the band table's) set after its own lines: ngspice keeps
+    the last .param of a name."""
+    lines = open(os.path.join(ROOT, "benches", "osc.sp")).read().splitlines()
+    body = "\n".join(lines[1:]).rstrip()
+    if not body.endswith("\n.end"):
+        raise SimError("benches/osc.sp does not end with .end")
+    over = f".param code={code} vt={vt}\n" + (f".param rcode={rcode}\n" if rcode is not None else "")
+    return f"{title or lines[0]}\n{head}{body[:-len('.end')]}{over}.end\n"

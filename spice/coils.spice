@@ -15,11 +15,11 @@ L2 CT n2 0.5n
 R2 n2 B 2.05
 .ends coil_tank
 
-* coil_res: 217 pH differential. From the X/Y budget (docs/notes/tank-budget.md): an AC of X - Y
-* with the k = 0.9 coupling caps puts the resonance of R = 0 at 21.8 GHz and of R = 3 at 17.3 GHz
-* with 217 pH, the band's 2f below its top, where the lock holds (band table, README).
-* R = 2 pi 20.5 GHz 217 pH / 7.9 = 3.54 ohm.
+* coil_res: 150 pH differential. From the X/Y budget (docs/notes/tank-budget.md): an AC of X - Y
+* with the coupling pair of 168 um and its 1.94 pF caps puts the resonance of R = 0 near 22 GHz
+* and of R = 3 near 18.5 GHz with 150 pH, at or below each code's 2f, where the lock holds (band
+* table, README). R = 2 pi 20.5 GHz 150 pH / 7.9 = 2.45 ohm.
 .subckt coil_res A B
-L1 A n1 0.217n
-R1 n1 B 3.54
+L1 A n1 0.15n
+R1 n1 B 2.45
 .ends coil_res

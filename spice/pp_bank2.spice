@@ -4,12 +4,12 @@
 *   R0, R1  resonator code bits, static CMOS (VDD = on = lower resonance)
 * The same units, bias scheme and mid level as pp_bank3; sizing tables/nmos_L0.13.csv.
 .subckt pp_bank2 X Y R0 R1 VDD VSS
-* Unit: 8.5 x 8.5 um MIMs (108 fF a side), switch 48 um (Ron 15 ohm, unit Q = 24 at 20 GHz).
-* One unit is about 80 fF a side on against off: three steps take the X/Y resonance from
-* 23.3 to 18 GHz (architecture: X/Y budget, docs/notes/tank-budget.md).
-XU0 X Y R0 RB0 VSS pp_bank_unit wc=8.5u ws=48u ngs=16
-XU1A X Y R1 RB1 VSS pp_bank_unit wc=8.5u ws=48u ngs=16
-XU1B X Y R1 RB1 VSS pp_bank_unit wc=8.5u ws=48u ngs=16
+* Unit: 11 x 11 um MIMs (180 fF a side), switch 78 um (Ron 9 ohm, unit Q = 24 at 20 GHz).
+* One unit is about 140 fF a side on against off: three steps take the X/Y resonance from
+* 22 to 17.3 GHz with coil_res (architecture: X/Y budget, docs/notes/tank-budget.md).
+XU0 X Y R0 RB0 VSS pp_bank_unit wc=11u ws=78u ngs=26
+XU1A X Y R1 RB1 VSS pp_bank_unit wc=11u ws=78u ngs=26
+XU1B X Y R1 RB1 VSS pp_bank_unit wc=11u ws=78u ngs=26
 * Mid level VM = VDD/2 as in pp_bank3.
 XRM1 VDD VM VSS rppd w=0.5u l=114u
 XRM2 VM VSS VSS rppd w=0.5u l=114u

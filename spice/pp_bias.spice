@@ -45,13 +45,13 @@ XMPD PG PG VDD VDD sg13_lv_pmos w=16u l=0.26u ng=8
 * PG pulled to VDD while disabled, so that every PMOS copy is off.
 XMPGU PG EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
-* --- tail bias VB0: MPR copies 1 mA (5 x MPD) into MRT, ten 2.8 um fingers of Mc at its
-* 35.7 uA/um, so Mc's 30 fingers carry 3 mA. MRT's source network replicates Mc's
+* --- tail bias VB0: MPR copies 1 mA (5 x MPD) into MRT, twenty 2.8 um fingers of Mc at its
+* 17.9 uA/um, so Mc's 60 fingers carry 3 mA. MRT's source network replicates Mc's
 * Rs = 40 ohm x 3 = 120 ohm: 85 ohm of rsil and the 35 ohm of the enable switch MRTEN
 * (20 um at VGS = 1.2 V, Ron W = 0.71 kOhm um). At 1 mA VB0 is a 245 ohm source
 * (1/gm + Rs), so C_F (5 pF) settles to 0.1% in 7 x 1.2 ns during FS.
 XMPR VB0 PG VDD VDD sg13_lv_pmos w=80u l=0.26u ng=40
-XMRT VB0 VB0 SRT VSS sg13_lv_nmos w=28u l=0.13u ng=10
+XMRT VB0 VB0 SRT VSS sg13_lv_nmos w=56u l=0.13u ng=20
 XRSRT SRT SRTS VSS rsil w=4u l=43u
 XMRTEN SRTS EN VSS VSS sg13_lv_nmos w=20u l=0.13u ng=10
 * VBT filter: 1 MOhm (rhigh, 1.49 kOhm/sq, 670 sq) and 5 pF (57.7 um square MIM). Its thermal

@@ -168,3 +168,11 @@ def test_noise_raw_with_repeated_names_is_read_and_checked(tmp_path):
         isf.read_noise(str(short), "case", [1e6])
     with pytest.raises(RawError):
         isf.read_noise(str(tmp_path / "missing.raw"), "case", [1e6])
+
+
+def test_pooled_linearity_fit_over_several_nodes():
+    theta = [spread_phases(16, seed) for seed in (1, 2, 3)]
+    large = np.arange(16) % 2 == 1
+    y = [synthetic_isf(th + k) * (1 + 0.5 * k) * np.where(large, 0.97, 1.0)
+         for k, th in enumerate(theta)]
+    assert isf.linearity_fit(theta, y, large, 3) == pytest.approx(0.97, abs=2e-3)

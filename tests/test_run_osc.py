@@ -51,9 +51,10 @@ def test_every_corner_of_the_limits_file_is_accepted():
 
 
 def test_the_deck_sets_code_and_vt_after_its_own_param_line():
-    deck = run_osc.osc_deck(open(run_osc.DECK).read(), "tt", 1.2, 27.0, 7, 0.98)
+    deck = run_osc.osc_deck("tt", 1.2, 27.0, 7, 0.98)
     lines = deck.splitlines()
-    own = next(k for k, l in enumerate(lines) if l.startswith(".param code="))
-    assert lines[own + 1] == ".param code=7 vt=0.98"
+    codes = [k for k, l in enumerate(lines) if l.startswith(".param code=")]
+    assert len(codes) == 2 and lines[codes[-1]] == ".param code=7 vt=0.98"
+    assert lines[codes[-1] + 1] == ".end"
     assert lines[0].startswith("osc:") and lines[1].startswith(".lib ")
     assert ".temp 27.0" in lines and any(l.startswith(".param vdd=1.2 ") for l in lines)

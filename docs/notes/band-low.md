@@ -1,0 +1,15 @@
+# The band's low end does not lock
+
+- **What failed:** the band sweep at tt (`make band`, docs/band_sweep.csv, 2026-12-21): codes 5, 6
+  and 7 at VT = 0.1 V (2f below about 19 GHz) give no valid run with any resonator code: either
+  the cores lock with X = Y (output below 3 mV) or the output decays through the run (not
+  settled); codes 0 to 4 and 5 to 7 at VT = 0.98 V lock with 250 to 590 mV.
+- **Cause:** at the band's low end the tank's Rp is lowest (Q rises with f), the core swing is
+  0.53 V a side against 0.65 V at mid band, and the 2f that X carries falls faster than the swing;
+  the coupling pair's -(gm k)/2 then no longer holds the antiphase mode against the pair sources'
+  loading of X (about 19 mS differential).
+- **Attempts:** 1. k = 0.6 -> 0.9 (docs/notes/coupling-strength.md): B = 7, VT = 0.1 V went from
+  in phase to quadrature with a decaying output; 2. resonator code 0 to 3 at each low-end point
+  (the band sweep): none holds; 3. Mc twice as wide (168 um): quadrature, output still decaying
+  (353 mV at 18 ns with R = 2, 171 mV with R = 3, not settled).
+- **Fix:** none yet: band_low stays pending with no valid frequency at code 7, VT = 0.1 V.
