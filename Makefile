@@ -27,7 +27,8 @@ band:                         # the band sweep: every core code, both VT ends, e
 layout extract model sweep datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)" >&2; exit 2
 
-test:                         # the project's tests, then the sign-off run (CI's command)
+test:                         # the project's tests, the sign-off run, bench times, the pending list
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/pushpush.toml
+	@echo "--- bench run times (R6)"; $(PYTHON) -m pushpush.runtimes
 	@echo "--- signoff/pending"; cat signoff/pending

@@ -45,7 +45,8 @@ def run(points, workers=WORKERS):
 
 
 def line(r):
-    return (f"code={r['code']} vt={r['vt']} rcode={r['rcode']}: f {r['f_ghz']:.4g} GHz, "
+    rcode = "from the band table" if r["rcode"] is None else r["rcode"]
+    return (f"code={r['code']} vt={r['vt']} rcode={rcode}: f {r['f_ghz']:.4g} GHz, "
             f"swing {r['swing_mv']:.4g} mV, rej {r['rej_db']:.4g} dB, quad {r['quad_deg']:.4g} deg, "
             f"{r['reason']}")
 

@@ -10,7 +10,8 @@ output, EN rising at 0.2 ns as in benches/osc.sp.
 ngspice has no phase-noise analysis; this estimate joins three kinds of simulation, all run here:
 
 1. Impulse sensitivity function (ISF), one transient per tank node IP, IN, QP, QN, X, Y. From
-   T_START (the envelope checked settled) K = 16 current pulses of 2 ps, alternately Q_SMALL and
+   the first whole ns in T_FIRST at which the pulse-free run has settled (envelope and frequency)
+   K = 16 current pulses of 2 ps, alternately Q_SMALL and
    Q_LARGE, are spaced by an integer number of core periods plus 1/K of one, so that they fall
    at K phases spread over the 10 GHz core's cycle. Each phase step is read on OUTP - OUTN with
    measure.phase_step (straight-line fits of zero-crossing times before and after the pulse,
@@ -23,8 +24,8 @@ ngspice has no phase-noise analysis; this estimate joins three kinds of simulati
    c_m = hypot(a_m, b_m). The two sizes give the linearity ratio isf_linearity: the step per
    charge of the large pulses over the small ones' at equal phase, one scale fitted for all six
    nodes (each with its own series; each node's alone as isf_linearity_NODE). One run with no
-   pulses, read at the same instants, bounds the numerical drift (isf_drift_rad). The pulses
-   are scheduled on the core frequency of the sensitivity run's window before its steps.
+   pulses, read at the same instants, bounds the numerical drift (isf_drift_rad); it runs first,
+   and its core frequency before the first pulse schedules the pulses.
    Seeded start-up noise: osc.sp's trrandom currents, gated off at T_NOISE_OFF so that they
    do not move the phase during the readings (the draws still come from signoff's seed).
 2. RF (white) sources: .noise at K_FR frozen points of one core cycle of the pulse-free run.
@@ -39,7 +40,7 @@ ngspice has no phase-noise analysis; this estimate joins three kinds of simulati
    taken as stationary and read on each harmonic's weights alone at its own frequency m f0,
    m = 1..M_ISF: sum_m c_m^2 / 2 S(m f0). The m = 0 (baseband) term of those is left to part 3.
 3. Low-frequency sources at FM = 1 MHz, weighted by sensitivities measured in one transient
-   with steps after T_START, each against the pulse-free run at the same windows (the bias
+   with steps from SENS_START, each against the pulse-free run at the same windows (the bias
    settling cancels): a 1% step of both tail currents (current sinks at X and Y: pushing), a
    VB_VAR step (all four varactor gates, precharged) and a step of one gate (GP of core I, the
    DC fed through its resistor and taken back from VB_VAR). The frequency is read against the
@@ -99,8 +100,9 @@ NODES = ["ip", "in", "qp", "qn", "x", "y"]
 CORE_OF = {"ip": "i", "in": "i", "x": "i", "qp": "q", "qn": "q", "y": "q"}
 CORE_NODES = {"i": ("ip", "in"), "q": ("qp", "qn")}
 K = 16                  # pulses a node
-T_START = 22e-9         # first pulse: after start-up, the fast-start's end (12 ns) and the
-                        # frequency's settling after it (about 4 ns: 1 MHz left at 22 ns, tt)
+T_FIRST = (20e-9, 34e-9)  # first pulse: the first whole ns in this span at which the pulse-free
+                        # run has settled (start-up, quadrature pull-in, the fast-start's end at
+                        # 12 ns and the frequency's settling after it: 22 ns at tt, 30 at ss_hot)
 SPACING = 2.2e-9        # pulse spacing, rounded to (N + 1/K) core periods
 T_NOISE_OFF = 8e-9      # start-up noise gated off here
 PULSE = 2e-12           # triangular current pulse, base width
@@ -111,10 +113,12 @@ K_FR = 16               # frozen points of the cycle for the RF .noise
 FM = 1e6                # offset frequency
 TSTEP = 1e-12           # transient step and maximum step
 ISIG = 5.3e-6           # start-up noise as benches/osc.sp: 4kT/300 ohm white to 1/(2 x 1 ps)
-SETTLE_TOL = 0.005      # envelope change allowed between the two 1 ns windows before T_START
+SETTLE_TOL = 0.005      # envelope change allowed between the two 1 ns windows before it
 FREQ_TOL = 3e-5         # and frequency change (a curving drift biases the phase steps)
-# Sensitivity run: three steps from T_START, 3 ns apart (_t_steps), each read over [t + 1 ns,
-# t + 3 ns] against the window before it; the window before the first: [T_START - 2 ns, T_START].
+# Sensitivity run: three steps from SENS_START, 3 ns apart (_t_steps), each read over [t + 1 ns,
+# t + 3 ns] against the window before it, [SENS_START - 2 ns, SENS_START] before the first. It is
+# read against the pulse-free run at the same windows, so it need not wait for the settling.
+SENS_START = 16e-9
 DI_TAIL = 30e-6         # 1% of the 3 mA tail current, sunk at X and at Y
 DV_VAR = 5e-3           # VB_VAR step, and one gate's step
 C_GATE_EST = 0.60e-12   # precharge estimates only (the step is read on the measured voltages):
@@ -232,10 +236,14 @@ def tail_isf_angle_deg(coef_p, coef_n, coef_tail):
     return 90.0 if d == -90.0 else d
 
 
-def window_mean(t, v, t0, t1):
-    """Time average of v over [t0, t1] (trapezoids on the samples, end points interpolated)."""
+def window_mean(t, v, t0, t1, f_hz=None):
+    """Time average of v over [t0, t1] (trapezoids on the samples, end points interpolated);
+    with f_hz, over the whole periods of f_hz that end the window, so that a swing at f_hz
+    and its harmonics leaves no part-period residue in the mean."""
     if t0 < t[0] or t1 > t[-1] + 1e-15:
         raise ValueError(f"window {t0 * 1e9:.4g} to {t1 * 1e9:.4g} ns outside the run")
+    if f_hz is not None:
+        t0 = t1 - math.floor((t1 - t0) * f_hz + 1e-9) / f_hz
     inside = (t > t0) & (t < t1)
     tw = np.concatenate([[t0], t[inside], [t1]])
     vw = np.concatenate([[np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]])
@@ -265,7 +273,7 @@ def read_step(t, v, t_imp, f_hz, g_before=G_BEFORE, g_after=G_AFTER, n_fit=N_FIT
     return float(np.mean(steps))
 
 
-def pulse_times(f_core, t_start=T_START, spacing=SPACING, k=K):
+def pulse_times(f_core, t_start, spacing=SPACING, k=K):
     """Pulse instants: spaced by (N + 1/k) core periods, N the whole periods nearest spacing,
     so that k pulses step once around the core's cycle."""
     period = 1 / f_core
@@ -455,13 +463,18 @@ def read_tran(base, name, tstop):
 # The estimate, stage by stage
 
 def _tstop():
-    """Stop time of the pulse runs: the last pulse's fits, down to 15 GHz at the output."""
-    return T_START + K * SPACING + 1.5e-9
+    """Stop time of the pulse-free run: the last pulse's fits, down to 15 GHz at the output."""
+    return T_FIRST[1] + K * SPACING + 1.5e-9
+
+
+def _tstop_pulses(t_last, f_core):
+    """Stop time of a pulse run: the last pulse's after-fit, both parities, and 0.1 ns."""
+    return t_last + G_AFTER + (N_FIT + 2) / (2 * f_core) + 0.1e-9
 
 
 def _t_steps():
-    """Instants of the sensitivity run's three steps, 3 ns apart from T_START."""
-    return (T_START, T_START + 3e-9, T_START + 6e-9)
+    """Instants of the sensitivity run's three steps, 3 ns apart from SENS_START."""
+    return (SENS_START, SENS_START + 3e-9, SENS_START + 6e-9)
 
 
 def _sens_extra(t_steps):
@@ -499,8 +512,8 @@ def _settled(t, v, f_hz, t0):
     return abs(b.mean() - a.mean()) / b.mean(), abs(fb - fa) / fb
 
 
-def _check_settled(name, t, v, f_hz):
-    env, freq = _settled(t, v, f_hz, T_START)
+def _check_settled(name, t, v, f_hz, t0):
+    env, freq = _settled(t, v, f_hz, t0)
     if not (env <= SETTLE_TOL and freq <= FREQ_TOL):
         raise IsfError(f"{name}: not settled at the first pulse: envelope {100 * env:.3g}% and "
                        f"frequency {1e6 * freq:.3g} ppm over the last ns (allowed "
@@ -547,14 +560,25 @@ def _start(run, head, tail_probe):
     return futures
 
 
-def _pulse_runs(run, head, f_core):
-    """Stage 2: the six pulse runs. Returns (futures, pulse centres, charges)."""
-    times = pulse_times(f_core, T_START, SPACING, K)
+def _first_pulse(t, v, f_hz):
+    """The first whole ns in T_FIRST at which v (a core's waveform) has settled."""
+    for t0 in np.arange(T_FIRST[0], T_FIRST[1] + 1e-12, 1e-9):
+        env, freq = _settled(t, v, f_hz, t0)
+        if env <= SETTLE_TOL and freq <= FREQ_TOL:
+            return float(np.round(t0, 13))
+    raise IsfError(f"the pulse-free run has not settled by {T_FIRST[1] * 1e9:.3g} ns: envelope "
+                   f"{100 * env:.3g}% and frequency {1e6 * freq:.3g} ppm over the last ns "
+                   f"(allowed {100 * SETTLE_TOL:.3g}% and {1e6 * FREQ_TOL:.3g} ppm)")
+
+
+def _pulse_runs(run, head, f_core, t_start):
+    """Stage 2: the six pulse runs. Returns (futures, pulse centres, charges, stop time)."""
+    times = pulse_times(f_core, t_start, SPACING, K)
     charges = np.where(np.arange(K) % 2 == 0, Q_SMALL, Q_LARGE)
     t_out = 1 / (2 * f_core)
     need = max(G_AFTER + G_BEFORE + N_FIT * t_out, G_AFTER + (N_FIT + 1) * t_out)
-    last = times[-1] + PULSE / 2 + G_AFTER + (N_FIT + 2) * t_out
-    if times[1] - times[0] < need or last > _tstop():
+    tstop = _tstop_pulses(times[-1] + PULSE / 2, f_core)
+    if times[1] - times[0] < need or tstop > _tstop():
         raise IsfError(f"pulse spacing {(times[1] - times[0]) * 1e9:.4g} ns does not hold the "
                        f"fit windows ({need * 1e9:.4g} ns) before the stop time at "
                        f"{f_core / 1e9:.4g} GHz")
@@ -564,19 +588,19 @@ def _pulse_runs(run, head, f_core):
         p, q = CORE_NODES[CORE_OF[n]]
         name = f"isf_{n}"
         futures[n] = run.submit(name, transient_deck(
-            name, head, _tstop(), f"IPULSE 0 xdut.{n} {pulses}\n",
+            name, head, tstop, f"IPULSE 0 xdut.{n} {pulses}\n",
             ["v(outp)", "v(outn)", f"v(xdut.{p})", f"v(xdut.{q})"]))
-    return futures, times + PULSE / 2, charges
+    return futures, times + PULSE / 2, charges, tstop
 
 
-def _isf(work, t_imp, charges, f_core):
+def _isf(work, t_imp, charges, f_core, tstop, t_start):
     """ISF of every node: {node: (coefficients, linearity, steps, phases, fit residual rms)}."""
     res = {}
     for n in NODES:
-        raw = read_tran(os.path.join(work, f"isf_{n}"), f"isf_{n}", _tstop())
+        raw = read_tran(os.path.join(work, f"isf_{n}"), f"isf_{n}", tstop)
         t, out, core = raw["time"], _out(raw), _core(raw, CORE_OF[n])
-        _check_settled(f"isf_{n}", t, core, f_core)
-        f_out = window_frequency(t, out, T_START - 2e-9, T_START)
+        _check_settled(f"isf_{n}", t, core, f_core, t_start)
+        f_out = window_frequency(t, out, t_start - 2e-9, t_start)
         theta = core_phase(measure._rising_crossings(t, core), t_imp)
         if np.any(~np.isfinite(theta)):
             raise IsfError(f"isf_{n}: no core phase at some pulse")
@@ -593,10 +617,11 @@ def _h(coefs, n, theta, only=None):
     return float(fourier_eval(coefs[n], np.array([theta]), only)[0])
 
 
-def _tail_angle(drift, coefs, tail_probe):
-    """tail_isf_deg over three ns from T_START of the pulse-free run, and what it read."""
+def _tail_angle(drift, coefs, tail_probe, t_start):
+    """tail_isf_deg over three ns from the first pulse's instant in the pulse-free run, and what
+    it read."""
     t = drift["time"]
-    win = (t >= T_START) & (t <= T_START + 3e-9)
+    win = (t >= t_start) & (t <= t_start + 3e-9)
     theta = core_phase(measure._rising_crossings(t, _core(drift, "i")), t[win])
     if tail_probe:
         key = [k for k in drift if "xmc1" in k and "[ids]" in k]
@@ -611,13 +636,13 @@ def _tail_angle(drift, coefs, tail_probe):
     return tail_isf_angle_deg(coefs["ip"], coefs["in"], coef), what
 
 
-def _frozen_runs(run, head, drift, coefs, f_core):
+def _frozen_runs(run, head, drift, coefs, f_core, t_start):
     """Stage 3: .noise at K_FR frozen points of one core-I cycle of the pulse-free run (the
     docstring, part 2). Returns (futures, phases of core I, phases of core Q)."""
     t = drift["time"]
     zi = measure._rising_crossings(t, _core(drift, "i"))
     zq = measure._rising_crossings(t, _core(drift, "q"))
-    k0 = np.searchsorted(zi, T_START)
+    k0 = np.searchsorted(zi, t_start)
     t_fr = zi[k0] + (zi[k0 + 1] - zi[k0]) * np.arange(K_FR) / K_FR
     th_i = 2 * np.pi * np.arange(K_FR) / K_FR
     th_q = core_phase(zq, t_fr)
@@ -645,14 +670,15 @@ def _frozen_runs(run, head, drift, coefs, f_core):
     return futures, th_i, th_q
 
 
-def _sensitivities(sens, drift):
-    """(pushing in Hz per A of each tail, K_vbvar and K_gate in Hz per V, a note)."""
+def _sensitivities(sens, drift, f_core):
+    """(pushing in Hz per A of each tail, K_vbvar and K_gate in Hz per V, a note). The gates'
+    DC is their mean over whole core periods (they swing 0.4 V at f_core)."""
     t_s, t_d = sens["time"], drift["time"]
-    wins = [(T_START - 2e-9, T_START)] + [(t + 1e-9, t + 3e-9) for t in _t_steps()]
+    wins = [(SENS_START - 2e-9, SENS_START)] + [(t + 1e-9, t + 3e-9) for t in _t_steps()]
     df = [window_frequency(t_s, _out(sens), a, b) - window_frequency(t_d, _out(drift), a, b)
           for a, b in wins]
-    dv = [[window_mean(t_s, sens[f"v({g})"], a, b) - window_mean(t_d, drift[f"v({g})"], a, b)
-           for g in GATES] for a, b in wins]
+    dv = [[window_mean(t_s, sens[f"v({g})"], a, b, f_core)
+           - window_mean(t_d, drift[f"v({g})"], a, b, f_core) for g in GATES] for a, b in wins]
     pushing = (df[1] - df[0]) / DI_TAIL
     dv_var = float(np.mean(dv[2]) - np.mean(dv[1]))
     dv_gate = dv[3][0] - dv[2][0]
@@ -750,30 +776,29 @@ def estimate(corner="tt", vdd=None, temp=None):
 def _estimate(run, work, head, tail_probe):
     notes = []
     fu_drift, fu_sens, fu_lf = _start(run, head, tail_probe)
-    # the pulses are scheduled on the core frequency of the sensitivity run's pre-step window
-    # (the same circuit and start-up as every run here)
-    wait([fu_sens])
-    sens = read_tran(os.path.join(work, "isf_sens"), "isf_sens", _t_steps()[-1] + 3e-9)
-    f_core = window_frequency(sens["time"], _core(sens, "i"), T_START - 2e-9, T_START)
-    if not 3e9 < f_core < 20e9:
-        raise IsfError(f"core frequency {f_core:.6g} Hz before the first pulse: no oscillation")
-    fu_isf, t_imp, charges = _pulse_runs(run, head, f_core)
-    wait([fu_drift, fu_lf] + list(fu_isf.values()))
-
+    # The pulse-free run sets the first pulse's instant (where it has settled) and the core
+    # frequency the pulses are scheduled on.
+    wait([fu_drift])
     drift = read_tran(os.path.join(work, "isf_drift"), "isf_drift", _tstop())
     t_d, out_d = drift["time"], _out(drift)
     ok, reason = measure.validity(t_d, out_d, _core(drift, "i"), _core(drift, "q"), _tstop())
     if not ok:
         raise IsfError(f"the pulse-free run does not count: {reason}")
-    _check_settled("isf_drift", t_d, _core(drift, "i"), f_core)
-    f_out = window_frequency(t_d, out_d, T_START - 2e-9, T_START)
+    f_late = window_frequency(t_d, _core(drift, "i"), _tstop() - 2e-9, _tstop())
+    t_start = _first_pulse(t_d, _core(drift, "i"), f_late)
+    f_core = window_frequency(t_d, _core(drift, "i"), t_start - 2e-9, t_start)
+    fu_isf, t_imp, charges, tstop = _pulse_runs(run, head, f_core, t_start)
+    f_out = window_frequency(t_d, out_d, t_start - 2e-9, t_start)
     drift_steps = np.array([read_step(t_d, out_d, ti, f_out) for ti in t_imp])
+    notes.append(f"first pulse at {t_start * 1e9:.3g} ns, where the pulse-free run has settled")
+    wait([fu_sens, fu_lf] + list(fu_isf.values()))
+    sens = read_tran(os.path.join(work, "isf_sens"), "isf_sens", _t_steps()[-1] + 3e-9)
 
-    res = _isf(work, t_imp, charges, f_core)
+    res = _isf(work, t_imp, charges, f_core, tstop, t_start)
     coefs = {n: r[0] for n, r in res.items()}
-    fu_fr, th_i, th_q = _frozen_runs(run, head, drift, coefs, f_core)
-    tail_deg, tail_what = _tail_angle(drift, coefs, tail_probe)
-    pushing, k_vbvar, k_gate, note = _sensitivities(sens, drift)
+    fu_fr, th_i, th_q = _frozen_runs(run, head, drift, coefs, f_core, t_start)
+    tail_deg, tail_what = _tail_angle(drift, coefs, tail_probe, t_start)
+    pushing, k_vbvar, k_gate, note = _sensitivities(sens, drift, f_core)
     notes += [f"tail_isf_deg reads {tail_what} against |h_IP - h_IN|", note]
     wait(fu_fr)
     s_phi = _white(work, f_core)

@@ -6,17 +6,18 @@
 * bank's mid level VM, their switch-node bias: VSS when on, VM = VDD/2 when off (R5).
 * Sizing: tables/nmos_L0.13.csv, tables/inverter_delay.csv.
 .subckt pp_bank3 P N B0 B1 B2 VDD VSS
-* Unit: 5.2 x 5.2 um MIMs (40 fF a side); switch 24 um (Ron 30 ohm, unit Q = 28 at 10 GHz).
-* One unit is the code LSB: about 28 fF a side on against off (off leaves 12 fF of MIM in
-* series with the switch's junction and overlap), the 0.035 pF step of the tank budget
-* less the code overlap margin. Separate instances, never m (kit notes: one mismatch draw).
-XU0 P N B0 BB0 VSS pp_bank_unit wc=5.2u ws=24u ngs=8
-XU1A P N B1 BB1 VSS pp_bank_unit wc=5.2u ws=24u ngs=8
-XU1B P N B1 BB1 VSS pp_bank_unit wc=5.2u ws=24u ngs=8
-XU2A P N B2 BB2 VSS pp_bank_unit wc=5.2u ws=24u ngs=8
-XU2B P N B2 BB2 VSS pp_bank_unit wc=5.2u ws=24u ngs=8
-XU2C P N B2 BB2 VSS pp_bank_unit wc=5.2u ws=24u ngs=8
-XU2D P N B2 BB2 VSS pp_bank_unit wc=5.2u ws=24u ngs=8
+* Unit: 4.8 x 4.8 um MIMs (35 fF a side); switch 20.8 um (Ron 34 ohm, unit Q = 28 at 10 GHz).
+* One unit is the code LSB: about 24 fF a side on against off (off leaves 10 fF of MIM in
+* series with the switch's junction and overlap). 5.2 um units put code 7 at VT = 0.1 V at
+* 17.7 GHz, below the 18 GHz where the quadrature lock still holds (docs/notes/band-low.md);
+* 4.8 um put it near 18.3 GHz. Separate instances, never m (kit notes: one mismatch draw).
+XU0 P N B0 BB0 VSS pp_bank_unit wc=4.8u ws=20.8u ngs=8
+XU1A P N B1 BB1 VSS pp_bank_unit wc=4.8u ws=20.8u ngs=8
+XU1B P N B1 BB1 VSS pp_bank_unit wc=4.8u ws=20.8u ngs=8
+XU2A P N B2 BB2 VSS pp_bank_unit wc=4.8u ws=20.8u ngs=8
+XU2B P N B2 BB2 VSS pp_bank_unit wc=4.8u ws=20.8u ngs=8
+XU2C P N B2 BB2 VSS pp_bank_unit wc=4.8u ws=20.8u ngs=8
+XU2D P N B2 BB2 VSS pp_bank_unit wc=4.8u ws=20.8u ngs=8
 * Mid level VM = VDD/2: rppd divider, 2 x 60 kOhm (10 uA), decoupled by 0.2 pF.
 XRM1 VDD VM VSS rppd w=0.5u l=114u
 XRM2 VM VSS VSS rppd w=0.5u l=114u

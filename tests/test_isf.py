@@ -102,7 +102,7 @@ def test_read_step_on_a_waveform_with_a_known_step_and_a_half_rate_tone():
 
 def test_pulse_times_step_once_around_the_core_cycle():
     f_core = 10.37e9
-    times = isf.pulse_times(f_core, t_start=16e-9, spacing=2.2e-9, k=16)
+    times = isf.pulse_times(f_core, 16e-9, spacing=2.2e-9, k=16)
     frac = (times - times[0]) * f_core % 1.0
     assert frac == pytest.approx(np.arange(16) / 16, abs=1e-6)
     assert np.diff(times) == pytest.approx(np.full(15, (23 + 1 / 16) / f_core), rel=1e-12)
@@ -119,9 +119,15 @@ def test_pwl_pulses_carry_their_charges():
 def test_dbc_and_window_mean():
     assert isf.dbc(2e-10) == pytest.approx(-100.0)
     assert isf.dbc(0.0) == -math.inf
-    t = np.linspace(0, 1e-9, 10001)
-    v = 0.85 + 0.4 * np.sin(2 * np.pi * 10e9 * t)
-    assert isf.window_mean(t, v, 0.1e-9, 0.9e-9) == pytest.approx(0.85, abs=1e-6)
+    t = np.linspace(0, 2e-9, 20001)
+    v = 0.85 + 0.4 * np.sin(2 * np.pi * 10.37e9 * t + 0.3) + 0.1 * np.cos(2 * np.pi * 20.74e9 * t)
+    # 1.03 ns holds 10.68 periods: the part period leaves a residue of mV in the plain mean,
+    # none in the mean over the whole periods that end the window
+    plain = isf.window_mean(t, v, 0.5e-9, 1.53e-9)
+    assert abs(plain - 0.85) > 1e-3
+    assert isf.window_mean(t, v, 0.5e-9, 1.53e-9, 10.37e9) == pytest.approx(0.85, abs=2e-5)
+    with pytest.raises(ValueError):
+        isf.window_mean(t, v, 0.5e-9, 2.5e-9)
 
 
 def test_device_totals_and_groups():
@@ -176,3 +182,17 @@ def test_pooled_linearity_fit_over_several_nodes():
     y = [synthetic_isf(th + k) * (1 + 0.5 * k) * np.where(large, 0.97, 1.0)
          for k, th in enumerate(theta)]
     assert isf.linearity_fit(theta, y, large, 3) == pytest.approx(0.97, abs=2e-3)
+
+
+def test_first_pulse_waits_for_the_frequency_to_settle(monkeypatch):
+    """A 10 GHz core whose frequency settles as 1e-3 exp(-t / 4 ns): its change over a ns falls
+    below FREQ_TOL = 30 ppm (a ns apart: 1e-3 (exp(1/4) - 1) exp(-t / 4 ns)) at 10 ns."""
+    monkeypatch.setattr(isf, "T_FIRST", (3e-9, 15e-9))
+    t = np.arange(0, 20e-9, 1e-12)
+    f = 10e9 * (1 - 1e-3 * np.exp(-t / 4e-9))
+    v = np.sin(2 * np.pi * np.cumsum(f) * 1e-12)
+    t0 = isf._first_pulse(t, v, 10e9)
+    assert t0 == pytest.approx(10e-9, abs=1e-15)
+    monkeypatch.setattr(isf, "T_FIRST", (3e-9, 5e-9))
+    with pytest.raises(isf.IsfError):
+        isf._first_pulse(t, v, 10e9)

@@ -12,4 +12,8 @@
   in phase to quadrature with a decaying output; 2. resonator code 0 to 3 at each low-end point
   (the band sweep): none holds; 3. Mc twice as wide (168 um): quadrature, output still decaying
   (353 mV at 18 ns with R = 2, 171 mV with R = 3, not settled).
-- **Fix:** none yet: band_low stays pending with no valid frequency at code 7, VT = 0.1 V.
+- **Fix:** the lock holds down to a 2f of about 18.3 GHz at tt; the bank3 unit was made smaller
+  (4.8 um MIMs, the LSB from 28 to 24 fF a side), so code 7 at VT = 0.1 V sits at 18.5 GHz, with
+  Mc 168 um and coil_res 150 pH (docs/notes/coupling-strength.md). The band sweep of the final
+  circuit (docs/band_sweep.csv) has a valid resonator code at every core code and both VT ends.
+- **Run that shows it:** the band bench (rows band_table_*) and tune's band_low at every corner.
