@@ -71,7 +71,19 @@ signoff/pushpush.toml`, then signoff/pending.
 
 ## Band table
 
-BAND_TABLE
+The resonator code follows the core code (spice/band_table.spice, included by the benches),
+chosen from the band sweep at tt (`make band`, docs/band_sweep.csv, 2026-12-21, commit of the
+final circuit): for each core code the resonator code that keeps lock, swing and rejection at
+both VT ends. Output frequency at tt from the same sweep, with the table's resonator code:
+
+| B2..B0 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| R1..R0 | 0 | 0 | 0 | 1 | 1 | 1 | 2 | 2 |
+| f at VT = 0.1 V (GHz) | 21.77 | 21.41 | 21.07 | 20.13 | 19.82 | 19.53 | 18.79 | 18.51 |
+| f at VT = 0.98 V (GHz) | 23.44 | 22.94 | 22.49 | 21.60 | 21.17 | 20.79 | 20.22 | 19.82 |
+
+The I/Q sequence (Q leading or lagging I by 90 degrees) is set by the start and differs from run
+to run; the 20 GHz output at X - Y is the same for both.
 
 ## Tools the project needs
 

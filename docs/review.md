@@ -18,5 +18,5 @@ is `signoff run signoff/pushpush.toml` as CI runs it, its figures in the README'
 | R10 model misses capacitance by construction | model fit from the admittance of pp_core with the leads | not built yet: the model (signoff/pending) |
 | R11 failed or truncated runs read as complete | measure.read_raw checks stop time, plot name, run tag, point count and NaN; one raw file a point, deleted before its run; no KLU; command benches exit non-zero | tests/test_measure.py passes (truncated file, early end, wrong tag, wrong plot) |
 | R12 identical noise at every tank node | one trrandom stream a node from signoff's seed (tune, osc); the mode bench's own seeded PWL streams | the mode bench's six starts |
-| S1 the estimate left out VB_VAR's noise | isf measures the frequency step for a VB_VAR step and for one varactor gate's bias and adds the .noise density of VB_VAR and of the gate resistors at 1 MHz with those weights | isf's share_vbvar and share_gates in the signoff run |
-| S2 swing and rejection never checked where R fits B badly | the band sweep (`make band`, docs/band_sweep.csv) chose the band table; the band bench (rows band_table_*) runs every core code at both VT ends at tt | results table, rows band_table_* |
+| S1 the estimate left out VB_VAR's noise (held) | isf measures the frequency step for a VB_VAR step and for one varactor gate's bias and adds the .noise density of VB_VAR and of the four gate resistors at 1 MHz with those weights | `signoff sim signoff/pushpush.toml isf --corner tt`, 2026-12-21: K_vbvar -1.94 GHz/V, K_gate -0.46 GHz/V a gate; share_vbvar -107.4 and share_gates -105.5 dBc/Hz, the two largest shares, in a total of -102.4 dBc/Hz (row phase_noise, -92) |
+| S2 swing and rejection never checked where R fits B badly (held in part) | the band sweep (`make band`, docs/band_sweep.csv) runs every core code at both VT ends against every resonator code and chose the band table; the band bench (own rows band_table_swing, band_table_rejection, band_table_quadrature) runs every core code at both VT ends with the table at tt | the sweep at tt (2026-12-21): a badly fitting R does fail (B = 0, VT 0.98 V, R = 3: 82 mV and 46 degrees; B = 4, VT 0.1 V, R = 0: no lock), while the case's own point B = 1, VT 0.1 V, R = 0 gives 564 mV, 48 dB; with the table all sixteen points are valid: smallest swing 211.9 mV (B = 6, VT 0.98 V), smallest rejection 45.0 dB, largest quadrature error 0.22 degrees |
