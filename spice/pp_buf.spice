@@ -10,8 +10,8 @@
 XCIN IN G cap_cmim w=10u l=10u
 * Rbb: 5 kOhm (rppd, 19 sq): far above the gate node's 40 ohm at 20 GHz.
 XRBB G VBB VSS rppd w=0.5u l=9.5u
-* MB: 2 mA (architecture: power budget) at gm/ID = 6.5 S/A, VGS = 0.75 V (row 0.750):
-* 55.6 uA/um -> 36 um, 12 fingers of 3 um; gm = 13 mS.
+* MB: 2 mA (architecture: power budget) in 36 um, 12 fingers of 3 um: 55.6 uA/um, between
+* rows 0.725 and 0.750 (53 and 63 uA/um): VGS about 0.73 V, gm/ID 6.9 S/A, gm = 14 mS.
 XMB OUT G VSS VSS sg13_lv_nmos w=36u l=0.13u ng=12
 * RL: 150 ohm (rppd, 5 um wide): 0.3 V drop at 2 mA; gain gm RL = 2 with a 21 GHz pole
 * into 45 fF.
