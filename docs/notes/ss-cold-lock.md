@@ -17,3 +17,6 @@
      (X above VDD, no oscillation even at tt).
 - **Fix:** none yet: the rows mode_lock (ss_cold) and startup (ss_cold) stay pending with these
   figures; the next step is an analysis of the two cores' amplitude competition through Mc.
+- **Latest:** the CI run of commit c2b7bd8 (2026-12-21, mid band with the band table's R = 1):
+  the mode bench at ss_cold gives one core at about 1 V and the other at about 1 mV in all six
+  starts (quad_err_max_deg 90, the failing value); tune at ss_cold: no counted run at any point.

@@ -1,0 +1,14 @@
+# The isf bench ran out of its time-out in CI
+
+- **What failed:** the CI run of commit c2b7bd8 (2026-12-21) stopped isf at tt and ss_hot at
+  its 40 min time-out, in the second round of pulse runs, so row phase_noise had no value and
+  the run ended SIGNOFF FAIL. Alone (`signoff sim signoff/pushpush.toml isf`, the same day) isf
+  takes 36 min at tt and 40 min at ss_hot with 3 ngspice workers.
+- **Cause:** signoff started isf after the deck benches (osc's 31 runs, tune's five corners) had
+  run for 31 min, beside the mode and band benches on the same 8 cores; its chain of runs
+  (pulse-free run, two rounds of three pulse runs, the frozen points) then took longer than
+  alone, and 40 min had been set from the run alone.
+- **Fix:** isf is listed first among the benches, so that its chain starts with the others, and
+  its time-out is 90 min (mode and band 60 min); the time-outs are bench settings, and the CI
+  budget (120 min) holds. A shorter chain (fewer pulses a node, one round of six pulse runs) is
+  left for the next pass over isf.
