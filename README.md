@@ -30,7 +30,43 @@ are later work (signoff/pending).
 
 ## Results
 
-RESULTS_TABLE
+Figures of one circuit: spice/ is the same at every commit from 5f0d691 on (later commits
+changed bench settings, the mode bench's deck building and documents), on the schematics with
+estimated wire loads, no block drawn yet. All from 2026-12-21, in clean clones beside the project:
+tune, osc (nominal and 30 mismatch samples) and band as their run folders printed them in the
+CI run (`bash .ci/run`) of 5f0d691, stopped after those benches once its mode bench had failed
+(docs/notes/mode-band-table.md); mode, and the same failing tune figures, from the CI run of
+c2b7bd8, which ended SIGNOFF FAIL because isf ran out of its 40 min time-out there
+(docs/notes/isf-time-out.md); isf from `signoff sim signoff/pushpush.toml isf --corner tt` and
+`--corner ss_hot`. Worst figure over the corners the row names; where a run gives no counted
+oscillation its bench prints the failing value (NaN, 0, 999 or 90) and the row says why.
+
+| row | limit | worst figure | at | status |
+|---|---|---|---|---|
+| band_low | <= 19.0 GHz | NaN (tt 18.51, ss_cold 18.18 unlocked, ff_cold 18.85) | ss_hot: no oscillation; ff_hot: not settled | pending |
+| band_high | >= 22.0 GHz | NaN (tt 23.44, ss_hot 23.55, ff_hot 23.02) | ss_cold: no oscillation; ff_cold: not settled (1.01%) | pending |
+| rejection | >= 25 dB | 0 (failing value; tt 45.0) | ss_cold, ss_hot, ff_cold, ff_hot: a band end not counted | pending |
+| rejection_mismatch | >= 25 dB | 50.05 dB | tt, worst of 30 samples | met |
+| rejection_stretch | >= 35 dB (stretch) | 0 (tt 45.0) | as rejection | printed, gates nothing |
+| quadrature | <= 3 deg | 2.12 deg | tt, worst of 30 samples | met |
+| swing | >= 150 mV | 0 (failing value; tt 377 mV) | as rejection | pending |
+| startup | <= 10 ns | 999 (failing value) | ss_cold: no oscillation | pending |
+| power | <= 20 mW | 16.44 mW (samples 15.35 to 17.20) | tt | met |
+| phase_noise | <= -92 dBc/Hz | -99.9 dBc/Hz (tt -102.4), estimate | ss_hot | met |
+| phase_noise_stretch | <= -100 dBc/Hz (stretch) | -99.9 dBc/Hz | ss_hot | printed, gates nothing |
+| code_overlap | >= 2 % | not built | the model | pending |
+| model_error | <= 1 % | not built | the model | pending |
+| vstress (own, R5) | <= 1.5 V | 2.57 V (tt 2.13) | ff_hot | pending |
+| mode_lock (own, R1) | <= 3 deg | 90 (failing value: one core quenched in every start; tt 0.10) | ss_cold | pending |
+| band_table_swing (own) | >= 150 mV | 210.4 mV | tt | met |
+| band_table_rejection (own) | >= 25 dB | 45.0 dB | tt | met |
+| band_table_quadrature (own) | <= 3 deg | 0.21 deg | tt | met |
+
+Simulation times (R6): osc (31 runs) and tune (five corners) took 31 min of the CI run on 8
+cores, one thread a run; isf takes 36 min at tt and 40 min at ss_hot alone with 3 ngspice
+workers (85.7 and 95.8 CPU-min); mode 11 min at tt alone (32 CPU-min; 400 to 520 s a start at
+ss_cold); the band check 16 runs at tt. CI prints each bench's times from its run folders
+(`python3 -m pushpush.runtimes`) after `signoff run`.
 
 Only `signoff`'s last line decides: SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failing item is on signoff/pending, which CI prints.
