@@ -10,5 +10,6 @@
   alone, and 40 min had been set from the run alone.
 - **Fix:** isf is listed first among the benches, so that its chain starts with the others, and
   its time-out is 90 min (mode and band 60 min); the time-outs are bench settings, and the CI
-  budget (120 min) holds. A shorter chain (fewer pulses a node, one round of six pulse runs) is
-  left for the next pass over isf.
+  budget (120 min) holds. Listing isf first did not move it: in the CI run of 926dc3f signoff
+  again started isf after osc and tune, 31 min in, so that run takes about 75 to 80 min. A
+  shorter chain (one round of six pulse runs, fewer pulses a node) is the next pass over isf.
