@@ -4,7 +4,7 @@ Each point is the osc bench (benches/osc.sp, from EN, seeded tank noise, 20 ns) 
 and with the resonator code RCODE set after the deck's own lines (ngspice keeps the last .param).
 
   python3 -m pushpush.band --sweep [--corner tt]   (make band) every resonator code at each point,
-      recorded, failures too, in docs/band_sweep.csv (generated); the band table
+      recorded, failures too, in doc/band_sweep.csv (generated); the band table
       (spice/band_table.spice) is chosen from it.
   python3 -m pushpush.band --check                 (command bench band) the resonator code of the
       band table at each point; prints swing_min_mv, rej_min_db and quad_err_max_deg over the
@@ -84,7 +84,7 @@ def main(argv=None):
     ap.add_argument("--sweep", action="store_true")
     ap.add_argument("--check", action="store_true")
     ap.add_argument("--corner", default="tt")
-    ap.add_argument("--out", default=os.path.join(sim.ROOT, "docs", "band_sweep.csv"))
+    ap.add_argument("--out", default=os.path.join(sim.ROOT, "doc", "band_sweep.csv"))
     a = ap.parse_args(argv)
     if a.sweep == a.check:
         ap.error("give one of --sweep and --check")

@@ -6,7 +6,7 @@
 .subckt pp_bank2 X Y R0 R1 VDD VSS
 * Unit: 11 x 11 um MIMs (180 fF a side), switch 78 um (Ron 9 ohm, unit Q = 24 at 20 GHz).
 * One unit is about 140 fF a side on against off: three steps take the X/Y resonance from
-* 22 to 17.3 GHz with coil_res (architecture: X/Y budget, docs/notes/tank-budget.md).
+* 22 to 17.3 GHz with coil_res (architecture: X/Y budget, doc/notes/tank-budget.md).
 XU0 X Y R0 RB0 VSS pp_bank_unit wc=11u ws=78u ngs=26
 XU1A X Y R1 RB1 VSS pp_bank_unit wc=11u ws=78u ngs=26
 XU1B X Y R1 RB1 VSS pp_bank_unit wc=11u ws=78u ngs=26

@@ -9,7 +9,7 @@
 * Unit: 4.8 x 4.8 um MIMs (35 fF a side); switch 20.8 um (Ron 34 ohm, unit Q = 28 at 10 GHz).
 * One unit is the code LSB: about 24 fF a side on against off (off leaves 10 fF of MIM in
 * series with the switch's junction and overlap). 5.2 um units put code 7 at VT = 0.1 V at
-* 17.7 GHz, below the 18 GHz where the quadrature lock still holds (docs/notes/band-low.md);
+* 17.7 GHz, below the 18 GHz where the quadrature lock still holds (doc/notes/band-low.md);
 * 4.8 um put it near 18.3 GHz. Separate instances, never m (kit notes: one mismatch draw).
 XU0 P N B0 BB0 VSS pp_bank_unit wc=4.8u ws=20.8u ngs=8
 XU1A P N B1 BB1 VSS pp_bank_unit wc=4.8u ws=20.8u ngs=8

@@ -9,7 +9,7 @@
 * Fast-start (R2): a one-shot FS of about 12 ns from EN's rising edge bypasses both filter
 * resistors. Each filter is then charged by its own source, which is made low in impedance by
 * its current (1 mA and 0.5 mA), so the capacitor ends FS within 0.1% of its final level; after
-* FS nothing is left to settle but the filters' own 5 us (docs/notes/fast-start.md).
+* FS nothing is left to settle but the filters' own 5 us (doc/notes/fast-start.md).
 * Sizing: tables/nmos_L0.13.csv, tables/nmos_L0.5.csv, tables/pmos_L0.26.csv,
 * tables/inverter_delay.csv.
 .subckt pp_bias IREF EN VBT VBB VB_VAR VDD VSS

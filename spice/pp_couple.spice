@@ -4,7 +4,7 @@
 *   VBT   filtered tail bias from pp_bias (about 0.8 V at tt)
 * Mc1's gate is AC-coupled from Y, Mc2's from X; their sources are joined by Cj (a short at
 * 2f) and each degenerated to VSS by Rs. The architecture's baseline (each gate from its own
-* drain) locked the cores in phase in the transistors: docs/notes/coupling-sign.md. Core I's
+* drain) locked the cores in phase in the transistors: doc/notes/coupling-sign.md. Core I's
 * tail current at 2f, with the source node vs = gm Rs (k vX + k vY) / (2 (1 + gm Rs)):
 *   i(Mc1) = I0 + y_self v_X + y_cross v_Y
 *   y_cross = (gm k / 2) (1 + 1 / (1 + gm Rs)),  y_self = -(gm k / 2) gm Rs / (1 + gm Rs)
@@ -17,12 +17,12 @@
 * Mc1, Mc2: 3 mA each (the core current, set by the mirror alone), gm/ID = 10.4 S/A at
 * VGS = 0.6 V (row 0.600): 18.4 uA/um -> 168 um, 60 fingers of 2.8 um; gm = 31 mS. The
 * coupling needs the gm: with 84 um (gm 24 mS) the band's low end lost quadrature
-* (docs/notes/coupling-strength.md).
+* (doc/notes/coupling-strength.md).
 XMC1 X G1 S1 VSS sg13_lv_nmos w=168u l=0.13u ng=60
 XMC2 Y G2 S2 VSS sg13_lv_nmos w=168u l=0.13u ng=60
 * Cc: k = Cc/(Cc + Cgg) = 0.9 with Cgg = 168 um x 1.3 fF/um = 218 fF -> Cc = 1.94 pF
 * (36 x 36 um MIM). k = 0.6 pulled the cores out of an in-phase start too slowly at code 7
-* (docs/notes/coupling-strength.md).
+* (doc/notes/coupling-strength.md).
 XCC1 Y G1 cap_cmim w=36u l=36u
 XCC2 X G2 cap_cmim w=36u l=36u
 * Rb: 2 kOhm (rppd, 7.6 sq): far above the gate node's 4 ohm at 20 GHz, so k holds; small

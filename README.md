@@ -35,9 +35,9 @@ changed bench settings, the mode bench's deck building and documents), on the sc
 estimated wire loads, no block drawn yet. All from 2026-12-21, in clean clones beside the project:
 tune, osc (nominal and 30 mismatch samples) and band as their run folders printed them in the
 CI run (`bash .ci/run`) of 5f0d691, stopped after those benches once its mode bench had failed
-(docs/notes/mode-band-table.md); mode, and the same failing tune figures, from the CI run of
+(doc/notes/mode-band-table.md); mode, and the same failing tune figures, from the CI run of
 c2b7bd8, which ended SIGNOFF FAIL because isf ran out of its 40 min time-out there
-(docs/notes/isf-time-out.md); isf from `signoff sim signoff/pushpush.toml isf --corner tt` and
+(doc/notes/isf-time-out.md); isf from `signoff sim signoff/pushpush.toml isf --corner tt` and
 `--corner ss_hot`. Worst figure over the corners the row names; where a run gives no counted
 oscillation its bench prints the failing value (NaN, 0, 999 or 90) and the row says why.
 
@@ -89,7 +89,7 @@ signoff/pushpush.toml`, then signoff/pending.
 | `make osc CORNER=tt VDD=1.2 T=27 CODE=3 VT=0.54` | a transient of the whole oscillator from EN; prints frequency, 10 GHz rejection, swing, quadrature error and start-up time. Any corner of signoff/pushpush.toml, any VDD, T, CODE 0 to 7, VT 0 to 1.32 V; bad arguments give a one-line error and exit 2 |
 | `make isf CORNER=tt` | the phase-noise estimate: impulse sensitivity per tank node, .noise densities, pushing and bias sensitivities |
 | `make mode CORNER=tt` | the mode bench: five seeded starts and an in-phase start, the phase each settles to |
-| `make band CORNER=tt` | the band sweep: every core code at both VT ends against every resonator code, into docs/band_sweep.csv |
+| `make band CORNER=tt` | the band sweep: every core code at both VT ends against every resonator code, into doc/band_sweep.csv |
 | `make test` | the pytest cases, then `signoff run signoff/pushpush.toml`, then signoff/pending |
 | `make layout`, `make extract`, `make model`, `make sweep`, `make datasheet` | not built yet (signoff/pending); they exit 2 |
 
@@ -108,7 +108,7 @@ signoff/pushpush.toml`, then signoff/pending.
 ## Band table
 
 The resonator code follows the core code (spice/band_table.spice, included by the benches),
-chosen from the band sweep at tt (`make band`, docs/band_sweep.csv, 2026-12-21, commit of the
+chosen from the band sweep at tt (`make band`, doc/band_sweep.csv, 2026-12-21, commit of the
 final circuit): for each core code the resonator code that keeps lock, swing and rejection at
 both VT ends. Output frequency at tt from the same sweep, with the table's resonator code:
 

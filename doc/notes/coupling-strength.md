@@ -8,6 +8,6 @@
   threshold; where the resonator sat on the inductive side of 2f (R = B >> 1 at B = 7), it lost.
 - **Fix:** k = 0.9 and Mc twice as wide (168 um, gm 31 mS, Cc = 1.94 pF): -14 mS; coil_res
   150 pH and bank2 units of 11 um (resonances 21.3 to 16.8 GHz at B = 7); the band table chosen
-  from the band sweep (`make band`, docs/band_sweep.csv) instead of R = B >> 1 (second review,
+  from the band sweep (`make band`, doc/band_sweep.csv) instead of R = B >> 1 (second review,
   case 2). With k = 0.9 alone (84 um) codes 5 to 7 at VT = 0.1 V still failed.
 - **Run that shows it:** the band sweep and the band bench (signoff/pushpush.toml).
