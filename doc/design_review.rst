@@ -1,0 +1,157 @@
+The project's review table
+==========================
+
+Every finding of the design reviews (the design review of the plan, R1 to R12, and its second
+review, S1 and S2; the review of the first cut, D1 to D7, and of the revised plan, E1 to E5)
+with the test or run that shows it handled and its latest result, which names its run. Rows
+whose result waits for the runs of the issue now under way say so in the same words.
+Bench and row names are those of the signoff configuration (some rows still planned); "the architecture" is the project's
+architecture page.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 38 32
+
+   * - finding
+     - what shows it handled
+     - latest result
+   * - R1. The plan's coupling sign was argued to lock the two cores in phase, which leaves no
+       20 GHz at X - Y.
+     - The mode bench, row mode_lock at tt and ss_cold: five seeded starts and one near in-phase
+       start. osc's validity gate fails an unlocked run. Note "The baseline coupling locked the
+       cores in phase".
+     - to be filled from this issue's runs
+   * - R2. Start-up was budgeted from the bias filter alone and measured only at mid band; at
+       ss_cold charging the tail and coupling gates adds several ns.
+     - tune's startup_ns (row startup), worst of both band ends and mid band, every corner.
+       Note "The first fast-start left the bias unsettled".
+     - to be filled from this issue's runs
+   * - R3. At the fast corners the varactor's window shrinks and adjacent codes overlap by less
+       than 2 %.
+     - The model's overlap_min_pct (row code_overlap); the model is not built yet (signoff's
+       pending list).
+     - to be filled from this issue's runs
+   * - R4. A tail-bias pole set for start-up lets bias noise at 1 MHz reach both tails; that
+       alone could break the phase-noise limit.
+     - isf prints each source's share and the pushing it measured (row phase_noise). Note "The
+       low-frequency phase-noise share is over its budget".
+     - to be filled from this issue's runs
+   * - R5. At the ff corners the tanks swing above VDD and stress thin oxide, and no row
+       reported device voltages.
+     - tune's vstress_max_v (row vstress) at every corner, as corrected by D5 and E1.
+     - to be filled from this issue's runs
+   * - R6. The planned runs, isf above all, did not fit CI's time.
+     - Each bench's time, printed by CI after the signoff run; the README, Results (simulation
+       times).
+     - to be filled from this issue's runs
+   * - R7. A run that never starts, is still growing or never locks could print passing
+       figures.
+     - The validity gate of osc and tune with its failing values; tests/test_measure.py: a flat
+       run, a ramp and a beat.
+     - tests/test_measure.py passed in the CI run of c2b7bd8 (2026-12-21), which went on to its
+       signoff run; tests and measure unchanged since.
+   * - R8. The resonator coil was sized without the X/Y capacitance, so the 2f filter fell below
+       the band top.
+     - tune's rejection and swing at B = 0, VT = 0.98 V at every corner (rows rejection, swing).
+       Note "Tank and X/Y capacitance: the budget against the transistors".
+     - to be filled from this issue's runs
+   * - R9. One zero crossing and a fixed step cannot resolve the phase step of a 1 % impulse.
+     - isf's isf_linearity (two impulse sizes) and isf_drift_rad (a run without impulses);
+       tests/test_isf.py (step reader on a known step) and tests/test_measure.py (phase-step
+       reader).
+     - Both pytest files passed in the CI run of c2b7bd8 (2026-12-21). isf at tt and ss_hot
+       (``signoff sim signoff/pushpush.toml isf --corner tt``, ``--corner ss_hot``,
+       2026-12-21): isf_linearity 1.005 and 0.987; isf_drift_rad 0.84 and 0.25 mrad against
+       steps of 2.1 and 2.6 mrad rms.
+   * - R10. A model whose fixed capacitance misses leads, routing and the pair's large-signal
+       capacitance is off by 2 to 4.5 %.
+     - The model's err_max_pct (row model_error), fit from pp_core's admittance with the leads;
+       not built yet (signoff's pending list).
+     - to be filled from this issue's runs
+   * - R11. A failed or truncated simulation can leave a well-formed raw file that reads as
+       complete.
+     - measure's raw reader checks stop time, plot, run tag, point count and NaN; one raw file a
+       point; no KLU. tests/test_measure.py: truncated, early-ending, wrong-tag, wrong-plot and
+       NaN raw files.
+     - tests/test_measure.py passed in the CI run of c2b7bd8 (2026-12-21); tests and measure
+       unchanged since.
+   * - R12. One noise stream shared by all tank nodes gives the cores no differential or I-Q
+       kick.
+     - One seeded stream a tank node in tune and osc; the mode bench's own seeded streams (row
+       mode_lock).
+     - to be filled from this issue's runs
+   * - S1. The phase-noise estimate left out noise on VB_VAR, which moves every varactor at
+       about 2 GHz/V; its source resistance alone could reach the -92 dBc/Hz limit.
+     - isf measures the frequency step for a VB_VAR step and for one varactor gate's bias, and
+       weights the 1 MHz noise of VB_VAR and of the gate resistors with them (row phase_noise).
+     - ``signoff sim signoff/pushpush.toml isf --corner tt`` (2026-12-21): -1.94 GHz/V for
+       VB_VAR, -0.46 GHz/V a gate; shares -107.4 (VB_VAR) and -105.5 dBc/Hz (gates), the two
+       largest, in a total of -102.4 dBc/Hz.
+   * - S2. Swing and rejection were never checked at codes where the resonator code (then
+       B >> 1) fits the core code badly.
+     - The band sweep (``make band``): every core code at both VT ends against every resonator
+       code, which chose the band table; the band bench (rows band_table_*) with the table.
+     - ``make band CORNER=tt`` (2026-12-21): a poor R fails (B = 0, VT 0.98 V, R = 3: 82 mV,
+       46 degrees; B = 4, VT 0.1 V, R = 0: no lock); with the table all 16 points valid, at
+       least 211.9 mV and 45.0 dB, at most 0.22 degrees.
+   * - D1. At ss_cold the fast-start bypass hardly conducts: VBT stays about 0.1 V low and a
+       core gets about a third of its current.
+     - tune row bias_settle: VBT and VB_VAR error at the end of the fast-start,
+       tune.bias_err_pct <= 1 %, every corner (the architecture, Bias and amplitude). Note "The
+       first fast-start left the bias unsettled".
+     - to be filled from this issue's runs
+   * - D2. At ss_cold the tail device runs near triode and carries about 2 mA of the replica's
+       3 mA.
+     - tune row tail_current: tune.tail_err_pct <= 10 %, every corner (the architecture, Bias
+       and amplitude; Budgets, tail current).
+     - to be filled from this issue's runs
+   * - D3. coil_res joins X and Y at DC, so one core takes the shared current and quenches the
+       other; blocked at DC, the cores beat unlocked.
+     - The mode bench at ss_cold (row mode_lock), run once D1 and D2 hold, decides the DC path.
+       Note "At ss_cold the cores do not lock in quadrature".
+     - to be filled from this issue's runs
+   * - D4. The cores are voltage-limited: their current buys stress above the kit's limits, not
+       lower noise.
+     - tune rows vstress and vds_off at every corner and tune point, inside the amplitude window
+       (the architecture, Bias and amplitude; Budgets, amplitude).
+     - to be filled from this issue's runs
+   * - D5. The stress figure counted junctions and missed the gate oxide; its stress pairs took
+       the wrong resonator code.
+     - tune row vstress: tune.vstress_max_v <= 1.5 V, gate against source and drain, bulk only
+       without a channel; row vds_off: tune.vds_max_v <= 1.8 V; pairs take R from the band
+       table (the architecture, Device stress).
+     - to be filled from this issue's runs
+   * - D6. At ff_hot the X - Y loop with coil_res oscillates on its own while the cores run
+       unlocked.
+     - tune's low band end (row band_low) locked at every corner; the band bench (rows
+       band_table_*) (the architecture, Budgets: band, X/Y node).
+     - to be filled from this issue's runs
+   * - D7. The sign-off run took about 80 min on schematics; extraction and the model would pass
+       CI's limit.
+     - CI prints each bench's time (the architecture, Budgets: simulation).
+     - to be filled from this issue's runs
+   * - E1. The amplitude bound ignored the on device's gate to source at the peak and a gate
+       against bulk, so it missed the stress row.
+     - tune row vstress (gate against source and drain, bulk only without a channel) at every
+       corner, with the window's upper edge (the architecture, Bias and amplitude; Device
+       stress).
+     - to be filled from this issue's runs
+   * - E2. At a bounded amplitude the 2f reaching the output may fall below the swing limit.
+     - tune's swing at every corner and the band bench (rows band_table_*), with the window's
+       lower edge (the architecture, Bias and amplitude; Budgets, amplitude).
+     - to be filled from this issue's runs
+   * - E3. A smaller tail also weakens the coupling pair, which already lost quadrature at low
+       codes, and slows start-up at ss_cold.
+     - tune rows tail_current and bias_settle; the mode bench at tt and ss_cold (row
+       mode_lock); tune's startup at ss_cold (the architecture, Bias and amplitude). Note
+       "Quadrature pulled in too slowly at the band's low end".
+     - to be filled from this issue's runs
+   * - E4. The model had no resonator code, though R alone moves the output 1.5 to 3 % a step
+       and its transitions shrink the code overlap.
+     - The model with the resonator code (not built yet); the overlap at R transitions from the
+       band sweep (the architecture, Model; Budgets, code span / overlap).
+     - to be filled from this issue's runs
+   * - E5. The added runs exceed 600 CPU-min and 90 min wall even before extraction.
+     - CI prints each bench's time; the band bench at tt only (the architecture, Budgets:
+       simulation).
+     - to be filled from this issue's runs
