@@ -4,9 +4,9 @@ The project's review table
 Every finding of the design reviews (the design review of the plan, R1 to R12, and its second
 review, S1 and S2; the review of the first cut, D1 to D7, and of the revised plan, E1 to E5)
 with the test or run that shows it handled and its latest result, which names its run. Rows
-whose result waits for the runs of the issue now under way say so in the same words.
-Bench and row names are those of the signoff configuration (some rows still planned); "the architecture" is the project's
-architecture page.
+whose result waits for the runs of the issue now under way say so in the same words. Bench and
+row names are those of the signoff configuration (some rows still planned); "the architecture"
+is the project's architecture page.
 
 .. list-table::
    :header-rows: 1
