@@ -3,8 +3,9 @@ tune: the band ends and mid band of the whole oscillator, each from EN
 * each from EN rising at 0.2 ns with one seeded noise current a tank node (R12), 20 fF a side on
 * the outputs, one raw file each, all deleted before the first run (R11). The post script
 * (python3 -m pushpush.post tune) prints f_lo_ghz, f_hi_ghz and the worst of the three of rej_db,
-* swing_mv, startup_ns, quad_err_deg and vstress_max_v (R5: largest voltage across any two
-* terminals of the tank-side devices).
+* swing_mv, startup_ns, quad_err_deg, vstress_max_v and vds_max_v (device stress, R5, D5),
+* tail_err_pct (each core's current in its tank coil, D2), bias_err_pct (VBT and VB_VAR at the
+* fast-start's end, D1) and vbt_4ns_pct (VBT 4 ns after EN, E3).
 .include spice/coils.spice
 .include spice/pp_core.spice
 .include spice/pushpush.spice
@@ -28,27 +29,43 @@ INIP xdut.ip 0 trrandom(2 {tstep} 0 {isig} 0)
 ININ xdut.in 0 trrandom(2 {tstep} 0 {isig} 0)
 INQP xdut.qp 0 trrandom(2 {tstep} 0 {isig} 0)
 INQN xdut.qn 0 trrandom(2 {tstep} 0 {isig} 0)
-.save v(outp) v(outn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.x) v(xdut.y) i(vdd) v(xdut.xcore.xoi.gp) v(xdut.xcore.xoi.gn) v(xdut.xcore.xbi.xu0.a) v(xdut.xcore.xbi.xu0.b) v(xdut.xcore.xbi.xu1a.a) v(xdut.xcore.xbi.xu1a.b) v(xdut.xcore.xbi.xu1b.a) v(xdut.xcore.xbi.xu1b.b) v(xdut.xcore.xbi.xu2a.a) v(xdut.xcore.xbi.xu2a.b) v(xdut.xcore.xbi.xu2b.a) v(xdut.xcore.xbi.xu2b.b) v(xdut.xcore.xbi.xu2c.a) v(xdut.xcore.xbi.xu2c.b) v(xdut.xcore.xbi.xu2d.a) v(xdut.xcore.xbi.xu2d.b) v(xdut.xcore.xoq.gp) v(xdut.xcore.xoq.gn) v(xdut.xcore.xbq.xu0.a) v(xdut.xcore.xbq.xu0.b) v(xdut.xcore.xbq.xu1a.a) v(xdut.xcore.xbq.xu1a.b) v(xdut.xcore.xbq.xu1b.a) v(xdut.xcore.xbq.xu1b.b) v(xdut.xcore.xbq.xu2a.a) v(xdut.xcore.xbq.xu2a.b) v(xdut.xcore.xbq.xu2b.a) v(xdut.xcore.xbq.xu2b.b) v(xdut.xcore.xbq.xu2c.a) v(xdut.xcore.xbq.xu2c.b) v(xdut.xcore.xbq.xu2d.a) v(xdut.xcore.xbq.xu2d.b) v(xdut.xcore.xbr.xu0.a) v(xdut.xcore.xbr.xu0.b) v(xdut.xcore.xbr.xu1a.a) v(xdut.xcore.xbr.xu1a.b) v(xdut.xcore.xbr.xu1b.a) v(xdut.xcore.xbr.xu1b.b) v(xdut.xcore.xc.g1) v(xdut.xcore.xc.g2) v(xdut.xcore.xc.s1) v(xdut.xcore.xc.s2) v(xdut.xcore.xbufp.g) v(xdut.xcore.xbufn.g)
+* Saved: the output, tank, X/Y nodes and supply current (the osc figures); the bit levels and VT
+* as applied (the bank switches' gates, the varactors' channel) and every swinging node of the
+* tank-side devices (stress); the tank coils' halves (each core's current from the centre tap);
+* the filtered biases, their sources before the filters and FS (bias error at FS end).
+.save v(outp) v(outn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.x) v(xdut.y) i(vdd)
++ v(b0) v(b1) v(b2) v(r0) v(r1) v(vt)
++ v(xdut.xcore.xoi.gp) v(xdut.xcore.xoi.gn) v(xdut.xcore.xoq.gp) v(xdut.xcore.xoq.gn)
++ v(xdut.xcore.xbi.xu0.a) v(xdut.xcore.xbi.xu0.b) v(xdut.xcore.xbi.xu1a.a) v(xdut.xcore.xbi.xu1a.b) v(xdut.xcore.xbi.xu1b.a) v(xdut.xcore.xbi.xu1b.b)
++ v(xdut.xcore.xbi.xu2a.a) v(xdut.xcore.xbi.xu2a.b) v(xdut.xcore.xbi.xu2b.a) v(xdut.xcore.xbi.xu2b.b) v(xdut.xcore.xbi.xu2c.a) v(xdut.xcore.xbi.xu2c.b)
++ v(xdut.xcore.xbi.xu2d.a) v(xdut.xcore.xbi.xu2d.b) v(xdut.xcore.xbq.xu0.a) v(xdut.xcore.xbq.xu0.b) v(xdut.xcore.xbq.xu1a.a) v(xdut.xcore.xbq.xu1a.b)
++ v(xdut.xcore.xbq.xu1b.a) v(xdut.xcore.xbq.xu1b.b) v(xdut.xcore.xbq.xu2a.a) v(xdut.xcore.xbq.xu2a.b) v(xdut.xcore.xbq.xu2b.a) v(xdut.xcore.xbq.xu2b.b)
++ v(xdut.xcore.xbq.xu2c.a) v(xdut.xcore.xbq.xu2c.b) v(xdut.xcore.xbq.xu2d.a) v(xdut.xcore.xbq.xu2d.b) v(xdut.xcore.xbr.xu0.a) v(xdut.xcore.xbr.xu0.b)
++ v(xdut.xcore.xbr.xu1a.a) v(xdut.xcore.xbr.xu1a.b) v(xdut.xcore.xbr.xu1b.a) v(xdut.xcore.xbr.xu1b.b)
++ v(xdut.xcore.xc.g1) v(xdut.xcore.xc.s1) v(xdut.xcore.xc.g2) v(xdut.xcore.xc.s2)
++ v(xdut.xcore.xbufp.g) v(xdut.xcore.xbufn.g)
++ i(l.xdut.xli.l1) i(l.xdut.xli.l2) i(l.xdut.xlq.l1) i(l.xdut.xlq.l2)
++ v(xdut.vbt) v(xdut.xbias.vb0) v(xdut.vb_var) v(xdut.xbias.vv0) v(xdut.xbias.fs)
 .control
 set num_threads=1
 shell rm -f tune_lo.raw tune_mid.raw tune_hi.raw
 tran 1p 20n 0 1p
 set curplottitle = "pushpush tag=tune_lo"
-write tune_lo.raw v(outp) v(outn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.x) v(xdut.y) i(vdd) v(xdut.xcore.xoi.gp) v(xdut.xcore.xoi.gn) v(xdut.xcore.xbi.xu0.a) v(xdut.xcore.xbi.xu0.b) v(xdut.xcore.xbi.xu1a.a) v(xdut.xcore.xbi.xu1a.b) v(xdut.xcore.xbi.xu1b.a) v(xdut.xcore.xbi.xu1b.b) v(xdut.xcore.xbi.xu2a.a) v(xdut.xcore.xbi.xu2a.b) v(xdut.xcore.xbi.xu2b.a) v(xdut.xcore.xbi.xu2b.b) v(xdut.xcore.xbi.xu2c.a) v(xdut.xcore.xbi.xu2c.b) v(xdut.xcore.xbi.xu2d.a) v(xdut.xcore.xbi.xu2d.b) v(xdut.xcore.xoq.gp) v(xdut.xcore.xoq.gn) v(xdut.xcore.xbq.xu0.a) v(xdut.xcore.xbq.xu0.b) v(xdut.xcore.xbq.xu1a.a) v(xdut.xcore.xbq.xu1a.b) v(xdut.xcore.xbq.xu1b.a) v(xdut.xcore.xbq.xu1b.b) v(xdut.xcore.xbq.xu2a.a) v(xdut.xcore.xbq.xu2a.b) v(xdut.xcore.xbq.xu2b.a) v(xdut.xcore.xbq.xu2b.b) v(xdut.xcore.xbq.xu2c.a) v(xdut.xcore.xbq.xu2c.b) v(xdut.xcore.xbq.xu2d.a) v(xdut.xcore.xbq.xu2d.b) v(xdut.xcore.xbr.xu0.a) v(xdut.xcore.xbr.xu0.b) v(xdut.xcore.xbr.xu1a.a) v(xdut.xcore.xbr.xu1a.b) v(xdut.xcore.xbr.xu1b.a) v(xdut.xcore.xbr.xu1b.b) v(xdut.xcore.xc.g1) v(xdut.xcore.xc.g2) v(xdut.xcore.xc.s1) v(xdut.xcore.xc.s2) v(xdut.xcore.xbufp.g) v(xdut.xcore.xbufn.g)
+write tune_lo.raw
 destroy all
 alterparam code=3
 alterparam vt=0.54
 reset
 tran 1p 20n 0 1p
 set curplottitle = "pushpush tag=tune_mid"
-write tune_mid.raw v(outp) v(outn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.x) v(xdut.y) i(vdd) v(xdut.xcore.xoi.gp) v(xdut.xcore.xoi.gn) v(xdut.xcore.xbi.xu0.a) v(xdut.xcore.xbi.xu0.b) v(xdut.xcore.xbi.xu1a.a) v(xdut.xcore.xbi.xu1a.b) v(xdut.xcore.xbi.xu1b.a) v(xdut.xcore.xbi.xu1b.b) v(xdut.xcore.xbi.xu2a.a) v(xdut.xcore.xbi.xu2a.b) v(xdut.xcore.xbi.xu2b.a) v(xdut.xcore.xbi.xu2b.b) v(xdut.xcore.xbi.xu2c.a) v(xdut.xcore.xbi.xu2c.b) v(xdut.xcore.xbi.xu2d.a) v(xdut.xcore.xbi.xu2d.b) v(xdut.xcore.xoq.gp) v(xdut.xcore.xoq.gn) v(xdut.xcore.xbq.xu0.a) v(xdut.xcore.xbq.xu0.b) v(xdut.xcore.xbq.xu1a.a) v(xdut.xcore.xbq.xu1a.b) v(xdut.xcore.xbq.xu1b.a) v(xdut.xcore.xbq.xu1b.b) v(xdut.xcore.xbq.xu2a.a) v(xdut.xcore.xbq.xu2a.b) v(xdut.xcore.xbq.xu2b.a) v(xdut.xcore.xbq.xu2b.b) v(xdut.xcore.xbq.xu2c.a) v(xdut.xcore.xbq.xu2c.b) v(xdut.xcore.xbq.xu2d.a) v(xdut.xcore.xbq.xu2d.b) v(xdut.xcore.xbr.xu0.a) v(xdut.xcore.xbr.xu0.b) v(xdut.xcore.xbr.xu1a.a) v(xdut.xcore.xbr.xu1a.b) v(xdut.xcore.xbr.xu1b.a) v(xdut.xcore.xbr.xu1b.b) v(xdut.xcore.xc.g1) v(xdut.xcore.xc.g2) v(xdut.xcore.xc.s1) v(xdut.xcore.xc.s2) v(xdut.xcore.xbufp.g) v(xdut.xcore.xbufn.g)
+write tune_mid.raw
 destroy all
 alterparam code=0
 alterparam vt=0.98
 reset
 tran 1p 20n 0 1p
 set curplottitle = "pushpush tag=tune_hi"
-write tune_hi.raw v(outp) v(outn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.x) v(xdut.y) i(vdd) v(xdut.xcore.xoi.gp) v(xdut.xcore.xoi.gn) v(xdut.xcore.xbi.xu0.a) v(xdut.xcore.xbi.xu0.b) v(xdut.xcore.xbi.xu1a.a) v(xdut.xcore.xbi.xu1a.b) v(xdut.xcore.xbi.xu1b.a) v(xdut.xcore.xbi.xu1b.b) v(xdut.xcore.xbi.xu2a.a) v(xdut.xcore.xbi.xu2a.b) v(xdut.xcore.xbi.xu2b.a) v(xdut.xcore.xbi.xu2b.b) v(xdut.xcore.xbi.xu2c.a) v(xdut.xcore.xbi.xu2c.b) v(xdut.xcore.xbi.xu2d.a) v(xdut.xcore.xbi.xu2d.b) v(xdut.xcore.xoq.gp) v(xdut.xcore.xoq.gn) v(xdut.xcore.xbq.xu0.a) v(xdut.xcore.xbq.xu0.b) v(xdut.xcore.xbq.xu1a.a) v(xdut.xcore.xbq.xu1a.b) v(xdut.xcore.xbq.xu1b.a) v(xdut.xcore.xbq.xu1b.b) v(xdut.xcore.xbq.xu2a.a) v(xdut.xcore.xbq.xu2a.b) v(xdut.xcore.xbq.xu2b.a) v(xdut.xcore.xbq.xu2b.b) v(xdut.xcore.xbq.xu2c.a) v(xdut.xcore.xbq.xu2c.b) v(xdut.xcore.xbq.xu2d.a) v(xdut.xcore.xbq.xu2d.b) v(xdut.xcore.xbr.xu0.a) v(xdut.xcore.xbr.xu0.b) v(xdut.xcore.xbr.xu1a.a) v(xdut.xcore.xbr.xu1a.b) v(xdut.xcore.xbr.xu1b.a) v(xdut.xcore.xbr.xu1b.b) v(xdut.xcore.xc.g1) v(xdut.xcore.xc.g2) v(xdut.xcore.xc.s1) v(xdut.xcore.xc.s2) v(xdut.xcore.xbufp.g) v(xdut.xcore.xbufn.g)
+write tune_hi.raw
 destroy all
 .endc
 .end

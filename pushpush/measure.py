@@ -319,6 +319,77 @@ def vstress_max_v(t, pairs, t_en=0.2e-9):
 
 
 # ---------------------------------------------------------------------------------------------
+# Device stress, core current and bias (the tune bench: R5, D1, D2, D5, E1)
+
+def gate_stress(t, vg, vd, vs, vb=0.0, t_en=0.2e-9):
+    """The largest voltage across a MOS gate oxide from t_en on: (volts, pair, time in s).
+
+    The gate against its source and its drain, |vg - vs| and |vg - vd|, at every sample; the
+    gate against its bulk, |vg - vb|, only at samples where the gate is below both source and
+    drain (no channel: the oxide then lies between gate and bulk). A varactor is given with
+    its channel (VT) as both source and drain. Junctions (drain and source to bulk) are not
+    counted. pair is 'gate-source', 'gate-drain' or 'gate-bulk', the first of them on a tie.
+    vb may be a number (VSS) or a waveform.
+    """
+    after = t >= t_en
+    if not np.any(after):
+        raise ValueError("gate_stress: no sample from t_en on")
+    t, vg, vd, vs = t[after], vg[after], vd[after], vs[after]
+    vb = np.broadcast_to(np.asarray(vb, dtype=float), np.shape(after))[after]
+    no_channel = (vg < vs) & (vg < vd)
+    across = {"gate-source": np.abs(vg - vs), "gate-drain": np.abs(vg - vd),
+              "gate-bulk": np.where(no_channel, np.abs(vg - vb), -np.inf)}
+    best = (-math.inf, "", math.nan)
+    for pair, v in across.items():
+        k = int(np.argmax(v))
+        if v[k] > best[0]:
+            best = (float(v[k]), pair, float(t[k]))
+    return best
+
+
+def drain_source_v(t, vd, vs, t_en=0.2e-9):
+    """The largest |vd - vs| from t_en on: (volts, time in s)."""
+    after = t >= t_en
+    if not np.any(after):
+        raise ValueError("drain_source_v: no sample from t_en on")
+    v = np.abs(vd[after] - vs[after])
+    k = int(np.argmax(v))
+    return float(v[k]), float(t[after][k])
+
+
+def time_mean(t, v, window_ns=2.0):
+    """Time average of v over the last window (trapezoids on the samples, the window's start
+    interpolated); NaN if the run is shorter than the window."""
+    t_start = t[-1] - window_ns * 1e-9
+    if t_start < t[0]:
+        return math.nan
+    inside = t > t_start
+    tw = np.concatenate([[t_start], t[inside]])
+    vw = np.concatenate([[np.interp(t_start, t, v)], v[inside]])
+    return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
+
+
+def core_current_a(t, i_l1, i_l2, window_ns=2.0):
+    """A core's DC current in A from its centre-tapped tank coil: the time average over the last
+    window of -i_l1 + i_l2.
+
+    Sign: ngspice's current of an inductor flows through it from its first node to its second.
+    coil_tank's L1 runs from A towards the centre tap CT and L2 from CT towards B, so the
+    current that leaves the tap (at VDD) into both halves is -i(L1) + i(L2).
+    """
+    return time_mean(t, -i_l1 + i_l2, window_ns)
+
+
+def falling_edge(t, v, level, after):
+    """The first instant after `after` at which v falls through level (from at or above it to
+    below it), interpolated between the samples either side; None if it never does."""
+    k = np.nonzero((v[:-1] >= level) & (v[1:] < level))[0]
+    edges = t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    edges = edges[edges > after]
+    return float(edges[0]) if len(edges) else None
+
+
+# ---------------------------------------------------------------------------------------------
 # Validity gate (R7) and the osc figures
 
 def validity(t, out, vi, vq, tstop):
