@@ -42,7 +42,7 @@ INQN xdut.qn 0 trrandom(2 {tstep} 0 {isig} 0)
 + v(xdut.xcore.xbq.xu1b.a) v(xdut.xcore.xbq.xu1b.b) v(xdut.xcore.xbq.xu2a.a) v(xdut.xcore.xbq.xu2a.b) v(xdut.xcore.xbq.xu2b.a) v(xdut.xcore.xbq.xu2b.b)
 + v(xdut.xcore.xbq.xu2c.a) v(xdut.xcore.xbq.xu2c.b) v(xdut.xcore.xbq.xu2d.a) v(xdut.xcore.xbq.xu2d.b) v(xdut.xcore.xbr.xu0.a) v(xdut.xcore.xbr.xu0.b)
 + v(xdut.xcore.xbr.xu1a.a) v(xdut.xcore.xbr.xu1a.b) v(xdut.xcore.xbr.xu1b.a) v(xdut.xcore.xbr.xu1b.b)
-+ v(xdut.xcore.xc.g1) v(xdut.xcore.xc.s1) v(xdut.xcore.xc.g2) v(xdut.xcore.xc.s2)
++ v(xdut.xcore.xc.g1) v(xdut.xcore.xc.g2) v(xdut.xcore.xc.s)
 + v(xdut.xcore.xbufp.g) v(xdut.xcore.xbufn.g)
 + i(l.xdut.xli.l1) i(l.xdut.xli.l2) i(l.xdut.xlq.l1) i(l.xdut.xlq.l2)
 + v(xdut.vbt) v(xdut.xbias.vb0) v(xdut.vb_var) v(xdut.xbias.vv0) v(xdut.xbias.fs)

@@ -12,8 +12,9 @@ from pushpush import measure
 TSTOP = 20e-9
 T_EN = 0.2e-9  # EN rising (the benches' Ven)
 
-# Design value of each core's current, set in spice/pp_couple.spice (Mc1, Mc2: the cores' tails).
-CORE_CURRENT_A = 2.0e-3
+# Design value of each core's current: half of pp_couple's MT, held by its replica in pp_bias
+# (spice/pp_couple.spice, spice/pp_bias.spice).
+CORE_CURRENT_A = 2.4e-3
 
 
 def read(run, name):
@@ -59,8 +60,9 @@ def devices():
         for u in units:
             dev.append((f"xcore.{bank}.{u}.XS", f"v(xcore.{bank}.{u}.a)", f"v({bits}{u[2]})",
                         f"v(xcore.{bank}.{u}.b)"))
-    dev += [("xcore.xc.XMC1", "v(x)", "v(xcore.xc.g1)", "v(xcore.xc.s1)"),
-            ("xcore.xc.XMC2", "v(y)", "v(xcore.xc.g2)", "v(xcore.xc.s2)"),
+    dev += [("xcore.xc.XMC1", "v(x)", "v(xcore.xc.g1)", "v(xcore.xc.s)"),
+            ("xcore.xc.XMC2", "v(y)", "v(xcore.xc.g2)", "v(xcore.xc.s)"),
+            ("xcore.xc.XMT", "v(xcore.xc.s)", "v(vbt)", "0"),
             ("xcore.xbufp.XMB", "v(outp)", "v(xcore.xbufp.g)", "0"),
             ("xcore.xbufn.XMB", "v(outn)", "v(xcore.xbufn.g)", "0")]
     return dev

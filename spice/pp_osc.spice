@@ -1,15 +1,16 @@
 * pp_osc: one 10 GHz NMOS cross-coupled core with its two MIM-coupled MOS varactors.
 * Ports: P N S VT VB_VAR VSS
-*   P, N    tank nodes, DC at VDD through the tank coil's centre tap, about 0.6 V peak a side
+*   P, N    tank nodes, DC at VDD through the tank coil's centre tap, 0.5 to 0.73 V peak a side
 *   S       common source of the pair (X or Y), tail and 2f output node
 *   VT      tuning voltage, 0.1 to 0.98 V, on the varactors' source/drain
 *   VB_VAR  varactor gate bias from pp_bias, about 0.9 V, supply-independent
 * Sizing: tables/nmos_L0.13.csv and tables/nmos_L0.5.csv (tt, |VDS| = 0.6 V).
 .subckt pp_osc P N S VT VB_VAR VSS
-* M1, M2: 1.5 mA each at balance (3 mA core, architecture: budgets), gm/ID = 8.8 S/A at
-* VGS = 0.65 V (row 0.650): 29.6 uA/um -> 50 um; gm = 13 mS, so gm Rp/2 = 4 at the band
-* bottom (Rp = 600 ohm differential): G >= 2.5 with the bank and varactor losses. 20 fingers
-* of 2.5 um for the ABBA layout.
+* M1, M2: 1.2 mA each at balance (2.4 mA core, held by pp_couple's MT), 24 uA/um -> 50 um,
+* VGS about 0.63 V, gm/ID about 9.5 S/A (between rows 0.600 and 0.675): gm = 11 mS, so
+* gm Rp/2 = 3.4 at the band bottom (Rp = 600 ohm differential): G >= 2.5 with the bank and
+* varactor losses. The current, not the supply, sets the amplitude: 1.0 to 1.45 V peak
+* differential (doc/notes/amplitude-window.md). 20 fingers of 2.5 um for the ABBA layout.
 XM1 P N S VSS sg13_lv_nmos w=50u l=0.13u ng=20
 XM2 N P S VSS sg13_lv_nmos w=50u l=0.13u ng=20
 * Varactors (R3, R5): inversion-mode nmos, gate coupled to the tank through a MIM, channel

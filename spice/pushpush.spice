@@ -6,10 +6,13 @@
 *   B2..B0    core code (7 = lowest band), R1..R0 resonator code (band table, README)
 *   OUTP/OUTN 20 GHz differential output near VDD - 0.3 V, to be AC-coupled
 .subckt pushpush VDD VSS EN IREF VT B0 B1 B2 R0 R1 OUTP OUTN
-XCORE VDD VSS VT VB_VAR B0 B1 B2 R0 R1 VBT VBB IP IN QP QN X Y OUTP OUTN pp_core
-XBIAS IREF EN VBT VBB VB_VAR VDD VSS pp_bias
+XCORE VDD VSS VT VB_VAR B0 B1 B2 R0 R1 VBT VBC VBB IP IN QP QN X Y OUTP OUTN pp_core
+XBIAS IREF EN VBT VBC VBB VB_VAR VDD VSS pp_bias
 XLI IP IN VDD coil_tank
 XLQ QP QN VDD coil_tank
+* coil_res keeps its DC path between X and Y (D3): with the tail held by MT the cores share
+* their current evenly at ss_cold (2.24 and 2.26 mA), and DC blocks in series made the
+* quadrature pull-in slower there (doc/notes/ss-cold-lock.md).
 XLR X Y coil_res
 * estimated wire loads: coil leads, 15 fF a terminal (they stay once the core is drawn)
 Cw_LIP IP VSS 15f

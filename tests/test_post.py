@@ -83,13 +83,13 @@ def test_drain_to_source_from_enable_on():
 def quiet_run(vdd=1.2, code=7, rcode=2, vt=0.1, tstop=20e-9):
     """A raw dict (names as post reads them, after rename_dut) with every vector the tune bench
     saves: tank nodes at VDD, sources at 0.4 V, bank nodes at VDD/2, gates at their biases, bit
-    levels and VT as given, coil currents of 1 mA a half, FS high from 0.3 ns to the end."""
+    levels and VT as given, coil currents of half the design current a half, FS high from 0.3 ns to the end."""
     t = grid(tstop)
     c = lambda v: np.full_like(t, float(v))
     raw = {"time": t}
     for n in ("ip", "in", "qp", "qn"):
         raw[f"v({n})"] = c(vdd)
-    for n in ("x", "y", "xcore.xc.s1", "xcore.xc.s2"):
+    for n in ("x", "y", "xcore.xc.s"):
         raw[f"v({n})"] = c(0.2)
     for n in ("xcore.xc.g1", "xcore.xc.g2", "xcore.xbufp.g", "xcore.xbufn.g"):
         raw[f"v({n})"] = c(0.7)
@@ -108,8 +108,8 @@ def quiet_run(vdd=1.2, code=7, rcode=2, vt=0.1, tstop=20e-9):
             for n in "ab":
                 raw[f"v(xcore.{bank}.{u}.{n})"] = c(vdd / 2)
     for core in "iq":
-        raw[f"i(l.xdut.xl{core}.l1)"] = c(-1e-3)
-        raw[f"i(l.xdut.xl{core}.l2)"] = c(1e-3)
+        raw[f"i(l.xdut.xl{core}.l1)"] = c(-post.CORE_CURRENT_A / 2)
+        raw[f"i(l.xdut.xl{core}.l2)"] = c(post.CORE_CURRENT_A / 2)
     for n in ("vbt", "xbias.vb0"):
         raw[f"v({n})"] = c(0.75)
     for n in ("vb_var", "xbias.vv0"):
@@ -193,10 +193,11 @@ def test_core_current_from_the_coil_halves():
 
 def test_tail_error_of_the_core_further_from_the_design_value():
     raw = quiet_run()
-    raw["i(l.xdut.xli.l2)"][:] = 1.1e-3  # core I 2.1 mA
-    raw["i(l.xdut.xlq.l1)"][:] = -0.7e-3  # core Q 1.7 mA
+    half = post.CORE_CURRENT_A / 2
+    raw["i(l.xdut.xli.l2)"][:] = half + 0.1e-3  # core I 0.1 mA over the design value
+    raw["i(l.xdut.xlq.l1)"][:] = -(half - 0.3e-3)  # core Q 0.3 mA under it
     err, why = post.tail(raw)
-    assert err == pytest.approx(100 * abs(1.7e-3 / post.CORE_CURRENT_A - 1))
+    assert err == pytest.approx(100 * 0.3e-3 / post.CORE_CURRENT_A)
     assert why.startswith("core Q")
 
 
@@ -253,7 +254,7 @@ def test_tune_prints_every_own_figure(tmp_path, monkeypatch, capsys):
         assert key in figs
         assert sum(l.startswith(f"* tune_") and f" {key} " in l for l in lines) == 3
     assert float(figs["bias_err_pct"]) == 100  # FS never falls in the quiet runs
-    assert float(figs["tail_err_pct"]) == pytest.approx(0)  # 2 mA a core
+    assert float(figs["tail_err_pct"]) == pytest.approx(0)  # the design current a core
 
 
 def test_tune_with_a_vector_missing_prints_no_figures(tmp_path, monkeypatch, capsys):
