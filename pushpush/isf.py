@@ -9,15 +9,18 @@ output, EN rising at 0.2 ns as in benches/osc.sp.
 
 ngspice has no phase-noise analysis; this estimate joins three kinds of simulation, all run here:
 
-1. Impulse sensitivity function (ISF), one transient per tank node IP, IN, QP, QN, X, Y. From
-   the first whole ns in T_FIRST at which the pulse-free run has settled (envelope and frequency)
-   K = 16 current pulses of 2 ps, alternately Q_SMALL and
-   Q_LARGE, are spaced by an integer number of core periods plus 1/K of one, so that they fall
-   at K phases spread over the 10 GHz core's cycle. Each phase step is read on OUTP - OUTN with
-   measure.phase_step (straight-line fits of zero-crossing times before and after the pulse,
+1. Impulse sensitivity function (ISF), one transient per tank node IP, IN, QP, QN, X, Y, the six
+   at once. From the first whole ns in T_FIRST at which the pulse-free run has settled (envelope
+   and frequency) K = 12 current pulses of 2 ps, alternately Q_SMALL and Q_LARGE, are spaced by
+   an integer number of core periods plus 1/K of one, so that they fall at K phases spread over
+   the 10 GHz core's cycle: the shortest such spacing that holds the fits below (fit_span, 1.74 ns
+   at tt), and at least AMP_SPAN amplitude time constants, measured on the pulse-free run's
+   start-up (amplitude_tau, printed as amp_tau_ns). Each phase step is read on OUTP - OUTN with
+   measure.phase_step (straight-line fits of N_FIT zero-crossing times before and after the pulse,
    read midway, so that a linear drift of frequency cancels), averaged over the two parities of
    the 20 GHz crossings (the 10 GHz leakage moves alternate crossings in opposite directions).
-   The fits start G_AFTER after a pulse: the I-Q locking mode relaxes in about 0.2 ns. So the
+   The fits start G_AFTER after a pulse: the I-Q locking mode relaxes in about 0.2 ns, and the
+   step read on the output still grows by about 10% from 0.3 to 1 ns after a pulse. So the
    ISF h(theta) is in radians of the 20 GHz output per coulomb, theta being the phase of the
    node's own core (I for IP, IN, X; Q for QP, QN, Y) from its rising differential zero crossing.
    It is fitted as h = a0 + sum_m (a_m cos m theta + b_m sin m theta), m <= M_ISF; c0 = a0 and
@@ -25,7 +28,8 @@ ngspice has no phase-noise analysis; this estimate joins three kinds of simulati
    charge of the large pulses over the small ones' at equal phase, one scale fitted for all six
    nodes (each with its own series; each node's alone as isf_linearity_NODE). One run with no
    pulses, read at the same instants, bounds the numerical drift (isf_drift_rad); it runs first,
-   and its core frequency before the first pulse schedules the pulses.
+   beside the sensitivity run and the DC .noise (part 3), and its core frequency before the
+   first pulse schedules the pulses.
    Seeded start-up noise: osc.sp's trrandom currents, gated off at T_NOISE_OFF so that they
    do not move the phase during the readings (the draws still come from signoff's seed).
 2. RF (white) sources: .noise at K_FR frozen points of one core cycle of the pulse-free run.
@@ -41,11 +45,12 @@ ngspice has no phase-noise analysis; this estimate joins three kinds of simulati
    m = 1..M_ISF: sum_m c_m^2 / 2 S(m f0). The m = 0 (baseband) term of those is left to part 3.
 3. Low-frequency sources at FM = 1 MHz, weighted by sensitivities measured in one transient
    with steps from SENS_START, each against the pulse-free run at the same windows (the bias
-   settling cancels): a 1% step of both tail currents (current sinks at X and Y: pushing), a
-   VB_VAR step (all four varactor gates, precharged) and a step of one gate (GP of core I, the
-   DC fed through its resistor and taken back from VB_VAR). The frequency is read against the
+   settling cancels): a 1% step of both tail currents (current sinks at X and Y, each 1% of
+   post.CORE_CURRENT_A, a core's design current: pushing), a VB_VAR step (all four varactor
+   gates, precharged) and a step of one gate (GP of core I, the DC fed through its resistor
+   and taken back from VB_VAR). The frequency is read against the
    window-mean voltage of the gates (quasi-static).
-   - tail current (pp_bias's VBT network and mirror, Rb, Rs, Mc flicker): noise output
+   - tail current (pp_bias, Rb, Mc, and pp_couple's other devices: the tail source): noise output
      i(X) + i(Y) of the frozen points at FM, each generator averaged over the cycle in
      amplitude (a slow source through a periodic gain), weighted by half the pushing per tail;
      the mirror's part, common to both tails, adds in amplitude by construction.
@@ -59,12 +64,19 @@ ngspice has no phase-noise analysis; this estimate joins three kinds of simulati
 Prints, 'name = value' one a line: pn_1mhz_dbc, pn_white_dbc, pn_lowf_dbc, share_GROUP_dbc for
 each source group (RF_GROUPS and the low-frequency ones), pushing_mhz_per_ma (output frequency
 change per mA more in each tail, both tails), kvbvar_ghz_per_v, kgate_ghz_per_v, tail_isf_deg,
-isf_linearity, isf_drift_rad, f_ghz, and each node's harmonics isf_cM_NODE_rad_per_pc; comment
-lines ('* ') say what was read and how well.
+isf_linearity, isf_drift_rad, f_ghz, amp_tau_ns, pulse_spacing_ns, and each node's harmonics
+isf_cM_NODE_rad_per_pc; comment lines ('* ') say what was read and how well, and the wall and
+CPU time of each stage.
+
+The chain, in three stages: the pulse-free run, the sensitivity run and the DC .noise
+(WORKERS = 3 at once); the six pulse runs at once (PULSE_WORKERS = 6, nothing else running);
+the K_FR frozen points (WORKERS). doc/notes/isf-chain.md gives its times before and after the
+shorter chain.
 
 Approximations (each is the estimate's, and is why it is labelled one):
-- The ISF is read at K phases and fitted to M_ISF harmonics; each reading carries about 0.3 mrad
-  of numerical wander (isf_drift_rad bounds it), a few percent of c1.
+- The ISF is read at K phases and fitted to M_ISF harmonics; each reading carries about 0.3 to
+  0.8 mrad of numerical wander (isf_drift_rad bounds it) against steps of about 2 mrad rms, a
+  few percent of c1 after the fit.
 - Frozen points are quasi-static: each device's noise at its instantaneous bias. The bank
   switches' inner nodes and the buffers' gates sit at their DC operating point there.
 - Stationary devices take real harmonic weights, so a device between two nodes keeps its
@@ -93,21 +105,29 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 
 from pushpush import measure, sim
+from pushpush.post import CORE_CURRENT_A
 
-WORKERS = 3             # ngspice processes at once (one thread each)
+WORKERS = 3             # ngspice processes at once (one thread each), every stage but the next
+PULSE_WORKERS = 6       # the six pulse runs, at once, with nothing else of this bench running
 CODE, VT = 3, 0.54      # mid band; the resonator code from spice/band_table.spice
 NODES = ["ip", "in", "qp", "qn", "x", "y"]
 CORE_OF = {"ip": "i", "in": "i", "x": "i", "qp": "q", "qn": "q", "y": "q"}
 CORE_NODES = {"i": ("ip", "in"), "q": ("qp", "qn")}
-K = 16                  # pulses a node
+K = 12                  # pulses a node: 6 of each size, 9 coefficients of the M_ISF fit, 3 to spare
 T_FIRST = (20e-9, 34e-9)  # first pulse: the first whole ns in this span at which the pulse-free
                         # run has settled (start-up, quadrature pull-in, the fast-start's end at
-                        # 12 ns and the frequency's settling after it: 22 ns at tt, 30 at ss_hot)
-SPACING = 2.2e-9        # pulse spacing, rounded to (N + 1/K) core periods
+                        # 12 ns and the frequency's settling after it: 20 ns at tt, 30 at ss_hot).
+                        # Not earlier: at tt the drift read at 16 to 19 ns is 1.3 to 1.4 mrad,
+                        # against 0.5 to 0.8 mrad from 20 ns (doc/notes/isf-chain.md)
+F_OUT_MIN = 15e9        # lowest output frequency the pulse-free run's length allows for
 T_NOISE_OFF = 8e-9      # start-up noise gated off here
 PULSE = 2e-12           # triangular current pulse, base width
 Q_SMALL, Q_LARGE = 2e-15, 4e-15   # about 0.5% and 1% of a tank node's 0.4 pC charge swing
-G_BEFORE, G_AFTER, N_FIT = 0.15e-9, 1.0e-9, 20   # phase-step fit windows
+G_BEFORE, G_AFTER, N_FIT = 0.15e-9, 1.0e-9, 12   # phase-step fit windows: the output's step
+                        # still creeps by about 10% over 0.3 to 1 ns after a pulse at tt (the I-Q
+                        # mode), so the after-fit starts at 1 ns; 12 crossings (0.58 ns) a fit
+                        # leave the ISF fit residual no larger than 20 did
+AMP_SPAN = 5            # amplitude time constants the spacing holds at least (architecture)
 M_ISF, M_LIN = 4, 3     # harmonics of the ISF fit and of the linearity fit
 K_FR = 16               # frozen points of the cycle for the RF .noise
 FM = 1e6                # offset frequency
@@ -119,14 +139,17 @@ FREQ_TOL = 3e-5         # and frequency change (a curving drift biases the phase
 # t + 3 ns] against the window before it, [SENS_START - 2 ns, SENS_START] before the first. It is
 # read against the pulse-free run at the same windows, so it need not wait for the settling.
 SENS_START = 16e-9
-DI_TAIL = 30e-6         # 1% of the 3 mA tail current, sunk at X and at Y
+DI_TAIL = 0.01 * CORE_CURRENT_A   # 1% of each core's design current, sunk at X and at Y
 DV_VAR = 5e-3           # VB_VAR step, and one gate's step
 C_GATE_EST = 0.60e-12   # precharge estimates only (the step is read on the measured voltages):
 C_VBVAR_EST = 4.0e-12   #   gate island 0.49 pF MIM + varactor; VB_VAR's 4 pF filter MIM
 R_GATE = 5e3            # pp_osc's gate resistor, feeds the DC of the gate step
 IDS_MC1 = "@n.xdut.xcore.xc.xmc1.nsg13_lv_nmos[ids]"
 GATES = ["xcore.xoi.gp", "xcore.xoi.gn", "xcore.xoq.gp", "xcore.xoq.gn"]
-INNER = ["xcore.xc.g1", "xcore.xc.g2", "xcore.xc.s1", "xcore.xc.s2"] + GATES
+# Inner nodes held through 1 H at the frozen points: the nodes of these blocks that are not
+# their ports (inner_nodes reads them from the netlist: Mc's gates and sources, the varactor
+# gates), under these instance paths.
+INNER_BLOCKS = {"pp_couple": ["xcore.xc"], "pp_osc": ["xcore.xoi", "xcore.xoq"]}
 NOISE_PLOT = "Noise Spectral Density Curves"
 
 # Source groups: (name, regular expression on the device path, how it is read).
@@ -144,8 +167,8 @@ RF_GROUPS = [
 ]
 TAIL_GROUPS = [
     ("mc_flicker", r"xdut\.xcore\.xc\.xmc[12]\."),
-    ("rs", r"xdut\.xcore\.xc\.xrs[12]\."),
     ("vbt", r"xdut\.xcore\.xc\.xrb[12]\.|xdut\.xbias\."),
+    ("tail_other", r"xdut\.xcore\.xc\."),      # every other device of pp_couple: the tail source
 ]
 PAIR_DEVICES = {  # device path -> (drain node, source node), for the sign of its ISF
     f"xdut.xcore.xo{c}.xm{k}.": ((p if k == 1 else n), s)
@@ -273,12 +296,41 @@ def read_step(t, v, t_imp, f_hz, g_before=G_BEFORE, g_after=G_AFTER, n_fit=N_FIT
     return float(np.mean(steps))
 
 
-def pulse_times(f_core, t_start, spacing=SPACING, k=K):
-    """Pulse instants: spaced by (N + 1/k) core periods, N the whole periods nearest spacing,
-    so that k pulses step once around the core's cycle."""
+def fit_span(f_core, g_before=G_BEFORE, g_after=G_AFTER, n_fit=N_FIT):
+    """Shortest pulse spacing that holds read_step's windows at an output of 2 f_core: the
+    after-fit of both parities ends before the next pulse, whose before-fit starts after this
+    pulse's settling (G_AFTER)."""
+    t_out = 1 / (2 * f_core)
+    return g_after + max(g_before + n_fit * t_out, (n_fit + 1) * t_out)
+
+
+def pulse_times(f_core, t_start, spacing, k=K):
+    """Pulse instants: spaced by (N + 1/k) core periods, the shortest such step not below
+    spacing, so that k pulses step once around the core's cycle."""
     period = 1 / f_core
-    step = (round(spacing / period) + 1 / k) * period
+    step = (math.ceil(spacing / period - 1 / k - 1e-9) + 1 / k) * period
     return t_start + step * np.arange(k)
+
+
+def amplitude_tau(t, v, f_hz, t_end):
+    """Amplitude time constant of a start-up: (t99 - t90) / ln 10, t90 and t99 the first times
+    the envelope of v (measure.envelope, one value a period of f_hz, interpolated between them)
+    reaches 90% and 99% of its largest value before t_end. An exponential approach
+    A_pk (1 - e^(-t / tau)) gives tau. NaN where the envelope gives no reading."""
+    tm, amp = measure.envelope(t, v, f_hz)
+    keep = tm <= t_end
+    tm, amp = tm[keep], amp[keep]
+    if len(amp) < 3:
+        return math.nan
+    a_pk = amp[np.argmax(amp)]
+    times = []
+    for level in (0.9, 0.99):
+        k = int(np.argmax(amp >= level * a_pk))
+        if k == 0:
+            return math.nan
+        a0, a1 = amp[k - 1], amp[k]
+        times.append(tm[k - 1] + (tm[k] - tm[k - 1]) * (level * a_pk - a0) / (a1 - a0))
+    return (times[1] - times[0]) / math.log(10)
 
 
 def pwl_pulses(times, charges, width=PULSE):
@@ -315,6 +367,41 @@ def group_of(name, groups):
         if re.search(g[1], name):
             return g
     return None
+
+
+def subckt_inner_nodes(text, name):
+    """Nodes of subcircuit NAME in netlist TEXT that are not its ports or ground, lower case,
+    sorted: the nodes of its device lines (X: all but the last name before the first
+    'key=value'; M: four; any other device: two)."""
+    text = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.I | re.S)
+    if not m:
+        raise IsfError(f"no subcircuit {name} in the netlist")
+    ports = {p.lower() for p in m.group(1).split() if "=" not in p}
+    nodes = set()
+    for line in m.group(2).splitlines():
+        tok = line.split("$")[0].split(";")[0].split()
+        if not tok or tok[0][0] in "*.":
+            continue
+        args = []
+        for t in tok[1:]:
+            if "=" in t:
+                break
+            args.append(t.lower())
+        kind = tok[0][0].lower()
+        nodes.update(args[:-1] if kind == "x" else args[:4] if kind == "m" else args[:2])
+    return sorted(nodes - ports - {"0", "gnd"})
+
+
+def inner_nodes(netlist):
+    """The frozen points' inner nodes (INNER_BLOCKS) as instance paths under xdut; the varactor
+    gates GATES among them."""
+    inner = [f"{path}.{n}" for block, paths in INNER_BLOCKS.items() for path in paths
+             for n in subckt_inner_nodes(netlist, block)]
+    missing = [g for g in GATES if g not in inner]
+    if missing:
+        raise IsfError(f"the varactor gates {missing} are not inner nodes of pp_osc")
+    return inner
 
 
 # ---------------------------------------------------------------------------------------------
@@ -422,18 +509,26 @@ def noise_deck(title, head, extra, blocks):
 # Running
 
 class Runner:
-    """Decks run by ngspice in one folder, at most WORKERS at once; every failure kept."""
+    """Decks run by ngspice in one folder, at most WORKERS at once, or PULSE_WORKERS for the
+    round of pulse runs (wide=True; the caller starts it with nothing else running and waits
+    for it before the next stage); every failure kept."""
 
     def __init__(self, work):
         self.work = work
         self.pool = ThreadPoolExecutor(max_workers=WORKERS)
+        self.wide = ThreadPoolExecutor(max_workers=PULSE_WORKERS)
 
-    def submit(self, name, text):
+    def submit(self, name, text, wide=False):
         for ext in (".raw", ".log"):
             p = os.path.join(self.work, name + ext)
             if os.path.exists(p):
                 os.remove(p)
-        return self.pool.submit(self._run, name, text)
+        return (self.wide if wide else self.pool).submit(self._run, name, text)
+
+    def shutdown(self):
+        """After a failure no queued deck runs."""
+        for pool in (self.pool, self.wide):
+            pool.shutdown(wait=True, cancel_futures=True)
 
     def _run(self, name, text):
         sim.run_deck(text, self.work, name, timeout=1800)
@@ -463,8 +558,11 @@ def read_tran(base, name, tstop):
 # The estimate, stage by stage
 
 def _tstop():
-    """Stop time of the pulse-free run: the last pulse's fits, down to 15 GHz at the output."""
-    return T_FIRST[1] + K * SPACING + 1.5e-9
+    """Stop time of the pulse-free run: the last pulse's fits with the first pulse at the end of
+    T_FIRST and the output down to F_OUT_MIN (a step of at most fit_span and one core period)."""
+    f_min = F_OUT_MIN / 2
+    step = fit_span(f_min) + 1 / f_min
+    return _tstop_pulses(T_FIRST[1] + (K - 1) * step + PULSE / 2, f_min)
 
 
 def _tstop_pulses(t_last, f_core):
@@ -542,9 +640,9 @@ def _leaf_generators(values):
     return gens + [t for t in totals if t not in with_gens]
 
 
-def _start(run, head, tail_probe):
+def _start(run, head, tail_probe, inner):
     """Stage 1: the pulse-free run, the sensitivity run and the .noise of the DC operating point."""
-    drift_saves = (["v(outp)", "v(outn)"] + [f"v(xdut.{n})" for n in NODES + INNER]
+    drift_saves = (["v(outp)", "v(outn)"] + [f"v(xdut.{n})" for n in NODES + inner]
                    + ["v(xdut.vb_var)"] + ([IDS_MC1] if tail_probe else []))
     sens_saves = (["v(outp)", "v(outn)", "v(xdut.ip)", "v(xdut.in)"]
                   + [f"v(xdut.{g})" for g in GATES] + ["v(xdut.vb_var)"])
@@ -572,11 +670,11 @@ def _first_pulse(t, v, f_hz):
 
 
 def _pulse_runs(run, head, f_core, t_start):
-    """Stage 2: the six pulse runs. Returns (futures, pulse centres, charges, stop time)."""
-    times = pulse_times(f_core, t_start, SPACING, K)
+    """Stage 2: the six pulse runs, at once (PULSE_WORKERS). Returns (futures, pulse centres,
+    charges, stop time)."""
+    need = fit_span(f_core)
+    times = pulse_times(f_core, t_start, need, K)
     charges = np.where(np.arange(K) % 2 == 0, Q_SMALL, Q_LARGE)
-    t_out = 1 / (2 * f_core)
-    need = max(G_AFTER + G_BEFORE + N_FIT * t_out, G_AFTER + (N_FIT + 1) * t_out)
     tstop = _tstop_pulses(times[-1] + PULSE / 2, f_core)
     if times[1] - times[0] < need or tstop > _tstop():
         raise IsfError(f"pulse spacing {(times[1] - times[0]) * 1e9:.4g} ns does not hold the "
@@ -589,7 +687,7 @@ def _pulse_runs(run, head, f_core, t_start):
         name = f"isf_{n}"
         futures[n] = run.submit(name, transient_deck(
             name, head, tstop, f"IPULSE 0 xdut.{n} {pulses}\n",
-            ["v(outp)", "v(outn)", f"v(xdut.{p})", f"v(xdut.{q})"]))
+            ["v(outp)", "v(outn)", f"v(xdut.{p})", f"v(xdut.{q})"]), wide=True)
     return futures, times + PULSE / 2, charges, tstop
 
 
@@ -636,7 +734,7 @@ def _tail_angle(drift, coefs, tail_probe, t_start):
     return tail_isf_angle_deg(coefs["ip"], coefs["in"], coef), what
 
 
-def _frozen_runs(run, head, drift, coefs, f_core, t_start):
+def _frozen_runs(run, head, drift, coefs, f_core, t_start, inner):
     """Stage 3: .noise at K_FR frozen points of one core-I cycle of the pulse-free run (the
     docstring, part 2). Returns (futures, phases of core I, phases of core Q)."""
     t = drift["time"]
@@ -648,12 +746,12 @@ def _frozen_runs(run, head, drift, coefs, f_core, t_start):
     th_q = core_phase(zq, t_fr)
     if np.any(~np.isfinite(th_q)):
         raise IsfError("no core-Q phase at some frozen point")
-    volt = {n: np.interp(t_fr, t, drift[f"v({n})"]) for n in NODES + INNER}
+    volt = {n: np.interp(t_fr, t, drift[f"v({n})"]) for n in NODES + inner}
     futures = []
     for j in range(K_FR):
         th = {n: (th_i[j] if CORE_OF[n] == "i" else th_q[j]) for n in NODES}
         lines = [f"VF{n} xdut.{n} 0 dc {volt[n][j]:.9g}" for n in NODES]
-        for k, n in enumerate(INNER):
+        for k, n in enumerate(inner):
             lines += [f"LFB{k} xdut.{n} nfb{k} 1", f"VFB{k} nfb{k} 0 dc {volt[n][j]:.9g}"]
         weights = [" + ".join(f"({_h(coefs, n, th[n], m):.9g})*i(VF{n})" for n in NODES)
                    for m in [None] + list(range(1, M_ISF + 1))]
@@ -757,28 +855,57 @@ def estimate(corner="tt", vdd=None, temp=None):
     work, head, vdd, corner = sim.command_setup("isf", corner, vdd, temp)
     if not inside:
         head = ".option seed=1\n" + head   # a fixed seed outside signoff (signoff sets its own)
-    netlist = open(os.environ["SIGNOFF_NETLIST"]).read() if inside else \
-        open(os.path.join(sim.ROOT, "spice", "pp_couple.spice")).read()
+    netlist = open(os.environ["SIGNOFF_NETLIST"]).read() if inside else "".join(
+        open(os.path.join(sim.ROOT, "spice", f"{b}.spice")).read() for b in INNER_BLOCKS)
     tail_probe = re.search(r"^XMC1\s", netlist, re.M | re.I) is not None
+    inner = inner_nodes(netlist)
     run = Runner(work)
-    t0 = time.time()
+    clock = Clock()
     try:
-        fig, notes = _estimate(run, work, head, tail_probe)
+        fig, notes = _estimate(run, work, head, tail_probe, inner, clock)
     finally:
-        run.pool.shutdown(wait=True, cancel_futures=True)   # after a failure no queued deck runs
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    notes.append(f"run time: wall {time.time() - t0:.0f} s, ngspice "
-                 f"{(cpu.ru_utime + cpu.ru_stime) / 60:.1f} CPU-min ({WORKERS} workers), "
-                 f"corner {corner}, VDD {vdd:g} V")
+        run.shutdown()
+    clock.mark("readings and frozen points")
+    notes.append(f"run time: wall {clock.wall():.0f} s, ngspice {clock.cpu() / 60:.1f} CPU-min "
+                 f"({WORKERS} workers, {PULSE_WORKERS} for the pulse runs), corner {corner}, "
+                 f"VDD {vdd:g} V; by stage: " + ", ".join(
+                     f"{name} {w:.0f} s wall and {c / 60:.1f} CPU-min"
+                     for name, w, c in clock.stages))
     return fig, notes
 
 
-def _estimate(run, work, head, tail_probe):
+class Clock:
+    """Wall time and ngspice CPU time (children's, counted as each run ends) by stage."""
+
+    def __init__(self):
+        self.t0 = self.t = time.time()
+        self.c0 = self.c = self._children()
+        self.stages = []
+
+    @staticmethod
+    def _children():
+        u = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return u.ru_utime + u.ru_stime
+
+    def mark(self, name):
+        t, c = time.time(), self._children()
+        self.stages.append((name, t - self.t, c - self.c))
+        self.t, self.c = t, c
+
+    def wall(self):
+        return self.t - self.t0
+
+    def cpu(self):
+        return self.c - self.c0
+
+
+def _estimate(run, work, head, tail_probe, inner, clock):
     notes = []
-    fu_drift, fu_sens, fu_lf = _start(run, head, tail_probe)
-    # The pulse-free run sets the first pulse's instant (where it has settled) and the core
-    # frequency the pulses are scheduled on.
-    wait([fu_drift])
+    # Stage 1, at most WORKERS runs: the pulse-free run sets the first pulse's instant (where it
+    # has settled) and the core frequency the pulses are scheduled on; the sensitivity run and
+    # the DC .noise end before it. All three end before the pulse round starts.
+    wait(_start(run, head, tail_probe, inner))
+    clock.mark("pulse-free, sensitivity and DC noise runs")
     drift = read_tran(os.path.join(work, "isf_drift"), "isf_drift", _tstop())
     t_d, out_d = drift["time"], _out(drift)
     ok, reason = measure.validity(t_d, out_d, _core(drift, "i"), _core(drift, "q"), _tstop())
@@ -787,16 +914,31 @@ def _estimate(run, work, head, tail_probe):
     f_late = window_frequency(t_d, _core(drift, "i"), _tstop() - 2e-9, _tstop())
     t_start = _first_pulse(t_d, _core(drift, "i"), f_late)
     f_core = window_frequency(t_d, _core(drift, "i"), t_start - 2e-9, t_start)
+    tau = {c: amplitude_tau(t_d, _core(drift, c), f_core, t_start) for c in CORE_NODES}
+    if not all(math.isfinite(x) and x > 0 for x in tau.values()):
+        raise IsfError(f"no amplitude time constant from the pulse-free run: {tau}")
+    tau_amp = max(tau.values())
+    step = pulse_times(f_core, t_start, fit_span(f_core), K)[1] - t_start
+    if step < AMP_SPAN * tau_amp:
+        raise IsfError(f"pulse spacing {step * 1e9:.4g} ns is below {AMP_SPAN} amplitude time "
+                       f"constants ({tau_amp * 1e9:.4g} ns)")
+    # Stage 2: the six pulse runs at once (PULSE_WORKERS), nothing else running.
     fu_isf, t_imp, charges, tstop = _pulse_runs(run, head, f_core, t_start)
     f_out = window_frequency(t_d, out_d, t_start - 2e-9, t_start)
     drift_steps = np.array([read_step(t_d, out_d, ti, f_out) for ti in t_imp])
-    notes.append(f"first pulse at {t_start * 1e9:.3g} ns, where the pulse-free run has settled")
-    wait([fu_sens, fu_lf] + list(fu_isf.values()))
+    notes += [f"first pulse at {t_start * 1e9:.3g} ns, where the pulse-free run has settled",
+              f"amplitude time constant of the start-up (envelope from 90% to 99% of its largest "
+              f"value before the first pulse): core I {tau['i'] * 1e9:.3g} ns, core Q "
+              f"{tau['q'] * 1e9:.3g} ns; "
+              f"{K} pulses a node spaced {step * 1e9:.4g} ns = {step / tau_amp:.3g} of the larger, "
+              f"after-fits from {G_AFTER * 1e9:.3g} ns = {G_AFTER / tau_amp:.3g} of it"]
+    wait(list(fu_isf.values()))
+    clock.mark("pulse runs")
     sens = read_tran(os.path.join(work, "isf_sens"), "isf_sens", _t_steps()[-1] + 3e-9)
 
     res = _isf(work, t_imp, charges, f_core, tstop, t_start)
     coefs = {n: r[0] for n, r in res.items()}
-    fu_fr, th_i, th_q = _frozen_runs(run, head, drift, coefs, f_core, t_start)
+    fu_fr, th_i, th_q = _frozen_runs(run, head, drift, coefs, f_core, t_start, inner)
     tail_deg, tail_what = _tail_angle(drift, coefs, tail_probe, t_start)
     pushing, k_vbvar, k_gate, note = _sensitivities(sens, drift, f_core)
     notes += [f"tail_isf_deg reads {tail_what} against |h_IP - h_IN|", note]
@@ -805,7 +947,7 @@ def _estimate(run, work, head, tail_probe):
     s_phi.update(_lowf(work, coefs, th_i, th_q, pushing, k_vbvar, k_gate))
 
     white = sorted({g[0] for g in RF_GROUPS})
-    lowf = ["vbt", "rs", "mc_flicker", "pair_flicker", "vbvar", "gates"]
+    lowf = ["vbt", "tail_other", "mc_flicker", "pair_flicker", "vbvar", "gates"]
     s_white = sum(s_phi.get(g, 0.0) for g in white)
     s_lowf = sum(s_phi.get(g, 0.0) for g in lowf)
     fig = {"pn_1mhz_dbc": dbc(s_white + s_lowf), "pn_white_dbc": dbc(s_white),
@@ -819,7 +961,8 @@ def _estimate(run, work, head, tail_probe):
                 "isf_linearity": linearity_fit([r[3] for r in res.values()],
                                                [r[2] / charges * 1e-12 for r in res.values()],
                                                charges == Q_LARGE, M_LIN),
-                "isf_drift_rad": float(np.max(np.abs(drift_steps))), "f_ghz": f_out * 1e-9})
+                "isf_drift_rad": float(np.max(np.abs(drift_steps))), "f_ghz": f_out * 1e-9,
+                "amp_tau_ns": tau_amp * 1e9, "pulse_spacing_ns": step * 1e9})
     for n in NODES:
         c = harmonics(coefs[n]) * 1e-12
         fig.update({f"isf_c{m}_{n}_rad_per_pc": c[m] for m in range(M_ISF + 1)})

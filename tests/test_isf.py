@@ -1,7 +1,8 @@
 """Tests of the pure functions of pushpush/isf.py: the ISF's Fourier weighting on a synthetic ISF,
 the linearity fit, the tail-to-ISF angle, the phase-step read on a waveform with a known step, the
-pulse schedule, and the noise raw file's repeated names. No ngspice: every input is built here
-from the numbers stated beside it.
+pulse schedule and spacing, the amplitude time constant of a start-up, the inner nodes read from
+the netlist, and the noise raw file's repeated names. No ngspice: every input is built here from
+the numbers stated beside it.
 """
 import math
 
@@ -108,6 +109,38 @@ def test_pulse_times_step_once_around_the_core_cycle():
     assert np.diff(times) == pytest.approx(np.full(15, (23 + 1 / 16) / f_core), rel=1e-12)
 
 
+@pytest.mark.parametrize("f_core", [7.5e9, 9.6e9, 10.37e9, 11.5e9])
+def test_pulse_spacing_is_the_shortest_that_holds_the_fits(f_core):
+    """fit_span: G_AFTER, then the larger of G_BEFORE plus N_FIT output periods and N_FIT + 1
+    output periods (1.0 + 0.15 + 12 x 48.2 ps = 1.729 ns at a 10.37 GHz core); the pulses step
+    by the shortest (N + 1/K) core periods not below it."""
+    span = isf.fit_span(f_core)
+    t_out = 1 / (2 * f_core)
+    assert span == pytest.approx(isf.G_AFTER + max(isf.G_BEFORE + isf.N_FIT * t_out,
+                                                   (isf.N_FIT + 1) * t_out), rel=1e-12)
+    times = isf.pulse_times(f_core, 20e-9, span, isf.K)
+    step = times[1] - times[0]
+    assert span <= step < span + 1 / f_core
+    assert (step * f_core) % 1.0 == pytest.approx(1 / isf.K, abs=1e-9)
+    # the pulse-free run reaches the last pulse's fits with the first pulse at T_FIRST's end
+    if f_core >= isf.F_OUT_MIN / 2:
+        last = isf.pulse_times(f_core, isf.T_FIRST[1], span, isf.K)[-1] + isf.PULSE / 2
+        assert isf._tstop_pulses(last, f_core) <= isf._tstop()
+
+
+@pytest.mark.parametrize("tau", [0.1e-9, 0.2e-9, 0.4e-9])
+def test_amplitude_tau_of_an_exponential_start_up(tau):
+    """A 10.4 GHz start-up 1.7 (1 - exp(-(t - 0.5 ns) / tau)), then falling 1% a ns from 4 ns
+    (the bias settling after the first maximum): the 90% to 99% time over ln 10 gives tau."""
+    t = np.arange(0, 8e-9, 1e-12)
+    amp = 1.7 * (1 - np.exp(-np.maximum(t - 0.5e-9, 0) / tau)) \
+        * (1 - 0.01 * np.maximum(t - 4e-9, 0) / 1e-9)
+    v = amp * np.sin(2 * np.pi * 10.4e9 * t)
+    assert isf.amplitude_tau(t, v, 10.4e9, 6e-9) == pytest.approx(tau, rel=0.05)
+    # no start-up in the window: no reading
+    assert math.isnan(isf.amplitude_tau(t, np.sin(2 * np.pi * 10.4e9 * t), 10.4e9, 6e-9))
+
+
 def test_pwl_pulses_carry_their_charges():
     text = isf.pwl_pulses([1e-9, 3e-9], [2e-15, 4e-15], width=2e-12)
     pts = np.array(text[4:-1].split(), dtype=float).reshape(-1, 2)
@@ -146,6 +179,41 @@ def test_device_totals_and_groups():
     assert isf.group_of("onoise_n.xdut.xcore.xoq.xrgn.nr1", isf.RF_GROUPS)[0] == "var_rf"
     assert isf.group_of("onoise_n.xdut.xcore.xc.xrb1.nr1", isf.TAIL_GROUPS)[0] == "vbt"
     assert isf.group_of(totals[1], isf.TAIL_GROUPS) is None
+    # the tail source, whatever pp_couple draws it with (Rs in the first cut, MT after)
+    for dev in ("xmt.nsg13_lv_nmos", "xrs1.nr1"):
+        assert isf.group_of(f"onoise_n.xdut.xcore.xc.{dev}", isf.TAIL_GROUPS)[0] == "tail_other"
+    assert isf.group_of("onoise_n.xdut.xcore.xc.xmc1.nsg13_lv_nmos_flicker",
+                        isf.TAIL_GROUPS)[0] == "mc_flicker"
+
+
+def test_inner_nodes_are_read_from_the_netlist():
+    """The nodes of pp_couple and pp_osc that are not ports: a continuation line, comments,
+    'key=value' parameters and a two-node wire capacitor are read as SPICE reads them."""
+    couple = """* pp_couple: a test netlist
+.subckt pp_couple X Y VBT VBC VSS
+XMC1 X G1 S VSS sg13_lv_nmos w=200u l=0.13u ng=80
+XMC2 Y G2
++ S VSS sg13_lv_nmos w=200u l=0.13u ng=80
+XRB1 G1 VBC VSS rppd w=2u l=3.8u $ 500 ohm
+XRB2 G2 VBC VSS rppd w=2u l=3.8u
+XMT S VBT VSS VSS sg13_lv_nmos w=400u l=0.26u ng=40
+Cw_S S VSS 10f
+.ends pp_couple
+"""
+    osc = """.subckt pp_osc P N S VT VB_VAR VSS
+XM1 P N S VSS sg13_lv_nmos w=50u l=0.13u ng=20
+XCP P GP cap_cmim w=18u l=18u
+XCN N GN cap_cmim w=18u l=18u
+XRGP GP VB_VAR VSS rppd w=0.5u l=9.5u
+Cw_GN GN VSS 3f
+.ends pp_osc
+"""
+    assert isf.subckt_inner_nodes(couple, "pp_couple") == ["g1", "g2", "s"]
+    assert isf.inner_nodes(couple + osc) == [
+        "xcore.xc.g1", "xcore.xc.g2", "xcore.xc.s", "xcore.xoi.gn", "xcore.xoi.gp",
+        "xcore.xoq.gn", "xcore.xoq.gp"]
+    with pytest.raises(isf.IsfError):
+        isf.inner_nodes(couple)                  # no pp_osc: no varactor gates
 
 
 def write_noise_raw(path, names, values, title="isf tag=case"):
