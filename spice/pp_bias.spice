@@ -3,8 +3,8 @@
 * Ports: IREF EN VBT VBC VBB VB_VAR VDD VSS
 *   IREF    100 uA from a source at VDD, into the reference diode
 *   EN      enable, static CMOS; low: every current off and IREF shunted to VSS
-*   VBT     tail bias of pp_couple (MT's gate, about 0.46 V at tt), through a 5 MOhm / 1 pF
-*           filter (32 kHz, R4), bypassed during the fast-start
+*   VBT     tail bias of pp_couple (MT's gate, about 0.46 V at tt), through a 2.5 MOhm / 2 pF
+*           filter (23 kHz with MT's gates, R4), bypassed during the fast-start
 *   VBC     cascode and coupling bias of pp_couple (Mc's gates, about 0.79 V at tt), not filtered
 *   VBB     buffer gate bias (pp_buf)
 *   VB_VAR  varactor gate bias (about 0.86 V at tt): two stacked diodes, which track the
@@ -58,12 +58,13 @@ XMCR VB0 VBC ST VSS sg13_lv_nmos w=80u l=0.13u ng=32
 XMTR ST VB0 VSS VSS sg13_lv_nmos w=80u l=0.26u ng=8
 * VB0 held at VSS while disabled (MT off, so that nothing flows while the gates precharge).
 XMB0D VB0 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* VBT filter: 5 MOhm (rhigh, 1.49 kOhm/sq, 3350 sq) and 1 pF (25.8 um square MIM) with MT's
-* 0.8 pF of gate: 18 kHz. Its thermal noise at 1 MHz is sqrt(4kT/R)/(2 pi f C) = 5 nV, on MT's
-* gm of 43 mS 0.22 nA of tail current (isf's share_vbt). A small C so that 0.96 mA charges it
-* and MT's gates within the fast-start (the first cut's 5 pF did not settle at ss_cold, D1).
-XRF VB0 VBT VSS rhigh w=0.5u l=1676u
-XCF VBT VSS cap_cmim w=25.8u l=25.8u
+* VBT filter: 2.5 MOhm (rhigh, 1.49 kOhm/sq, 1680 sq) and 2 pF (36.5 um square MIM) with MT's
+* 0.8 pF of gate: 23 kHz. Its thermal noise at 1 MHz is sqrt(4kT/R)/(2 pi f C) = 4.6 nV, on
+* MT's gm of 43 mS 0.2 nA of tail current (isf's share_vbt). 2 pF so that 0.96 mA charges it
+* within the fast-start, and so that the bypass's charge at FS end moves VBT by under 1 %
+* (1 pF left VBT 1.2 % off VB0 at ff; doc/notes/tail-current.md).
+XRF VB0 VBT VSS rhigh w=0.5u l=838u
+XCF VBT VSS cap_cmim w=36.5u l=36.5u
 * Fast-start bypass: transmission gate across RF while FS is high. VBT sits near 0.55 V at
 * ss_cold, where a 10 um NMOS with its gate at 1.08 V is 1.4 kOhm (probe, kit notes): 60 um
 * each side makes it about 200 ohm at ss_cold (D1).
@@ -86,13 +87,14 @@ XMBCU VBC EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XMPBB VBB PG VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
 XMBB VBB VBB VSS VSS sg13_lv_nmos w=1.8u l=0.13u ng=1
 
-* --- VB_VAR: MPV copies 0.5 mA into two stacked diodes (L = 0.5 um, 100 um each, about 0.42 V
+* --- VB_VAR: MPV copies 1 mA into two stacked diodes (L = 0.5 um, 200 um each, about 0.42 V
 * each: tables/nmos_L0.5.csv, 5 uA/um near VGS = 0.42 V) above the enable switch MVEN (10 um,
-* 35 mV). Both diodes move with Vth as the varactors' onset does.
-XMPV VV0 PG VDD VDD sg13_lv_pmos w=100u l=0.5u ng=16
-XMV1 VV0 VV0 VV1 VSS sg13_lv_nmos w=100u l=0.5u ng=50
-XMV2 VV1 VV1 VVS VSS sg13_lv_nmos w=100u l=0.5u ng=50
-XMVEN VVS EN VSS VSS sg13_lv_nmos w=10u l=0.13u ng=5
+* 35 mV). Both diodes move with Vth as the varactors' onset does. 1 mA (200 um each): with
+* 0.5 mA VB_VAR ended the fast-start 1.6 to 1.9 % off VV0 at ff_hot (bias_settle).
+XMPV VV0 PG VDD VDD sg13_lv_pmos w=200u l=0.5u ng=32
+XMV1 VV0 VV0 VV1 VSS sg13_lv_nmos w=200u l=0.5u ng=100
+XMV2 VV1 VV1 VVS VSS sg13_lv_nmos w=200u l=0.5u ng=100
+XMVEN VVS EN VSS VSS sg13_lv_nmos w=20u l=0.13u ng=10
 * Precharge: VB_VAR and VV0 held at VDD while disabled (no current flows: MVEN is off); at EN
 * the diodes pull them down to 0.85 V within the fast-start.
 XMVU VV0 EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
@@ -100,9 +102,9 @@ XMVU VV0 EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 * quarter of the first cut's 1 MOhm in power (S1, doc/notes/lowf-noise-budget.md).
 XRF2 VV0 VB_VAR VSS rhigh w=0.5u l=1340u
 XCF2 VB_VAR VSS cap_cmim w=51.6u l=51.6u
-* Bypass 20 um a side: VB_VAR sits at 0.73 to 0.95 V, where the PMOS carries it at every corner.
-XTV_N VV0 FS VB_VAR VSS sg13_lv_nmos w=20u l=0.13u ng=8
-XTV_P VV0 FSB VB_VAR VDD sg13_lv_pmos w=20u l=0.13u ng=8
+* Bypass 40 um a side: VB_VAR sits at 0.73 to 0.95 V, where the PMOS carries it at every corner.
+XTV_N VV0 FS VB_VAR VSS sg13_lv_nmos w=40u l=0.13u ng=16
+XTV_P VV0 FSB VB_VAR VDD sg13_lv_pmos w=40u l=0.13u ng=16
 
 * estimated wire loads (pp_bias keeps these; it is not drawn)
 Cw_VBT VBT VSS 10f

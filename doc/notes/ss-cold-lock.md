@@ -20,3 +20,17 @@
 - **Latest:** the CI run of commit c2b7bd8 (2026-12-21, mid band with the band table's R = 1):
   the mode bench at ss_cold gives one core at about 1 V and the other at about 1 mV in all six
   starts (quad_err_max_deg 90, the failing value); tune at ss_cold: no counted run at any point.
+
+## Fourth attempt: the tail held (2026-12-22)
+
+- **Cause found:** the bias (review D1, D2, D3): VBT ended the fast-start 0.11 V low and each
+  core had about 1 mA, and coil_res's DC path let one core take the shared current.
+- **Fix:** the shared tail MT with its replica and the faster fast-start
+  (doc/notes/tail-current.md). At ss_cold, mid band, the cores now carry 2.24 and 2.26 mA and
+  oscillate together (probe transient of the osc deck, 20 ns).
+- **What is left:** the pull-in. With coil_res's DC path kept, mid band at ss_cold locks in
+  quadrature but its envelope still moves 7 % at 20 ns (start-up not counted); with DC blocks
+  in coil_res it did not lock in 20 ns (I 10.44, Q 10.46 GHz) and locked by 40 ns with
+  resonator code 0 (start-up 12.9 ns). So coil_res keeps its DC path (review D3). The slow
+  pull-in is the small 2f at X at the bounded amplitude (32 mV at ss_cold against 72 mV at tt,
+  doc/notes/amplitude-window.md). Rows startup and mode_lock at ss_cold stay pending.
