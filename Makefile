@@ -6,6 +6,7 @@ T      ?= 27
 CODE   ?= 3
 VT     ?= 0.54
 PYTHON ?= python3
+SHELL  := /bin/bash
 
 .PHONY: tables osc isf mode band layout extract model sweep datasheet test
 
@@ -29,6 +30,10 @@ layout extract model sweep datasheet:
 
 test:                         # the project's tests, the sign-off run, bench times, the pending list
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/pushpush.toml
-	@echo "--- bench run times (R6)"; $(PYTHON) -m pushpush.runtimes
-	@echo "--- signoff/pending"; cat signoff/pending
+	@mkdir -p build; start=$$(date +%s); status=0; \
+	set -o pipefail; signoff run signoff/pushpush.toml 2>&1 | tee build/signoff_run.log || status=$$?; \
+	echo "--- signoff run took $$(( $$(date +%s) - start )) s; each bench's CPU and wall time (R6, D7)"; \
+	$(PYTHON) -m pushpush.runtimes || status=1; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	echo "--- the verdict, signoff's last line (exit status $$status):"; tail -n 1 build/signoff_run.log; \
+	exit $$status

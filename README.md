@@ -6,10 +6,11 @@ injection-locked tripler spans 57 to 66 GHz. It is a push-push quadrature VCO: t
 cross-coupled LC cores, each with a 3-bit MIM bank and MIM-coupled MOS varactors, whose common
 nodes X and Y are forced 180 degrees apart by a coupling pair, so that the cores lock in quadrature
 and X - Y carries the 20 GHz second harmonic, filtered by a 2-bit switched resonator and buffered
-by two common-source stages. A mirror takes the 100 uA bench reference; the tail and varactor
-biases are filtered below 1 MHz behind an enable fast-start. This first cut is transistor-level
-schematics (with estimated wire loads); the drawn core, its extraction and the frequency model
-are later work (signoff/pending).
+by two common-source stages. The cores run current-limited: one tail device under the coupling
+pair sinks 2 x 2.4 mA, held within about 7 % over the corners by a replica of its stack that
+takes the 100 uA bench reference; its bias and the varactor bias are filtered below 1 MHz behind
+an enable fast-start. This is transistor-level schematics (with estimated wire loads); the
+drawn core, its extraction and the frequency model are later work (signoff/pending).
 
 ## Block diagram
 
@@ -21,11 +22,13 @@ are later work (signoff/pending).
          +------X---------+                           +------Y--------+
                 |  \________ coil_res  ||  pp_bank2 (R1..R0) _______/  |
                 |   pp_couple: Mc1 (d=X, gate AC-coupled from Y) and    |
-                |   Mc2 (d=Y, gate from X), sources joined at 2f and    |
-                |   degenerated: the cores' tails, and across X - Y a   |
-                |   negative conductance that holds X, Y in antiphase   |
+                |   Mc2 (d=Y, gate from X), sources joined at S: across |
+                |   X - Y a negative conductance that holds X, Y in     |
+                |   antiphase; MT (gate VBT) sinks both cores' current  |
+                |   from S, Mc1 and Mc2 its cascodes (gates at VBC)     |
              pp_buf -> OUTP                                    pp_buf -> OUTN
-   IREF, EN -> pp_bias -> VBT (1 MOhm / 5 pF, fast-started), VBB, VB_VAR (1 MOhm / 4 pF)
+   IREF, EN -> pp_bias -> VBT (MT's replica, 2.5 MOhm / 2 pF, fast-started), VBC,
+                          VBB, VB_VAR (4 MOhm / 4 pF, fast-started)
 ```
 
 ## Results
