@@ -14,13 +14,15 @@ ngspice has no phase-noise analysis; this estimate joins three kinds of simulati
    and frequency) K = 12 current pulses of 2 ps, alternately Q_SMALL and Q_LARGE, are spaced by
    an integer number of core periods plus 1/K of one, so that they fall at K phases spread over
    the 10 GHz core's cycle: the shortest such spacing that holds the fits below (fit_span, 1.74 ns
-   at tt), and at least AMP_SPAN amplitude time constants, measured on the pulse-free run's
-   start-up (amplitude_tau, printed as amp_tau_ns). Each phase step is read on OUTP - OUTN with
-   measure.phase_step (straight-line fits of N_FIT zero-crossing times before and after the pulse,
-   read midway, so that a linear drift of frequency cancels), averaged over the two parities of
-   the 20 GHz crossings (the 10 GHz leakage moves alternate crossings in opposite directions).
-   The fits start G_AFTER after a pulse: the I-Q locking mode relaxes in about 0.2 ns, and the
-   step read on the output still grows by about 10% from 0.3 to 1 ns after a pulse. So the
+   at tt in the first cut) and at least AMP_SPAN amplitude time constants (pulse_plan), read
+   on the envelope's response to the sensitivity run's tail step, less the pulse-free run's
+   (amplitude_tau, printed as amp_tau_ns; part 3). Each phase step is read on OUTP - OUTN
+   with measure.phase_step (straight-line fits of N_FIT zero-crossing times before and after
+   the pulse, read midway, so that a linear drift of frequency cancels), averaged over the two
+   parities of the 20 GHz crossings (the 10 GHz leakage moves alternate crossings in opposite
+   directions). The fits start G_AFTER after a pulse, or later where the amplitude time
+   constant sets the spacing: the I-Q locking mode relaxes in about 0.2 ns, and the step read
+   on the output still grows by about 10% from 0.3 to 1 ns after a pulse (first cut, tt). So the
    ISF h(theta) is in radians of the 20 GHz output per coulomb, theta being the phase of the
    node's own core (I for IP, IN, X; Q for QP, QN, Y) from its rising differential zero crossing.
    It is fitted as h = a0 + sum_m (a_m cos m theta + b_m sin m theta), m <= M_ISF; c0 = a0 and
@@ -128,6 +130,7 @@ G_BEFORE, G_AFTER, N_FIT = 0.15e-9, 1.0e-9, 12   # phase-step fit windows: the o
                         # mode), so the after-fit starts at 1 ns; 12 crossings (0.58 ns) a fit
                         # leave the ISF fit residual no larger than 20 did
 AMP_SPAN = 5            # amplitude time constants the spacing holds at least (architecture)
+TAU_MAX = 0.5e-9        # largest amplitude time constant the pulse-free run's length allows for
 M_ISF, M_LIN = 4, 3     # harmonics of the ISF fit and of the linearity fit
 K_FR = 16               # frozen points of the cycle for the RF .noise
 FM = 1e6                # offset frequency
@@ -304,6 +307,15 @@ def fit_span(f_core, g_before=G_BEFORE, g_after=G_AFTER, n_fit=N_FIT):
     return g_after + max(g_before + n_fit * t_out, (n_fit + 1) * t_out)
 
 
+def pulse_plan(f_core, tau):
+    """(shortest spacing, delay of the after-fits) for a core at f_core whose amplitude time
+    constant is tau: the spacing holds the fits (fit_span) and AMP_SPAN tau; where AMP_SPAN tau
+    sets it, the after-fits start later by the room that leaves, so that they read the step
+    as far from the pulse as the spacing allows."""
+    extra = max(0.0, AMP_SPAN * tau - fit_span(f_core))
+    return fit_span(f_core) + extra, G_AFTER + extra
+
+
 def pulse_times(f_core, t_start, spacing, k=K):
     """Pulse instants: spaced by (N + 1/k) core periods, the shortest such step not below
     spacing, so that k pulses step once around the core's cycle."""
@@ -312,25 +324,31 @@ def pulse_times(f_core, t_start, spacing, k=K):
     return t_start + step * np.arange(k)
 
 
-def amplitude_tau(t, v, f_hz, t_end):
-    """Amplitude time constant of a start-up: (t99 - t90) / ln 10, t90 and t99 the first times
-    the envelope of v (measure.envelope, one value a period of f_hz, interpolated between them)
-    reaches 90% and 99% of its largest value before t_end. An exponential approach
-    A_pk (1 - e^(-t / tau)) gives tau. NaN where the envelope gives no reading."""
-    tm, amp = measure.envelope(t, v, f_hz)
-    keep = tm <= t_end
-    tm, amp = tm[keep], amp[keep]
-    if len(amp) < 3:
+def amplitude_tau(t_s, v_s, t_r, v_r, t_step, f_hz):
+    """Amplitude time constant from a step: the envelope of v_s (a run with a small step of the
+    core current at t_step) less that of v_r (the same run without it), one value a period of
+    f_hz from t = 0 in both; its change reaches 10% and 63% of its mean over [t_step + 1.5 ns,
+    t_step + 2.5 ns] at t10 and t63 (interpolated between periods, from the last period before
+    the step: a change within one period reads as a fraction of one), and an exponential
+    approach gives tau = (t63 - t10) / (ln(1 / 0.37) - ln(1 / 0.9)). NaN where the envelopes
+    give no reading."""
+    tm, a_s = measure.envelope(t_s, v_s, f_hz)
+    tr, a_r = measure.envelope(t_r, v_r, f_hz)
+    n = min(len(tm), len(tr))
+    tm, d = tm[:n], a_s[:n] - a_r[:n]
+    ref = d[(tm >= t_step + 1.5e-9) & (tm <= t_step + 2.5e-9)]
+    if not len(ref) or ref.mean() == 0:
         return math.nan
-    a_pk = amp[np.argmax(amp)]
+    d = d / ref.mean()
+    after = tm >= t_step - 1 / f_hz            # from the last whole period before the step
+    tm, d = tm[after], d[after]
     times = []
-    for level in (0.9, 0.99):
-        k = int(np.argmax(amp >= level * a_pk))
-        if k == 0:
+    for level in (0.1, 1 - math.exp(-1)):
+        k = int(np.argmax(d >= level))
+        if k == 0 or d[k] < level:
             return math.nan
-        a0, a1 = amp[k - 1], amp[k]
-        times.append(tm[k - 1] + (tm[k] - tm[k - 1]) * (level * a_pk - a0) / (a1 - a0))
-    return (times[1] - times[0]) / math.log(10)
+        times.append(tm[k - 1] + (tm[k] - tm[k - 1]) * (level - d[k - 1]) / (d[k] - d[k - 1]))
+    return (times[1] - times[0]) / (1 - math.log(1 / 0.9))
 
 
 def pwl_pulses(times, charges, width=PULSE):
@@ -559,15 +577,16 @@ def read_tran(base, name, tstop):
 
 def _tstop():
     """Stop time of the pulse-free run: the last pulse's fits with the first pulse at the end of
-    T_FIRST and the output down to F_OUT_MIN (a step of at most fit_span and one core period)."""
+    T_FIRST, the output down to F_OUT_MIN and the amplitude time constant up to TAU_MAX (a step
+    of at most pulse_plan's spacing and one core period)."""
     f_min = F_OUT_MIN / 2
-    step = fit_span(f_min) + 1 / f_min
-    return _tstop_pulses(T_FIRST[1] + (K - 1) * step + PULSE / 2, f_min)
+    spacing, g_after = pulse_plan(f_min, TAU_MAX)
+    return _tstop_pulses(T_FIRST[1] + (K - 1) * (spacing + 1 / f_min) + PULSE / 2, f_min, g_after)
 
 
-def _tstop_pulses(t_last, f_core):
+def _tstop_pulses(t_last, f_core, g_after=G_AFTER):
     """Stop time of a pulse run: the last pulse's after-fit, both parities, and 0.1 ns."""
-    return t_last + G_AFTER + (N_FIT + 2) / (2 * f_core) + 0.1e-9
+    return t_last + g_after + (N_FIT + 2) / (2 * f_core) + 0.1e-9
 
 
 def _t_steps():
@@ -644,7 +663,7 @@ def _start(run, head, tail_probe, inner):
     """Stage 1: the pulse-free run, the sensitivity run and the .noise of the DC operating point."""
     drift_saves = (["v(outp)", "v(outn)"] + [f"v(xdut.{n})" for n in NODES + inner]
                    + ["v(xdut.vb_var)"] + ([IDS_MC1] if tail_probe else []))
-    sens_saves = (["v(outp)", "v(outn)", "v(xdut.ip)", "v(xdut.in)"]
+    sens_saves = (["v(outp)", "v(outn)"] + [f"v(xdut.{n})" for n in ("ip", "in", "qp", "qn")]
                   + [f"v(xdut.{g})" for g in GATES] + ["v(xdut.vb_var)"])
     t_steps = _t_steps()
     futures = [run.submit("isf_drift", transient_deck("isf_drift", head, _tstop(), "",
@@ -669,13 +688,13 @@ def _first_pulse(t, v, f_hz):
                    f"(allowed {100 * SETTLE_TOL:.3g}% and {1e6 * FREQ_TOL:.3g} ppm)")
 
 
-def _pulse_runs(run, head, f_core, t_start):
+def _pulse_runs(run, head, f_core, t_start, spacing, g_after):
     """Stage 2: the six pulse runs, at once (PULSE_WORKERS). Returns (futures, pulse centres,
     charges, stop time)."""
-    need = fit_span(f_core)
-    times = pulse_times(f_core, t_start, need, K)
+    need = fit_span(f_core, g_after=g_after)
+    times = pulse_times(f_core, t_start, spacing, K)
     charges = np.where(np.arange(K) % 2 == 0, Q_SMALL, Q_LARGE)
-    tstop = _tstop_pulses(times[-1] + PULSE / 2, f_core)
+    tstop = _tstop_pulses(times[-1] + PULSE / 2, f_core, g_after)
     if times[1] - times[0] < need or tstop > _tstop():
         raise IsfError(f"pulse spacing {(times[1] - times[0]) * 1e9:.4g} ns does not hold the "
                        f"fit windows ({need * 1e9:.4g} ns) before the stop time at "
@@ -691,7 +710,7 @@ def _pulse_runs(run, head, f_core, t_start):
     return futures, times + PULSE / 2, charges, tstop
 
 
-def _isf(work, t_imp, charges, f_core, tstop, t_start):
+def _isf(work, t_imp, charges, f_core, tstop, t_start, g_after):
     """ISF of every node: {node: (coefficients, linearity, steps, phases, fit residual rms)}."""
     res = {}
     for n in NODES:
@@ -702,7 +721,7 @@ def _isf(work, t_imp, charges, f_core, tstop, t_start):
         theta = core_phase(measure._rising_crossings(t, core), t_imp)
         if np.any(~np.isfinite(theta)):
             raise IsfError(f"isf_{n}: no core phase at some pulse")
-        steps = np.array([read_step(t, out, ti, f_out) for ti in t_imp])
+        steps = np.array([read_step(t, out, ti, f_out, g_after=g_after) for ti in t_imp])
         y = steps / charges
         coef = fourier_fit(theta, y, M_ISF)
         rho = linearity_fit(theta, y, charges == Q_LARGE, M_LIN)
@@ -914,29 +933,34 @@ def _estimate(run, work, head, tail_probe, inner, clock):
     f_late = window_frequency(t_d, _core(drift, "i"), _tstop() - 2e-9, _tstop())
     t_start = _first_pulse(t_d, _core(drift, "i"), f_late)
     f_core = window_frequency(t_d, _core(drift, "i"), t_start - 2e-9, t_start)
-    tau = {c: amplitude_tau(t_d, _core(drift, c), f_core, t_start) for c in CORE_NODES}
+    sens = read_tran(os.path.join(work, "isf_sens"), "isf_sens", _t_steps()[-1] + 3e-9)
+    tau = {c: amplitude_tau(sens["time"], _core(sens, c), t_d, _core(drift, c), _t_steps()[0],
+                            f_core) for c in CORE_NODES}
     if not all(math.isfinite(x) and x > 0 for x in tau.values()):
-        raise IsfError(f"no amplitude time constant from the pulse-free run: {tau}")
+        raise IsfError(f"no amplitude time constant from the tail step: {tau}")
     tau_amp = max(tau.values())
-    step = pulse_times(f_core, t_start, fit_span(f_core), K)[1] - t_start
+    if tau_amp > TAU_MAX:
+        raise IsfError(f"amplitude time constant {tau_amp * 1e9:.4g} ns: the pulse-free run is "
+                       f"long enough for {TAU_MAX * 1e9:.3g} ns only (TAU_MAX)")
+    spacing, g_after = pulse_plan(f_core, tau_amp)
+    step = pulse_times(f_core, t_start, spacing, K)[1] - t_start
     if step < AMP_SPAN * tau_amp:
         raise IsfError(f"pulse spacing {step * 1e9:.4g} ns is below {AMP_SPAN} amplitude time "
                        f"constants ({tau_amp * 1e9:.4g} ns)")
     # Stage 2: the six pulse runs at once (PULSE_WORKERS), nothing else running.
-    fu_isf, t_imp, charges, tstop = _pulse_runs(run, head, f_core, t_start)
+    fu_isf, t_imp, charges, tstop = _pulse_runs(run, head, f_core, t_start, spacing, g_after)
     f_out = window_frequency(t_d, out_d, t_start - 2e-9, t_start)
-    drift_steps = np.array([read_step(t_d, out_d, ti, f_out) for ti in t_imp])
+    drift_steps = np.array([read_step(t_d, out_d, ti, f_out, g_after=g_after) for ti in t_imp])
     notes += [f"first pulse at {t_start * 1e9:.3g} ns, where the pulse-free run has settled",
-              f"amplitude time constant of the start-up (envelope from 90% to 99% of its largest "
-              f"value before the first pulse): core I {tau['i'] * 1e9:.3g} ns, core Q "
-              f"{tau['q'] * 1e9:.3g} ns; "
+              f"amplitude time constant (envelope's response to the 1% tail step of the "
+              f"sensitivity run, less the pulse-free run's): core I {tau['i'] * 1e9:.3g} ns, "
+              f"core Q {tau['q'] * 1e9:.3g} ns; "
               f"{K} pulses a node spaced {step * 1e9:.4g} ns = {step / tau_amp:.3g} of the larger, "
-              f"after-fits from {G_AFTER * 1e9:.3g} ns = {G_AFTER / tau_amp:.3g} of it"]
+              f"after-fits from {g_after * 1e9:.3g} ns = {g_after / tau_amp:.3g} of it"]
     wait(list(fu_isf.values()))
     clock.mark("pulse runs")
-    sens = read_tran(os.path.join(work, "isf_sens"), "isf_sens", _t_steps()[-1] + 3e-9)
 
-    res = _isf(work, t_imp, charges, f_core, tstop, t_start)
+    res = _isf(work, t_imp, charges, f_core, tstop, t_start, g_after)
     coefs = {n: r[0] for n, r in res.items()}
     fu_fr, th_i, th_q = _frozen_runs(run, head, drift, coefs, f_core, t_start, inner)
     tail_deg, tail_what = _tail_angle(drift, coefs, tail_probe, t_start)

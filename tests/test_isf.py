@@ -1,6 +1,6 @@
 """Tests of the pure functions of pushpush/isf.py: the ISF's Fourier weighting on a synthetic ISF,
 the linearity fit, the tail-to-ISF angle, the phase-step read on a waveform with a known step, the
-pulse schedule and spacing, the amplitude time constant of a start-up, the inner nodes read from
+pulse schedule and spacing, the amplitude time constant from a step, the inner nodes read from
 the netlist, and the noise raw file's repeated names. No ngspice: every input is built here from
 the numbers stated beside it.
 """
@@ -128,17 +128,39 @@ def test_pulse_spacing_is_the_shortest_that_holds_the_fits(f_core):
         assert isf._tstop_pulses(last, f_core) <= isf._tstop()
 
 
-@pytest.mark.parametrize("tau", [0.1e-9, 0.2e-9, 0.4e-9])
-def test_amplitude_tau_of_an_exponential_start_up(tau):
-    """A 10.4 GHz start-up 1.7 (1 - exp(-(t - 0.5 ns) / tau)), then falling 1% a ns from 4 ns
-    (the bias settling after the first maximum): the 90% to 99% time over ln 10 gives tau."""
-    t = np.arange(0, 8e-9, 1e-12)
-    amp = 1.7 * (1 - np.exp(-np.maximum(t - 0.5e-9, 0) / tau)) \
-        * (1 - 0.01 * np.maximum(t - 4e-9, 0) / 1e-9)
-    v = amp * np.sin(2 * np.pi * 10.4e9 * t)
-    assert isf.amplitude_tau(t, v, 10.4e9, 6e-9) == pytest.approx(tau, rel=0.05)
-    # no start-up in the window: no reading
-    assert math.isnan(isf.amplitude_tau(t, np.sin(2 * np.pi * 10.4e9 * t), 10.4e9, 6e-9))
+@pytest.mark.parametrize("tau", [0.2e-9, 0.43e-9, isf.TAU_MAX])
+def test_pulse_plan_holds_five_amplitude_time_constants_and_the_fits(tau):
+    """At 10.4 GHz the fits need 1.727 ns: a tau of 0.2 ns leaves the plan at that and G_AFTER;
+    0.43 ns sets the spacing to 2.15 ns and starts the after-fits 0.42 ns later, still inside
+    the spacing; the pulse-free run holds the plan at F_OUT_MIN and TAU_MAX."""
+    f_core = 10.4e9
+    spacing, g_after = isf.pulse_plan(f_core, tau)
+    assert spacing == pytest.approx(max(isf.fit_span(f_core), isf.AMP_SPAN * tau), rel=1e-12)
+    assert g_after == pytest.approx(isf.G_AFTER + spacing - isf.fit_span(f_core), rel=1e-12)
+    step = isf.pulse_times(f_core, 20e-9, spacing, isf.K)[1] - 20e-9
+    assert step >= isf.AMP_SPAN * tau and step >= isf.fit_span(f_core, g_after=g_after)
+    f_min = isf.F_OUT_MIN / 2
+    spacing, g_after = isf.pulse_plan(f_min, tau)
+    last = isf.pulse_times(f_min, isf.T_FIRST[1], spacing, isf.K)[-1] + isf.PULSE / 2
+    assert isf._tstop_pulses(last, f_min, g_after) <= isf._tstop() + 1e-15
+
+
+@pytest.mark.parametrize("tau", [0.02e-9, 0.2e-9, 0.4e-9, 0.5e-9])
+def test_amplitude_tau_from_a_step_of_the_envelope(tau):
+    """A 10.4 GHz core of 1.2 V whose amplitude steps by 7 mV as 1 - exp(-(t - 16 ns) / tau),
+    against the same core without the step: (t63 - t10) / 0.895 gives tau; a change within one
+    period (20 ps) reads as a fraction of a period, above tau."""
+    t = np.arange(0, 24e-9, 1e-12)
+    ref = 1.2 * np.sin(2 * np.pi * 10.4e9 * t)
+    amp = 1.2 + 0.007 * (1 - np.exp(-np.maximum(t - 16e-9, 0) / tau))
+    got = isf.amplitude_tau(t, amp * np.sin(2 * np.pi * 10.4e9 * t), t, ref, 16e-9, 10.4e9)
+    if tau > 1 / 10.4e9:
+        assert got == pytest.approx(tau, rel=0.05)
+    else:
+        assert tau < got < 1.5 / 10.4e9
+    # no step: no reading
+    assert math.isnan(isf.amplitude_tau(t, ref, t, ref, 16e-9, 10.4e9))
+
 
 
 def test_pwl_pulses_carry_their_charges():

@@ -10,16 +10,21 @@
   waited for it, then ran as two rounds of three runs of 55.4 ns, each round as long as its
   slowest run. Each pulse run's length came from K = 16 and 20-crossing fits.
 - **Fix** (pushpush/isf.py). Each lever was measured on the before run's waveforms first:
-  - Amplitude time constant, printed as amp_tau_ns: the time from 90% to 99% of the start-up
-    envelope's largest value, over ln 10. It is 0.199 ns (core I) and 0.148 ns (Q). After a
-    4 fC pulse the envelope recovers faster, in about 0.08 ns. The output's phase step still
-    grows by about 10% from 0.3 ns to 1 ns after a pulse, so the after-fit still starts at
-    G_AFTER = 1 ns (5.0 tau).
+  - Amplitude time constant, printed as amp_tau_ns. On the pulse-free run's start-up (90% to
+    99% of the envelope's largest value, over ln 10) it reads 0.199 ns on the first cut and
+    0.93 ns on 6712a40. The envelope's recovery after 4 fC and 8 fC pulses gives 0.08 ns and
+    about 0.3 to 0.4 ns, because the start-up also holds the bias settling. So tau is read on
+    the sensitivity run's 1% tail step, less the pulse-free run (amplitude_tau: (t63 - t10) /
+    0.895 of the envelope's change, against its mean 1.5 to 2.5 ns after the step). That gives
+    0.16 ns on the first cut and 0.43 ns on 6712a40 (core I). The output's phase step still
+    grows by about 10% from 0.3 ns to 1 ns after a pulse (first cut), so the after-fit starts
+    at G_AFTER = 1 ns at least.
   - Fits of 12 crossings instead of 20, re-read on the same pulse runs. The ISF fit residual
     fell at every tank node (ip 0.117 to 0.089, in 0.090 to 0.066, qp 0.084 to 0.050 rad/pC).
     The drift bound fell from 0.84 to 0.63 mrad. The spacing is now the shortest (N + 1/K) core
-    periods that hold the fits (fit_span): 1.739 ns at tt, 8.7 tau. The run checks that it is at
-    least 5 tau (architecture).
+    periods that hold the fits (fit_span): 1.739 ns at tt, 11 tau. The spacing is never below
+    5 tau (architecture; pulse_plan). Where 5 tau sets the spacing, the after-fits start later
+    by the room that leaves, as on 6712a40 (below).
   - K = 12 pulses a node, 6 of each size, for the 9 coefficients of the fit. By symmetry the
     four tank nodes have equal c1. Their standard deviation was 7.0% of the mean with K = 16
     and is 5.1% with K = 12.
@@ -33,8 +38,9 @@
     time.
   - One round of six pulse runs, once the first stage has ended; the frozen points (K_FR = 16)
     wait for it. At most 6 ngspice runs are at work in that round and 3 otherwise.
-  - The pulse-free run's length now follows from K and fit_span at 15 GHz: 59.0 ns. The pulse
-    runs at tt are 40.9 ns, 329 ns of transient in all.
+  - The pulse-free run's length now follows from K, fit_span at 15 GHz and tau up to 0.5 ns
+    (TAU_MAX): 65.6 ns. In the after run below, made before TAU_MAX was added, it was 59.0 ns.
+    The pulse runs at tt are 40.9 ns, 329 ns of transient in all (336 ns with TAU_MAX).
   - DI_TAIL is 1% of post.CORE_CURRENT_A: 20 uA at 2 mA (it was 30 uA; 24 uA at 2.4 mA from
     0cee59a on).
   - The circuit changed during this work (0cee59a: one tail MT under the coupling pair, whose
@@ -72,3 +78,10 @@ and 38.6 CPU-min; the README gives -99.9 dBc/Hz there before the change.
 Not yet run under signoff or in CI. Under `signoff sim` (2026-12-21) the old chain took about
 twice the wall and CPU time it takes outside signoff on the same spice/, for a reason not found
 here. isf's time-out in signoff/pushpush.toml is now 60 min (it was 90).
+
+On the circuit of 6712a40 (copies of its spice/, 2026-12-22, tt, other runs loading the 8 cores
+to 12 or 13): the first pulse at 27 ns; tau 0.45 ns, so the spacing is 2.30 ns (5.07 tau) and
+the after-fits start at 1.55 ns. It took 1041 s (pulse-free stage 429 s, pulse round 600 s) and
+49.1 CPU-min, with 419 ns of transient. The old chain would need 462 ns there, with a spacing
+below 5 tau. pn_1mhz_dbc = -87.86 (share_vbt -88.65 with a pushing of -405 MHz/mA),
+isf_linearity 0.989, isf_drift_rad 0.00066 against steps of 5.3 mrad rms.

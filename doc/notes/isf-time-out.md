@@ -14,5 +14,5 @@
   again started isf after osc and tune, 31 min in, so that run takes about 75 to 80 min. A
   shorter chain (one round of six pulse runs, fewer pulses a node) is the next pass over isf.
 - **Later:** the shorter chain (one round of six pulse runs, 12 pulses a node, 1.74 ns apart)
-  takes 12 min and 35 CPU-min alone at tt outside signoff (19 min and 45 CPU-min before);
-  the time-out is 60 min: doc/notes/isf-chain.md.
+  takes 12 min and 35 CPU-min alone at tt outside signoff on the first cut (19 min and 45
+  CPU-min before); the time-out is 60 min: doc/notes/isf-chain.md.
