@@ -3,8 +3,8 @@
 * Ports: IREF EN VBT VBC VBB VB_VAR VDD VSS
 *   IREF    100 uA from a source at VDD, into the reference diode
 *   EN      enable, static CMOS; low: every current off and IREF shunted to VSS
-*   VBT     tail bias of pp_couple (MT's gate, about 0.46 V at tt), through a 2.5 MOhm / 2 pF
-*           filter (23 kHz with MT's gates, R4), bypassed during the fast-start
+*   VBT     tail bias of pp_couple (MT's gate, about 0.46 V at tt), through a 10 MOhm / 5 pF
+*           filter (2.7 kHz with MT's gates, R4), bypassed during the fast-start
 *   VBC     cascode and coupling bias of pp_couple (Mc's gates, about 0.79 V at tt), not filtered
 *   VBB     buffer gate bias (pp_buf)
 *   VB_VAR  varactor gate bias (about 0.86 V at tt): two stacked diodes, which track the
@@ -58,13 +58,14 @@ XMCR VB0 VBC ST VSS sg13_lv_nmos w=80u l=0.13u ng=32
 XMTR ST VB0 VSS VSS sg13_lv_nmos w=80u l=0.26u ng=8
 * VB0 held at VSS while disabled (MT off, so that nothing flows while the gates precharge).
 XMB0D VB0 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* VBT filter: 2.5 MOhm (rhigh, 1.49 kOhm/sq, 1680 sq) and 2 pF (36.5 um square MIM) with MT's
-* 0.8 pF of gate: 23 kHz. Its thermal noise at 1 MHz is sqrt(4kT/R)/(2 pi f C) = 4.6 nV, on
-* MT's gm of 43 mS 0.2 nA of tail current (isf's share_vbt). 2 pF so that 0.96 mA charges it
-* within the fast-start, and so that the bypass's charge at FS end moves VBT by under 1 %
-* (1 pF left VBT 1.2 % off VB0 at ff; doc/notes/tail-current.md).
-XRF VB0 VBT VSS rhigh w=0.5u l=838u
-XCF VBT VSS cap_cmim w=36.5u l=36.5u
+* VBT filter: 10 MOhm (rhigh, 1.49 kOhm/sq, 6700 sq) and 5 pF (57.7 um square MIM) with MT's
+* 0.8 pF of gate: 2.7 kHz. Its thermal noise at 1 MHz is sqrt(4kT/R)/(2 pi f C) = 1.1 nV, on
+* MT's gm of 43 mS 48 pA of tail current. The current-limited cores push 405 MHz/mA (isf at tt),
+* so 2.5 MOhm / 2 pF (4.6 nV) gave share_vbt -88.7 dBc/Hz and a total of -87.9 against -92
+* (doc/notes/tail-current.md); 1 pF left VBT 1.2 % off VB0 at FS end at ff from the bypass's
+* charge.
+XRF VB0 VBT VSS rhigh w=0.5u l=3350u
+XCF VBT VSS cap_cmim w=57.7u l=57.7u
 * Fast-start bypass: transmission gate across RF while FS is high. VBT sits near 0.55 V at
 * ss_cold, where a 10 um NMOS with its gate at 1.08 V is 1.4 kOhm (probe, kit notes): 60 um
 * each side makes it about 200 ohm at ss_cold (D1).
