@@ -3,8 +3,8 @@
 * Ports: IREF EN VBT VBC VBB VB_VAR VDD VSS
 *   IREF    100 uA from a source at VDD, into the reference diode
 *   EN      enable, static CMOS; low: every current off and IREF shunted to VSS
-*   VBT     tail bias of pp_couple (MT's gate, about 0.46 V at tt), through a 10 MOhm / 5 pF
-*           filter (2.7 kHz with MT's gates, R4), bypassed during the fast-start
+*   VBT     tail bias of pp_couple (MT's gate, about 0.46 V at tt), through a 10 MOhm / 3 pF
+*           filter (4.2 kHz with MT's gates, R4), bypassed during the fast-start
 *   VBC     cascode and coupling bias of pp_couple (Mc's gates, about 0.79 V at tt), not filtered
 *   VBB     buffer gate bias (pp_buf)
 *   VB_VAR  varactor gate bias (about 0.86 V at tt): two stacked diodes, which track the
@@ -47,30 +47,32 @@ XMPD PG PG VDD VDD sg13_lv_pmos w=120u l=0.5u ng=24
 * PG pulled to VDD while disabled, so that every PMOS copy is off.
 XMPGU PG EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
-* --- tail bias: a replica of pp_couple's stack at 1/5 of its current (D2). MPR copies 0.96 mA
-* (1.6 x MPD) into VB0; MCR (80 um, one fifth of Mc1 + Mc2) with its gate on VBC is the
+* --- tail bias: a replica of pp_couple's stack at 1/5 of its current (D2). MPR copies 0.94 mA
+* (1.57 x MPD, centred on the cores' 2.4 mA over the corners in oscillation, which the 2f on
+* S raises by up to 11 % at ff) into VB0; MCR (80 um, one fifth of Mc1 + Mc2) with its gate on VBC is the
 * cascode of MTR (80 um, one fifth of MT), whose gate is VB0 itself: the loop sets VB0 so that
 * MTR carries the 0.96 mA with its drain at VBC - VGS(Mc), where MT's drain S sits in the core.
 * MT then carries 5 x 0.96 mA = 4.8 mA whatever X, Y and the amplitude do, as long as Mc
 * stays in saturation: 2.4 mA a core, the design value (pp_couple).
-XMPR VB0 PG VDD VDD sg13_lv_pmos w=192u l=0.5u ng=32
+XMPR VB0 PG VDD VDD sg13_lv_pmos w=188u l=0.5u ng=32
 XMCR VB0 VBC ST VSS sg13_lv_nmos w=80u l=0.13u ng=32
 XMTR ST VB0 VSS VSS sg13_lv_nmos w=80u l=0.26u ng=8
 * VB0 held at VSS while disabled (MT off, so that nothing flows while the gates precharge).
 XMB0D VB0 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* VBT filter: 10 MOhm (rhigh, 1.49 kOhm/sq, 6700 sq) and 5 pF (57.7 um square MIM) with MT's
-* 0.8 pF of gate: 2.7 kHz. Its thermal noise at 1 MHz is sqrt(4kT/R)/(2 pi f C) = 1.1 nV, on
-* MT's gm of 43 mS 48 pA of tail current. The current-limited cores push 405 MHz/mA (isf at tt),
+* VBT filter: 10 MOhm (rhigh, 1.49 kOhm/sq, 6700 sq) and 3 pF (44.7 um square MIM) with MT's
+* 0.8 pF of gate: 4.2 kHz. Its thermal noise at 1 MHz is sqrt(4kT/R)/(2 pi f C) = 1.7 nV, on
+* MT's gm of 43 mS 73 pA of tail current; 5 pF did not settle within the fast-start at
+* ss_cold (VBT 1.6 % off VB0 at its end, the tail 18 % low). The current-limited cores push 405 MHz/mA (isf at tt),
 * so 2.5 MOhm / 2 pF (4.6 nV) gave share_vbt -88.7 dBc/Hz and a total of -87.9 against -92
 * (doc/notes/tail-current.md); 1 pF left VBT 1.2 % off VB0 at FS end at ff from the bypass's
 * charge.
 XRF VB0 VBT VSS rhigh w=0.5u l=3350u
-XCF VBT VSS cap_cmim w=57.7u l=57.7u
-* Fast-start bypass: transmission gate across RF while FS is high. VBT sits near 0.55 V at
-* ss_cold, where a 10 um NMOS with its gate at 1.08 V is 1.4 kOhm (probe, kit notes): 60 um
-* each side makes it about 200 ohm at ss_cold (D1).
-XTF_N VB0 FS VBT VSS sg13_lv_nmos w=60u l=0.13u ng=24
-XTF_P VB0 FSB VBT VDD sg13_lv_pmos w=60u l=0.13u ng=24
+XCF VBT VSS cap_cmim w=44.7u l=44.7u
+* Fast-start bypass: transmission gate across RF while FS is high. VBT sits near 0.52 V at
+* ss_cold, where a 10 um NMOS with its gate at 1.08 V is 1.4 kOhm (probe, kit notes) and the
+* PMOS is off: 80 um each side, about 500 ohm there in the run (D1).
+XTF_N VB0 FS VBT VSS sg13_lv_nmos w=80u l=0.13u ng=32
+XTF_P VB0 FSB VBT VDD sg13_lv_pmos w=80u l=0.13u ng=32
 
 * --- VBC: MPBC copies 0.48 mA into MBC (40 um, Mc's current density) above RBC (rppd, about
 * 0.7 kOhm with its heads) and the enable switch MBCEN: VBC = VGS(Mc) + 0.3 V, so that S, MT's

@@ -1,10 +1,12 @@
 # At the band's low end the cores lock 180 degrees apart
 
 - **What failed:** with the current-limited cores (2.4 mA each, doc/notes/amplitude-window.md),
-  code 7 at VT 0.1 V gives no output at any corner: both cores oscillate (Vd 0.93 to 1.07 V)
+  code 7 at VT 0.1 V gives no output at tt, ss_cold, ss_hot and ff_cold: both cores oscillate (Vd 0.93 to 1.07 V)
   at one frequency, 166 to 180 degrees apart, so X and Y carry their 2f in phase and X - Y
-  (the output) is 0.2 to 48 mV. Code 5 at 0.1 V does the same at tt. Row band_low has no value
-  (tune, every corner); the first cut met it at tt (18.51 GHz) at Vd about 1.7 V.
+  (the output) is 0.2 to 48 mV; at ff_hot it locks in quadrature at 18.59 GHz with 57 mV. The
+  band sweep at tt (doc/band_sweep.csv) finds codes 3 to 7 at 0.1 V without a valid resonator
+  code. Row band_low has no value at four corners; the first cut met it at tt (18.51 GHz) at
+  Vd about 1.7 V.
 - **Cause:** the antiphase 2f mode that holds the quadrature is sustained by the coupling
   pair's -gm k / 2 across X - Y, on X's 2f. At the low end Vd is smallest (the coil's Rp goes
   with f^2), X's 2f falls about as Vd^3, and the injection no longer outweighs whatever pulls
@@ -22,7 +24,7 @@
   6. A code-dependent tail (2.86 mA at code 7, Vd 1.23 V): still 180 degrees; code 0 at
      2.3 mA lost its lock.
   7. coil_res without its DC path (8 pF blocks each side): no change at the low end.
-- **Fix:** none yet. Rows band_low (every corner) and the low end's share of rejection, swing
+- **Fix:** none yet. Rows band_low and the low end's share of rejection, swing
   and startup stay pending with these figures until the coupling gets more 2f at X or a gm of
   its own (doc/notes/amplitude-window.md).
 - **Run that shows it:** tune's tune_lo point at every corner (`signoff sim

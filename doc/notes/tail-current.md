@@ -21,6 +21,11 @@
   3 ns to charge it. Now the VBT filter is 2.5 MOhm / 2 pF with MT's 0.8 pF of gate (1 pF left VBT 1.2 % off VB0
   at FS end at ff from the bypass's charge), the bypass
   60 um a side, and VBC and VB_VAR start from VDD (precharged while disabled, no current flows).
+- **Then the noise:** isf at tt on 6712a40 (2026-12-22) gave -87.9 dBc/Hz, share_vbt -88.7: a
+  current-limited core's frequency follows its current (pushing 405 MHz/mA against the first
+  cut's 56), and the 2.5 MOhm / 2 pF filter left 4.6 nV at 1 MHz on MT's gate. The filter is now
+  10 MOhm / 3 pF (1.7 nV); 5 pF did not settle in the fast-start at ss_cold (VBT 1.6 % off, the
+  tail 18 % low), and the bypass went to 80 um a side.
 - **Run that shows it:** tune's tail_err_pct and bias_err_pct (rows tail_current, bias_settle).
   `signoff sim signoff/pushpush.toml tune --corner tt` (2026-12-22): tail_err_pct 1.18 %,
   bias_err_pct 0.78 %, vbt_4ns_pct 1.35 %. The other corners' figures are in the README's
