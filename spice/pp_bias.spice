@@ -48,12 +48,12 @@ XMPD PG PG VDD VDD sg13_lv_pmos w=120u l=0.5u ng=24
 XMPGU PG EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * --- tail bias: a replica of pp_couple's stack at 1/5 of its current (D2). MPR copies 0.94 mA
-* (1.57 x MPD, centred on the cores' 2.4 mA over the corners in oscillation, which the 2f on
-* S raises by up to 11 % at ff) into VB0; MCR (80 um, one fifth of Mc1 + Mc2) with its gate on VBC is the
+* (1.57 x MPD) into VB0; MCR (80 um, one fifth of Mc1 + Mc2) with its gate on VBC is the
 * cascode of MTR (80 um, one fifth of MT), whose gate is VB0 itself: the loop sets VB0 so that
-* MTR carries the 0.96 mA with its drain at VBC - VGS(Mc), where MT's drain S sits in the core.
-* MT then carries 5 x 0.96 mA = 4.8 mA whatever X, Y and the amplitude do, as long as Mc
-* stays in saturation: 2.4 mA a core, the design value (pp_couple).
+* MTR carries the 0.94 mA with its drain at VBC - VGS(Mc), where MT's drain S sits in the core.
+* MT then carries 5 x 0.94 = 4.7 mA at DC whatever X and Y do, as long as Mc stays in
+* saturation; in oscillation the 2f on S raises it by 0 to 11 % (most at ff), so the cores sit
+* at 2.4 mA, the design value (pp_couple), within 9 % over the corners.
 XMPR VB0 PG VDD VDD sg13_lv_pmos w=188u l=0.5u ng=32
 XMCR VB0 VBC ST VSS sg13_lv_nmos w=80u l=0.13u ng=32
 XMTR ST VB0 VSS VSS sg13_lv_nmos w=80u l=0.26u ng=8

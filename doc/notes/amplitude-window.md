@@ -52,7 +52,7 @@ loses to the 180-degree one at every corner but ff_hot (doc/notes/low-band-lock.
 at ss_cold: the bias settles within the fast-start (tune's bias_err_pct), the pull-in does not.
 Phase noise: a current-limited core's frequency follows its current (405 MHz/mA measured at
 tt against 56 in the first cut), so the tail's bias noise leads the estimate; its filter went
-to 10 MOhm / 5 pF (doc/notes/tail-current.md). The carrier is about 1 dB smaller than the first
+to 10 MOhm / 3 pF (doc/notes/tail-current.md). The carrier is about 1 dB smaller than the first
 cut's at mid band.
 
 **Chosen.** Current-limited cores at 2.4 mA each, held by the shared tail within 9 % over the
