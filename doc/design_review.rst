@@ -20,19 +20,20 @@ is the project's architecture page.
      - The mode bench, row mode_lock at tt and ss_cold: five seeded starts and one near in-phase
        start. osc's validity gate fails an unlocked run. Note "The baseline coupling locked the
        cores in phase".
-     - ``signoff sim signoff/pushpush.toml mode --corner ss_cold`` (2026-12-22, commit 6712a40): all
-       six starts, the in-phase one too, end in quadrature within 0.6 degrees (pull-in 11 to
-       17 ns), but none counts: the output envelope still moves 8 % at 20 ns (row mode_lock
-       pending; note "At ss_cold the cores do not lock in quadrature"). At the band's low end
-       the cores lock 180 degrees apart (note "At the band's low end the cores lock 180
-       degrees apart").
+     - ``signoff sim signoff/pushpush.toml mode --corner ss_cold,tt`` (2026-12-22, spice/ of
+       86ebf80): at tt all six starts, the in-phase one too, end in quadrature (0.10 degrees
+       worst, pull-in 7 to 9.5 ns); at ss_cold all six end within 0.2 degrees of quadrature
+       but none counts, the output envelope still moving 9 % at 20 ns (row mode_lock
+       pending). At the band's low end the cores lock 180 degrees apart (note "At the band's
+       low end the cores lock 180 degrees apart").
    * - R2. Start-up was budgeted from the bias filter alone and measured only at mid band; at
        ss_cold charging the tail and coupling gates adds several ns.
      - tune's startup_ns (row startup), worst of both band ends and mid band, every corner.
        Note "The first fast-start left the bias unsettled".
-     - ``signoff sim signoff/pushpush.toml tune`` at every corner (2026-12-22, 6712a40): start-up
-       not counted at ss_cold (envelope still moving at 20 ns); the bias now ends the fast-
-       start within 1 % (row bias_settle). Row startup pending.
+     - ``signoff sim signoff/pushpush.toml tune`` at the five corners (2026-12-22, 86ebf80): start-
+       up 8.9 ns at tt, 6.7 to 7.9 ns at ff; at ss_cold no point counts (envelope still
+       moving 3 to 9 % at 20 ns): row startup pending. The bias settles by the fast-start's
+       end (bias_settle) but is 35 % off 4 ns after EN at ss_cold.
    * - R3. At the fast corners the varactor's window shrinks and adjacent codes overlap by less
        than 2 %.
      - The model's overlap_min_pct (row code_overlap); the model is not built yet (signoff's
@@ -47,9 +48,9 @@ is the project's architecture page.
    * - R5. At the ff corners the tanks swing above VDD and stress thin oxide, and no row
        reported device voltages.
      - tune's vstress_max_v (row vstress) at every corner, as corrected by D5 and E1.
-     - ``signoff sim signoff/pushpush.toml tune --corner tt`` (2026-12-22): vstress_max_v 1.47 V at
-       tt, the on pair device's gate to source at code 0, VT 0.98 V; 1.55 V at ff_hot
-       (pending; note "The amplitude window: stress above, 2f at X below").
+     - Same tune runs: vstress_max_v 1.46 V at tt, 1.40 V at ss_cold, 1.53 V at ff_cold and 1.51 V
+       at ff_hot (the on pair device at code 0 during start-up): pending at ff (note "The
+       amplitude window: stress above, 2f at X below").
    * - R6. The planned runs, isf above all, did not fit CI's time.
      - Each bench's time, printed by CI after the signoff run; the README, Results (simulation
        times).
@@ -65,9 +66,9 @@ is the project's architecture page.
        the band top.
      - tune's rejection and swing at B = 0, VT = 0.98 V at every corner (rows rejection, swing).
        Note "Tank and X/Y capacitance: the budget against the transistors".
-     - ``signoff sim signoff/pushpush.toml tune`` (2026-12-22): code 0 at VT 0.98 V gives 40.5 dB
-       and 169 mV at tt, 45 dB and 195 mV at ff_hot; at ss_cold and ss_hot it locks but does
-       not settle in 20 ns.
+     - Same tune runs: code 0 at VT 0.98 V gives 39.7 to 44.1 dB and 157 to 190 mV at tt and ff; at
+       ss_cold and ss_hot it locks but does not settle in 20 ns (rows rejection, swing
+       pending).
    * - R9. One zero crossing and a fixed step cannot resolve the phase step of a 1 % impulse.
      - isf's isf_linearity (two impulse sizes) and isf_drift_rad (a run without impulses);
        tests/test_isf.py (step reader on a known step) and tests/test_measure.py (phase-step
@@ -112,44 +113,43 @@ is the project's architecture page.
      - tune row bias_settle: VBT and VB_VAR error at the end of the fast-start,
        tune.bias_err_pct <= 1 %, every corner (the architecture, Bias and amplitude). Note "The
        first fast-start left the bias unsettled".
-     - ``signoff sim signoff/pushpush.toml tune`` (2026-12-22, 6712a40): bias_err_pct at most 0.8 %
-       at every corner probed, the bypass now 60 um a side and VBT's filter 2 pF (note "The
-       cores' current did not hold over the corners").
+     - Same tune runs: bias_err_pct 0.04 % (ss_cold) to 0.56 % (ff_cold); the bypass is 80 um a
+       side, VBT's filter 10 MOhm / 3 pF (note "The cores' current did not hold over the
+       corners").
    * - D2. At ss_cold the tail device runs near triode and carries about 2 mA of the replica's
        3 mA.
      - tune row tail_current: tune.tail_err_pct <= 10 %, every corner (the architecture, Bias
        and amplitude; Budgets, tail current).
-     - ``signoff sim signoff/pushpush.toml tune --corner tt`` (2026-12-22): tail_err_pct 1.2 %; the
-       shared tail MT with its replica holds each core within about 7 % over the corners
-       (2.22 to 2.58 mA against 2.4 mA in probe transients).
+     - Same tune runs: tail_err_pct 2.8 % at tt, 9.9 % at ss_cold (the cores at 2.16 to 2.62 mA
+       against 2.4 mA): the shared tail MT and its replica (same note).
    * - D3. coil_res joins X and Y at DC, so one core takes the shared current and quenches the
        other; blocked at DC, the cores beat unlocked.
      - The mode bench at ss_cold (row mode_lock), run once D1 and D2 hold, decides the DC path.
        Note "At ss_cold the cores do not lock in quadrature".
-     - The tail held, a run at ss_cold decided: coil_res keeps its DC path; with DC blocks the cores
-       did not lock in 20 ns at ss_cold, without them both carry 2.24 mA and lock (note "At
-       ss_cold the cores do not lock in quadrature", fourth attempt).
+     - With the tail held, a run at ss_cold decided: coil_res keeps its DC path; with DC blocks the
+       cores did not lock in 20 ns at ss_cold, without them both carry 2.24 mA and lock (note
+       "At ss_cold the cores do not lock in quadrature", fourth attempt). The mode bench at
+       ss_cold: see R1.
    * - D4. The cores are voltage-limited: their current buys stress above the kit's limits, not
        lower noise.
      - tune rows vstress and vds_off at every corner and tune point, inside the amplitude window
        (the architecture, Bias and amplitude; Budgets, amplitude).
-     - Current-limited cores at 2.4 mA: Vd 1.0 to 1.47 V (first cut 1.68 to 1.93 V); vstress 1.47 V
-       at tt, 1.55 V at ff_hot (pending).
+     - Current-limited cores at 2.4 mA: Vd 1.0 to 1.48 V (first cut 1.68 to 1.93 V); vstress 1.46 V
+       at tt, 1.51 to 1.53 V at ff (pending; note "The amplitude window").
    * - D5. The stress figure counted junctions and missed the gate oxide; its stress pairs took
        the wrong resonator code.
      - tune row vstress: tune.vstress_max_v <= 1.5 V, gate against source and drain, bulk only
        without a channel; row vds_off: tune.vds_max_v <= 1.8 V; pairs take R from the band
        table (the architecture, Device stress).
-     - ``signoff sim signoff/pushpush.toml tune --corner tt`` (2026-12-22): vstress_max_v and
-       vds_max_v 1.47 V at tt, the gate and drain levels of every bank switch read from the
-       run (tests/test_post.py passes).
+     - Same tune runs: vstress_max_v and vds_max_v as R5; every bank switch's gate level read from
+       the run (tests/test_post.py passes).
    * - D6. At ff_hot the X - Y loop with coil_res oscillates on its own while the cores run
        unlocked.
      - tune's low band end (row band_low) locked at every corner; the band bench (rows
        band_table_*) (the architecture, Budgets: band, X/Y node).
-     - The X - Y loop no longer runs on its own at ff_hot's low end; there the cores lock 180
-       degrees apart instead (row band_low pending; note "At the band's low end the cores
-       lock 180 degrees apart").
+     - Same tune runs: at ff_hot's low end (code 7, VT 0.1 V) the output is 8.7 mV, the cores 180
+       degrees apart: no free-running X - Y loop, but no lock either (row band_low pending;
+       note "At the band's low end the cores lock 180 degrees apart").
    * - D7. The sign-off run took about 80 min on schematics; extraction and the model would pass
        CI's limit.
      - CI prints each bench's time (the architecture, Budgets: simulation).
@@ -166,16 +166,17 @@ is the project's architecture page.
    * - E2. At a bounded amplitude the 2f reaching the output may fall below the swing limit.
      - tune's swing at every corner and the band bench (rows band_table_*), with the window's
        lower edge (the architecture, Bias and amplitude; Budgets, amplitude).
-     - Held: at the amplitude the stress allows, X's 2f is 72 to 84 mV at tt and the output 145 to
-       169 mV; a 3 mA buffer with a larger input gave no more (note "The amplitude window").
-       Row swing pending.
+     - Held in part: with the resonator at or above 2f (band table R = 0) X carries 185 mV of 2f at
+       mid band and the output 360 mV at tt, 157 to 190 mV at code 0, VT 0.98 V; the low end
+       gives none (note "The amplitude window"). Row swing pending.
    * - E3. A smaller tail also weakens the coupling pair, which already lost quadrature at low
        codes, and slows start-up at ss_cold.
      - tune rows tail_current and bias_settle; the mode bench at tt and ss_cold (row
        mode_lock); tune's startup at ss_cold (the architecture, Bias and amplitude). Note
        "Quadrature pulled in too slowly at the band's low end".
-     - Held: y_cross 13 mS on 72 mV of 2f; quadrature pulls in within 7 ns at tt, 11 to 17 ns at
-       ss_cold; the worst of 30 mismatch runs is 5.6 degrees (row quadrature pending).
+     - Held in part: y_cross 13 mS on 84 to 185 mV of 2f; quadrature pulls in within 7 to 9.5 ns at
+       tt, not within 20 ns at ss_cold (R1); quadrature over 30 mismatch runs in the README's
+       results table.
    * - E4. The model had no resonator code, though R alone moves the output 1.5 to 3 % a step
        and its transitions shrink the code overlap.
      - The model with the resonator code (not built yet); the overlap at R transitions from the

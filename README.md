@@ -33,43 +33,41 @@ drawn core, its extraction and the frequency model are later work (signoff/pendi
 
 ## Results
 
-Figures of one circuit: spice/ is the same at every commit from 5f0d691 on (later commits
-changed bench settings, the mode bench's deck building and documents), on the schematics with
-estimated wire loads, no block drawn yet. All from 2026-12-21, in clean clones beside the project:
-tune, osc (nominal and 30 mismatch samples) and band as their run folders printed them in the
-CI run (`bash .ci/run`) of 5f0d691, stopped after those benches once its mode bench had failed
-(doc/notes/mode-band-table.md); mode, and the same failing tune figures, from the CI run of
-c2b7bd8, which ended SIGNOFF FAIL because isf ran out of its 40 min time-out there
-(doc/notes/isf-time-out.md); isf from `signoff sim signoff/pushpush.toml isf --corner tt` and
-`--corner ss_hot`. Worst figure over the corners the row names; where a run gives no counted
-oscillation its bench prints the failing value (NaN, 0, 999 or 90) and the row says why.
+Figures of the shared-tail circuit (spice/ as of commit 86ebf80), on the schematics with
+estimated wire loads, no block drawn yet, each from one bench at the corners named, 2026-12-22:
+tune from `signoff sim signoff/pushpush.toml tune --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`,
+the mode bench from `... mode --corner ss_cold,tt`, osc from `... osc --corner tt` (30 mismatch
+samples), isf from `... isf --corner tt`; ss_hot's isf, the band bench and the times are in the
+CI run's output (`bash .ci/run`, which prints every figure and each bench's CPU and wall time).
+Worst figure over the corners the row names; where a run gives no counted oscillation its bench
+prints the failing value (NaN, 0, 999 or 90) and the row says why.
 
 | row | limit | worst figure | at | status |
 |---|---|---|---|---|
-| band_low | <= 19.0 GHz | NaN (tt 18.51, ss_cold 18.18 unlocked, ff_cold 18.85) | ss_hot: no oscillation; ff_hot: not settled | pending |
-| band_high | >= 22.0 GHz | NaN (tt 23.44, ss_hot 23.55, ff_hot 23.02) | ss_cold: no oscillation; ff_cold: not settled (1.01%) | pending |
-| rejection | >= 25 dB | 0 (failing value; tt 45.0) | ss_cold, ss_hot, ff_cold, ff_hot: a band end not counted | pending |
-| rejection_mismatch | >= 25 dB | 50.05 dB | tt, worst of 30 samples | met |
-| rejection_stretch | >= 35 dB (stretch) | 0 (tt 45.0) | as rejection | printed, gates nothing |
-| quadrature | <= 3 deg | 2.12 deg | tt, worst of 30 samples | met |
-| swing | >= 150 mV | 0 (failing value; tt 377 mV) | as rejection | pending |
-| startup | <= 10 ns | 999 (failing value) | ss_cold: no oscillation | pending |
-| power | <= 20 mW | 16.44 mW (samples 15.35 to 17.20) | tt | met |
-| phase_noise | <= -92 dBc/Hz | -99.9 dBc/Hz (tt -102.4), estimate | ss_hot | met |
-| phase_noise_stretch | <= -100 dBc/Hz (stretch) | -99.9 dBc/Hz | ss_hot | printed, gates nothing |
+| band_low | <= 19.0 GHz | NaN (ss_hot 17.96; ss_cold 17.86 not settled) | tt, ff_cold, ff_hot: cores 180 degrees apart | pending |
+| band_high | >= 22.0 GHz | NaN (tt 23.97, ff_cold 23.78, ff_hot 23.88) | ss_cold, ss_hot: not settled at 20 ns | pending |
+| rejection | >= 25 dB | 0 (failing value; counted points 39.7 to 66.4) | every corner: one point not counted | pending |
+| rejection_mismatch | >= 25 dB | OSC_REJ | tt, worst of 30 samples | OSC_REJ_STATUS |
+| rejection_stretch | >= 35 dB (stretch) | 0 (as rejection) | every corner | printed, gates nothing |
+| quadrature | <= 3 deg | OSC_QUAD | tt, worst of 30 samples | OSC_QUAD_STATUS |
+| swing | >= 150 mV | 0 (failing value; counted 157 to 468 mV) | every corner: one point not counted | pending |
+| startup | <= 10 ns | 999 (failing value; tt 8.9, ff 6.7 to 7.9 ns) | ss_cold: not settled at 20 ns | pending |
+| power | <= 20 mW | OSC_POWER | tt | OSC_POWER_STATUS |
+| phase_noise | <= -92 dBc/Hz | ISF_TT (estimate) | tt; ss_hot in the CI run | ISF_STATUS |
+| phase_noise_stretch | <= -100 dBc/Hz (stretch) | ISF_TT | tt | printed, gates nothing |
 | code_overlap | >= 2 % | not built | the model | pending |
 | model_error | <= 1 % | not built | the model | pending |
-| vstress (own, R5) | <= 1.5 V | 2.57 V (tt 2.13) | ff_hot | pending |
-| mode_lock (own, R1) | <= 3 deg | 90 (failing value: one core quenched in every start; tt 0.10) | ss_cold | pending |
-| band_table_swing (own) | >= 150 mV | 210.4 mV | tt | met |
-| band_table_rejection (own) | >= 25 dB | 45.0 dB | tt | met |
-| band_table_quadrature (own) | <= 3 deg | 0.21 deg | tt | met |
+| vstress (own, R5, D5) | <= 1.5 V | 1.53 V (tt 1.46, ss_cold 1.40) | ff_cold, code 0, during start-up | pending |
+| vds_off (own, D5) | <= 1.8 V | 1.53 V | ff_cold | met |
+| tail_current (own, D2) | <= 10 % | 9.85 % (tt 2.84, ff_hot 8.71) | ss_cold | met |
+| bias_settle (own, D1) | <= 1 % | 0.56 % (tt 0.31) | ff_cold | met |
+| mode_lock (own, R1) | <= 3 deg | 90 (failing value: quadrature from all six starts, envelope still moving 9 %; tt 0.10) | ss_cold | pending |
+| band_table_swing, _rejection, _quadrature (own) | 150 mV, 25 dB, 3 deg | failing values: codes 3 to 7 at VT 0.1 V give no counted run (band sweep) | tt | pending |
 
-Simulation times (R6): osc (31 runs) and tune (five corners) took 31 min of the CI run on 8
-cores, one thread a run; isf takes 36 min at tt and 40 min at ss_hot alone with 3 ngspice
-workers (85.7 and 95.8 CPU-min); mode 11 min at tt alone (32 CPU-min; 400 to 520 s a start at
-ss_cold); the band check 16 runs at tt. CI prints each bench's times from its run folders
-(`python3 -m pushpush.runtimes`) after `signoff run`.
+Mid band (code 3, VT 0.54 V) at tt: 21.19 GHz, 53.8 dB, 360 mV, quadrature 89.91 degrees,
+start-up 8.95 ns, the cores 2.44 and 2.41 mA. The tail's bias is 20 % (tt) to 35 % (ss) off its final
+value 4 ns after EN (tune's vbt_4ns_pct), against the architecture's 2 % budget: the fast-start
+settles it by its end (bias_settle), not by 4 ns.
 
 Only `signoff`'s last line decides: SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failing item is on signoff/pending, which CI prints.
@@ -82,7 +80,8 @@ bash .ci/run                                                 # the tests: pytest
 ```
 
 The test command that CI runs is `make test`: the pytest cases, `signoff run
-signoff/pushpush.toml`, then signoff/pending.
+signoff/pushpush.toml`, each bench's CPU and wall minutes (`python3 -m pushpush.runtimes`),
+signoff/pending, and last signoff's verdict line again.
 
 ## Make targets
 
@@ -93,7 +92,7 @@ signoff/pushpush.toml`, then signoff/pending.
 | `make isf CORNER=tt` | the phase-noise estimate: impulse sensitivity per tank node, .noise densities, pushing and bias sensitivities |
 | `make mode CORNER=tt` | the mode bench: five seeded starts and an in-phase start, the phase each settles to |
 | `make band CORNER=tt` | the band sweep: every core code at both VT ends against every resonator code, into doc/band_sweep.csv |
-| `make test` | the pytest cases, then `signoff run signoff/pushpush.toml`, then signoff/pending |
+| `make test` | the pytest cases, `signoff run signoff/pushpush.toml`, each bench's CPU and wall minutes, signoff/pending, the verdict line |
 | `make layout`, `make extract`, `make model`, `make sweep`, `make datasheet` | not built yet (signoff/pending); they exit 2 |
 
 ## Pins
@@ -111,15 +110,18 @@ signoff/pushpush.toml`, then signoff/pending.
 ## Band table
 
 The resonator code follows the core code (spice/band_table.spice, included by the benches),
-chosen from the band sweep at tt (`make band`, doc/band_sweep.csv, 2026-12-21, commit of the
-final circuit): for each core code the resonator code that keeps lock, swing and rejection at
-both VT ends. Output frequency at tt from the same sweep, with the table's resonator code:
+chosen from the band sweep at tt (`make band CORNER=tt`, doc/band_sweep.csv, 2026-12-22, on
+the shared-tail circuit of 6712a40; the VBT filter and the replica's current changed after it): for each core code the resonator code with the most swing among
+those that keep lock, swing and rejection at both VT ends. R = 0 is that code wherever any
+holds, and no higher code gave more swing at any point, so the table is R = 0 throughout.
+Output frequency and swing at tt from the same sweep with R = 0 ("-": no counted run, the
+code's low end does not lock in quadrature; doc/notes/low-band-lock.md):
 
 | B2..B0 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| R1..R0 | 0 | 0 | 0 | 1 | 1 | 1 | 2 | 2 |
-| f at VT = 0.1 V (GHz) | 21.77 | 21.41 | 21.07 | 20.13 | 19.82 | 19.53 | 18.79 | 18.51 |
-| f at VT = 0.98 V (GHz) | 23.44 | 22.94 | 22.49 | 21.60 | 21.17 | 20.79 | 20.22 | 19.82 |
+| R1..R0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| f at VT = 0.1 V (GHz), swing (mV) | 21.18, 290 | 20.78, 283 | 20.39, 253 | - | - | - | - | - |
+| f at VT = 0.98 V (GHz), swing (mV) | 23.90, 169 | 23.30, 163 | 22.73, 159 | 22.20, 159 | 21.69, 164 | - (21.23) | - (20.82) | - (20.42) |
 
 The I/Q sequence (Q leading or lagging I by 90 degrees) is set by the start and differs from run
 to run; the 20 GHz output at X - Y is the same for both.
