@@ -43,8 +43,10 @@ is the project's architecture page.
        alone could break the phase-noise limit.
      - isf prints each source's share and the pushing it measured (row phase_noise). Note "The
        low-frequency phase-noise share is over its budget".
-     - isf on the shared-tail circuit: see the README's results table (the CI run); VBT is now 2.5
-       MOhm / 2 pF with the fast-start.
+     - ``signoff sim signoff/pushpush.toml isf --corner tt`` (2026-12-22, spice/ of 86ebf80): -99.4
+       dBc/Hz (row phase_noise met at tt; ss_hot in the CI run); share_vbt -106.1 dBc/Hz with
+       pushing -96 MHz/mA behind a 10 MOhm / 3 pF filter; the gate resistors' share -101.9
+       leads (note "The low-frequency phase-noise share is over its budget").
    * - R5. At the ff corners the tanks swing above VDD and stress thin oxide, and no row
        reported device voltages.
      - tune's vstress_max_v (row vstress) at every corner, as corrected by D5 and E1.
@@ -54,8 +56,9 @@ is the project's architecture page.
    * - R6. The planned runs, isf above all, did not fit CI's time.
      - Each bench's time, printed by CI after the signoff run; the README, Results (simulation
        times).
-     - isf's chain shortened (note "The isf chain was too long for CI"); CI prints each bench's CPU-
-       minutes and wall minutes after the signoff run (README, results).
+     - isf's chain shortened (note "The isf chain was too long for CI"); the bench runs of 86ebf80
+       took tune 69.9, osc 106.6, mode 73.1 and isf (tt) 67.9 CPU-min, each beside the others
+       (README, results); CI prints each bench's CPU and wall minutes for its own run.
    * - R7. A run that never starts, is still growing or never locks could print passing
        figures.
      - The validity gate of osc and tune with its failing values; tests/test_measure.py: a flat
@@ -73,10 +76,8 @@ is the project's architecture page.
      - isf's isf_linearity (two impulse sizes) and isf_drift_rad (a run without impulses);
        tests/test_isf.py (step reader on a known step) and tests/test_measure.py (phase-step
        reader).
-     - Both pytest files passed in the CI run of c2b7bd8 (2026-12-21). isf at tt and ss_hot
-       (``signoff sim signoff/pushpush.toml isf --corner tt``, ``--corner ss_hot``,
-       2026-12-21): isf_linearity 1.005 and 0.987; isf_drift_rad 0.84 and 0.25 mrad against
-       steps of 2.1 and 2.6 mrad rms.
+     - isf at tt (2026-12-22, 86ebf80): isf_linearity 1.006, isf_drift_rad 0.47 mrad;
+       tests/test_isf.py and tests/test_measure.py pass.
    * - R10. A model whose fixed capacitance misses leads, routing and the pair's large-signal
        capacitance is off by 2 to 4.5 %.
      - The model's err_max_pct (row model_error), fit from pp_core's admittance with the leads;
@@ -98,9 +99,9 @@ is the project's architecture page.
        about 2 GHz/V; its source resistance alone could reach the -92 dBc/Hz limit.
      - isf measures the frequency step for a VB_VAR step and for one varactor gate's bias, and
        weights the 1 MHz noise of VB_VAR and of the gate resistors with them (row phase_noise).
-     - ``signoff sim signoff/pushpush.toml isf --corner tt`` (2026-12-21): -1.94 GHz/V for
-       VB_VAR, -0.46 GHz/V a gate; shares -107.4 (VB_VAR) and -105.5 dBc/Hz (gates), the two
-       largest, in a total of -102.4 dBc/Hz.
+     - isf at tt (2026-12-22, 86ebf80): K_vbvar -2.57 GHz/V, K_gate -0.69 GHz/V a gate; with
+       VB_VAR's filter at 4 MOhm share_vbvar -111.3 dBc/Hz; share_gates -101.9 the largest;
+       total -99.4 dBc/Hz (row -92 met, stretch -100 missed by 0.6 dB).
    * - S2. Swing and rejection were never checked at codes where the resonator code (then
        B >> 1) fits the core code badly.
      - The band sweep (``make band``): every core code at both VT ends against every resonator
@@ -153,8 +154,8 @@ is the project's architecture page.
    * - D7. The sign-off run took about 80 min on schematics; extraction and the model would pass
        CI's limit.
      - CI prints each bench's time (the architecture, Budgets: simulation).
-     - isf's chain shortened; CI prints each bench's CPU-minutes and wall minutes; times of the CI
-       run in the README.
+     - The bench runs of 86ebf80 (README, results): about 320 CPU-min before the band bench and
+       ss_hot's isf; CI prints each bench's CPU and wall minutes.
    * - E1. The amplitude bound ignored the on device's gate to source at the peak and a gate
        against bulk, so it missed the stress row.
      - tune row vstress (gate against source and drain, bulk only without a channel) at every
@@ -175,8 +176,9 @@ is the project's architecture page.
        mode_lock); tune's startup at ss_cold (the architecture, Bias and amplitude). Note
        "Quadrature pulled in too slowly at the band's low end".
      - Held in part: y_cross 13 mS on 84 to 185 mV of 2f; quadrature pulls in within 7 to 9.5 ns at
-       tt, not within 20 ns at ss_cold (R1); quadrature over 30 mismatch runs in the README's
-       results table.
+       tt, not within 20 ns at ss_cold (R1); ``signoff sim signoff/pushpush.toml osc --corner
+       tt`` (86ebf80): worst of 30 mismatch runs 1.73 degrees (row quadrature met), rejection
+       at least 48.7 dB.
    * - E4. The model had no resonator code, though R alone moves the output 1.5 to 3 % a step
        and its transitions shrink the code overlap.
      - The model with the resonator code (not built yet); the overlap at R transitions from the
@@ -185,4 +187,5 @@ is the project's architecture page.
    * - E5. The added runs exceed 600 CPU-min and 90 min wall even before extraction.
      - CI prints each bench's time; the band bench at tt only (the architecture, Budgets:
        simulation).
-     - CI prints each bench's CPU-minutes and wall minutes (README, results).
+     - As D7: the band bench at tt only, isf's chain shortened; the CI run's times are printed by
+       CI.

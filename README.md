@@ -47,14 +47,14 @@ prints the failing value (NaN, 0, 999 or 90) and the row says why.
 | band_low | <= 19.0 GHz | NaN (ss_hot 17.96; ss_cold 17.86 not settled) | tt, ff_cold, ff_hot: cores 180 degrees apart | pending |
 | band_high | >= 22.0 GHz | NaN (tt 23.97, ff_cold 23.78, ff_hot 23.88) | ss_cold, ss_hot: not settled at 20 ns | pending |
 | rejection | >= 25 dB | 0 (failing value; counted points 39.7 to 66.4) | every corner: one point not counted | pending |
-| rejection_mismatch | >= 25 dB | OSC_REJ | tt, worst of 30 samples | OSC_REJ_STATUS |
+| rejection_mismatch | >= 25 dB | 48.7 dB (nominal 53.8) | tt, worst of 30 samples | met |
 | rejection_stretch | >= 35 dB (stretch) | 0 (as rejection) | every corner | printed, gates nothing |
-| quadrature | <= 3 deg | OSC_QUAD | tt, worst of 30 samples | OSC_QUAD_STATUS |
+| quadrature | <= 3 deg | 1.73 deg (nominal 0.09) | tt, worst of 30 samples | met |
 | swing | >= 150 mV | 0 (failing value; counted 157 to 468 mV) | every corner: one point not counted | pending |
 | startup | <= 10 ns | 999 (failing value; tt 8.9, ff 6.7 to 7.9 ns) | ss_cold: not settled at 20 ns | pending |
-| power | <= 20 mW | OSC_POWER | tt | OSC_POWER_STATUS |
-| phase_noise | <= -92 dBc/Hz | ISF_TT (estimate) | tt; ss_hot in the CI run | ISF_STATUS |
-| phase_noise_stretch | <= -100 dBc/Hz (stretch) | ISF_TT | tt | printed, gates nothing |
+| power | <= 20 mW | 15.45 mW (samples 14.85 to 16.06) | tt | met |
+| phase_noise | <= -92 dBc/Hz | -99.4 dBc/Hz at tt (estimate) | tt; ss_hot in the CI run | met at tt |
+| phase_noise_stretch | <= -100 dBc/Hz (stretch) | -99.4 dBc/Hz | tt | printed, gates nothing |
 | code_overlap | >= 2 % | not built | the model | pending |
 | model_error | <= 1 % | not built | the model | pending |
 | vstress (own, R5, D5) | <= 1.5 V | 1.53 V (tt 1.46, ss_cold 1.40) | ff_cold, code 0, during start-up | pending |
@@ -67,7 +67,15 @@ prints the failing value (NaN, 0, 999 or 90) and the row says why.
 Mid band (code 3, VT 0.54 V) at tt: 21.19 GHz, 53.8 dB, 360 mV, quadrature 89.91 degrees,
 start-up 8.95 ns, the cores 2.44 and 2.41 mA. The tail's bias is 20 % (tt) to 35 % (ss) off its final
 value 4 ns after EN (tune's vbt_4ns_pct), against the architecture's 2 % budget: the fast-start
-settles it by its end (bias_settle), not by 4 ns.
+settles it by its end (bias_settle), not by 4 ns. isf at tt: white -108.8, low-frequency -99.9
+dBc/Hz; the largest shares are the varactor gate resistors' (-101.9, K_gate -0.69 GHz/V a
+gate), VBT's (-106.1, pushing -96 MHz/mA) and VB_VAR's (-111.3, K_vbvar -2.57 GHz/V);
+isf_linearity 1.006, drift 0.47 mrad.
+
+Bench times of those runs (`python3 -m pushpush.runtimes` on their folders; each ran beside
+others on the 8 cores): tune 5 corners 69.9 CPU-min, 14.2 min wall; osc 31 runs 106.6 CPU-min,
+27.3 min; mode at tt and ss_cold 73.1 CPU-min, 12.5 min; isf at tt 67.9 CPU-min, 23.1 min. CI
+prints the same for its own run.
 
 Only `signoff`'s last line decides: SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failing item is on signoff/pending, which CI prints.

@@ -16,3 +16,17 @@
   resistors are a trade against the tank's Q: 1.25 kOhm takes share_gates 6 dB down but loads
   each tank node with about 3.5 kOhm (Rp 300 ohm), some 9% of Q, to be checked in the tune
   bench. Both wait for the next pass over pp_osc and pp_bias.
+
+## The fix on the shared-tail circuit (2026-12-22)
+
+- **Made:** VB_VAR's filter 1 -> 4 MOhm (same 4 pF, the stack at 1 mA so that the fast-start
+  still settles it), and the tail's VBT filter 10 MOhm / 3 pF once the current-limited cores
+  pushed hard (doc/notes/tail-current.md). The gate resistors stay at 5 kOhm: 1.25 kOhm would
+  take 9 % of the tank's Q, which the bounded amplitude cannot spare.
+- **Run:** `signoff sim signoff/pushpush.toml isf --corner tt` (spice/ of 86ebf80): total
+  -99.4 dBc/Hz (row -92 met), share_vbvar -111.3 (was -107.4), share_vbt -106.1 (pushing
+  -96 MHz/mA), share_gates -101.9 (K_gate -0.69 GHz/V a gate, larger than the first cut's
+  -0.46 at the smaller amplitude) now the largest. The stretch row (-100) misses by 0.6 dB at tt;
+  ss_hot is in the CI run. The gate resistors remain the next lever: their noise goes straight
+  onto the varactors with the tuning gain, so a quieter bias needs a larger resistor behind a
+  gate capacitance that the varactor's range allows, or a smaller K_gate.
