@@ -300,14 +300,7 @@ def power_mw(t, i_vdd, vdd, window_ns=2.0):
     Sign: ngspice's current of a voltage source flows into its + terminal, so a supply that
     delivers current reads negative and the power it delivers is vdd * (-i(vdd)), positive.
     """
-    t_start = t[-1] - window_ns * 1e-9
-    if t_start < t[0]:
-        return math.nan
-    inside = t > t_start
-    tw = np.concatenate([[t_start], t[inside]])
-    iw = np.concatenate([[np.interp(t_start, t, i_vdd)], i_vdd[inside]])
-    mean = np.sum(0.5 * (iw[1:] + iw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0])
-    return float(1e3 * vdd * -mean)
+    return float(1e3 * vdd * -time_mean(t, i_vdd, window_ns))
 
 
 def vstress_max_v(t, pairs, t_en=0.2e-9):
