@@ -37,7 +37,7 @@ Figures of the shared-tail circuit (spice/ as of commit 86ebf80), on the schemat
 estimated wire loads, no block drawn yet, each from one bench at the corners named, 2026-12-22:
 tune from `signoff sim signoff/pushpush.toml tune --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`,
 the mode bench from `... mode --corner ss_cold,tt`, osc from `... osc --corner tt` (30 mismatch
-samples), isf from `... isf --corner tt`; ss_hot's isf, the band bench and the times are in the
+samples), isf from `... isf --corner tt` and `--corner ss_hot`; the band bench and the CI times are in the
 CI run's output (`bash .ci/run`, which prints every figure and each bench's CPU and wall time).
 Worst figure over the corners the row names; where a run gives no counted oscillation its bench
 prints the failing value (NaN, 0, 999 or 90) and the row says why.
@@ -53,8 +53,8 @@ prints the failing value (NaN, 0, 999 or 90) and the row says why.
 | swing | >= 150 mV | 0 (failing value; counted 157 to 468 mV) | every corner: one point not counted | pending |
 | startup | <= 10 ns | 999 (failing value; tt 8.9, ff 6.7 to 7.9 ns) | ss_cold: not settled at 20 ns | pending |
 | power | <= 20 mW | 15.45 mW (samples 14.85 to 16.06) | tt | met |
-| phase_noise | <= -92 dBc/Hz | -99.4 dBc/Hz at tt (estimate) | tt; ss_hot in the CI run | met at tt |
-| phase_noise_stretch | <= -100 dBc/Hz (stretch) | -99.4 dBc/Hz | tt | printed, gates nothing |
+| phase_noise | <= -92 dBc/Hz | -96.7 dBc/Hz (tt -99.4), estimate | ss_hot | met |
+| phase_noise_stretch | <= -100 dBc/Hz (stretch) | -96.7 dBc/Hz (tt -99.4) | ss_hot | printed, gates nothing |
 | code_overlap | >= 2 % | not built | the model | pending |
 | model_error | <= 1 % | not built | the model | pending |
 | vstress (own, R5, D5) | <= 1.5 V | 1.53 V (tt 1.46, ss_cold 1.40) | ff_cold, code 0, during start-up | pending |
@@ -70,7 +70,8 @@ value 4 ns after EN (tune's vbt_4ns_pct), against the architecture's 2 % budget:
 settles it by its end (bias_settle), not by 4 ns. isf at tt: white -108.8, low-frequency -99.9
 dBc/Hz; the largest shares are the varactor gate resistors' (-101.9, K_gate -0.69 GHz/V a
 gate), VBT's (-106.1, pushing -96 MHz/mA) and VB_VAR's (-111.3, K_vbvar -2.57 GHz/V);
-isf_linearity 1.006, drift 0.47 mrad.
+isf_linearity 1.006, drift 0.47 mrad. At ss_hot: -96.7 dBc/Hz, the gates' share -99.7, VBT's -102.6
+(pushing -164 MHz/mA), amplitude time constant 0.49 ns against the bench's 0.5 ns bound.
 
 Bench times of those runs (`python3 -m pushpush.runtimes` on their folders; each ran beside
 others on the 8 cores): tune 5 corners 69.9 CPU-min, 14.2 min wall; osc 31 runs 106.6 CPU-min,

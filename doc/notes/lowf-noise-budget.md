@@ -27,6 +27,6 @@
   -99.4 dBc/Hz (row -92 met), share_vbvar -111.3 (was -107.4), share_vbt -106.1 (pushing
   -96 MHz/mA), share_gates -101.9 (K_gate -0.69 GHz/V a gate, larger than the first cut's
   -0.46 at the smaller amplitude) now the largest. The stretch row (-100) misses by 0.6 dB at tt;
-  ss_hot is in the CI run. The gate resistors remain the next lever: their noise goes straight
+  at ss_hot (`--corner ss_hot`) -96.7 dBc/Hz, share_gates -99.7. The gate resistors remain the next lever: their noise goes straight
   onto the varactors with the tuning gain, so a quieter bias needs a larger resistor behind a
   gate capacitance that the varactor's range allows, or a smaller K_gate.
