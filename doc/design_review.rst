@@ -57,9 +57,9 @@ is the project's architecture page.
    * - R6. The planned runs, isf above all, did not fit CI's time.
      - Each bench's time, printed by CI after the signoff run; the README, Results (simulation
        times).
-     - isf's chain shortened (note "The isf chain was too long for CI"); the bench runs of 86ebf80
-       took tune 69.9, osc 106.6, mode 73.1 and isf (tt) 67.9 CPU-min, each beside the others
-       (README, results); CI prints each bench's CPU and wall minutes for its own run.
+     - isf's chain shortened (note "The isf chain was too long for CI"); the CI run of 3eb7509
+       (2026-12-22) took 34 min, its signoff run 30.6 min and 329 CPU-min: isf 136.4, osc
+       65.3, band 52.9, mode 43.7, tune 30.4 CPU-min (README, results).
    * - R7. A run that never starts, is still growing or never locks could print passing
        figures.
      - The validity gate of osc and tune with its failing values; tests/test_measure.py: a flat
@@ -155,8 +155,8 @@ is the project's architecture page.
    * - D7. The sign-off run took about 80 min on schematics; extraction and the model would pass
        CI's limit.
      - CI prints each bench's time (the architecture, Budgets: simulation).
-     - The bench runs of 86ebf80 (README, results): about 320 CPU-min before the band bench and
-       ss_hot's isf; CI prints each bench's CPU and wall minutes.
+     - The CI run of 3eb7509 (2026-12-22): 34 min on 8 cores, 329 CPU-min, against the
+       architecture's 100 min and 600 CPU-min; CI prints each bench's CPU and wall minutes.
    * - E1. The amplitude bound ignored the on device's gate to source at the peak and a gate
        against bulk, so it missed the stress row.
      - tune row vstress (gate against source and drain, bulk only without a channel) at every
@@ -188,5 +188,5 @@ is the project's architecture page.
    * - E5. The added runs exceed 600 CPU-min and 90 min wall even before extraction.
      - CI prints each bench's time; the band bench at tt only (the architecture, Budgets:
        simulation).
-     - As D7: the band bench at tt only, isf's chain shortened; the CI run's times are printed by
-       CI.
+     - As D7: the band bench at tt only, isf's chain shortened; 329 CPU-min and 34 min in the CI run
+       of 3eb7509.

@@ -1,7 +1,7 @@
 """Each bench's CPU time and wall time in the last signoff run, from its run folders (R6, D7).
 
-signoff writes one folder a run under build/signoff/NAME/spec/BENCH/. Every ngspice run in it,
-a deck benches' run.sp or a command bench's own decks, leaves its deck (NAME.sp, written just
+signoff writes one folder a run under build/signoff/NAME/spec/BENCH/. Every ngspice run in it or
+in a folder below it, a deck benches' run.sp or a command bench's own decks, leaves its deck (NAME.sp, written just
 before ngspice starts) and its log (NAME.log, last written when it ends): one ngspice run is one
 thread, so the bench's CPU time is the sum of (log's time - deck's time) over its decks. Its wall
 time runs from the first command line signoff wrote (*.cmd) to the newest file of its folders.
@@ -14,9 +14,13 @@ import sys
 
 
 def folder_times(folder):
-    """(first .cmd time, newest file time, [seconds of each ngspice run], [decks with no log])."""
-    files = {f: os.path.getmtime(os.path.join(folder, f)) for f in os.listdir(folder)
-             if os.path.isfile(os.path.join(folder, f))}
+    """(first .cmd time, newest file time, [seconds of each ngspice run], [decks with no log])
+    of a run folder and every folder below it (a command bench may run its decks in folders of
+    its own, as the band bench does)."""
+    files = {}
+    for root, dirs, names in os.walk(folder):
+        for f in names:
+            files[os.path.join(root, f)] = os.path.getmtime(os.path.join(root, f))
     starts = [t for f, t in files.items() if f.endswith(".cmd")]
     runs, missing = [], []
     for f, t in files.items():
@@ -25,7 +29,7 @@ def folder_times(folder):
             if log in files:
                 runs.append(max(0.0, files[log] - t))
             else:
-                missing.append(os.path.join(folder, f))
+                missing.append(f)
     return (min(starts) if starts else None), max(files.values(), default=None), runs, missing
 
 
@@ -40,6 +44,7 @@ def main(spec="build/signoff/pushpush/spec"):
         first, last, runs, missing, folders = [], [], [], [], 0
         for root, dirs, files in os.walk(os.path.join(spec, bench)):
             if any(f.endswith(".cmd") for f in files):
+                dirs.clear()  # the run folder's own subfolders are read with it
                 folders += 1
                 t0, t1, r, m = folder_times(root)
                 first.append(t0)

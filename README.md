@@ -73,10 +73,12 @@ gate), VBT's (-106.1, pushing -96 MHz/mA) and VB_VAR's (-111.3, K_vbvar -2.57 GH
 isf_linearity 1.006, drift 0.47 mrad. At ss_hot: -96.7 dBc/Hz, the gates' share -99.7, VBT's -102.6
 (pushing -164 MHz/mA), amplitude time constant 0.49 ns against the bench's 0.5 ns bound.
 
-Bench times of those runs (`python3 -m pushpush.runtimes` on their folders; each ran beside
-others on the 8 cores): tune 5 corners 69.9 CPU-min, 14.2 min wall; osc 31 runs 106.6 CPU-min,
-27.3 min; mode at tt and ss_cold 73.1 CPU-min, 12.5 min; isf at tt 67.9 CPU-min, 23.1 min. CI
-prints the same for its own run.
+Simulation times (R6, D7, E5): the CI run of 3eb7509 (`bash .ci/run` in a clean clone beside the
+project, 2026-12-22, 8 cores) ended SIGNOFF OPEN after 34 min, its signoff run 30.6 min; each
+bench's CPU and wall minutes there (`python3 -m pushpush.runtimes` on its run folders; the band
+bench's figures read again after runtimes learnt to count decks in a bench's own subfolders):
+tune 30.4 / 6.4, osc 65.3 / 12.7, mode 43.7 / 7.6, band 52.9 / 13.5, isf (tt and ss_hot)
+136.4 / 20.3: 329 CPU-min in all.
 
 Only `signoff`'s last line decides: SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failing item is on signoff/pending, which CI prints.
