@@ -29,9 +29,6 @@ VIA_RULE = {"Via1": (0.19, 0.48, 0.05, 0.05), "Via2": (0.19, 0.48, 0.05, 0.05),
             "TopVia1": (0.42, 0.84, 0.10, 0.42), "TopVia2": (0.90, 1.96, 0.50, 0.50)}
 GRID = 0.005
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BUILD = os.path.join(ROOT, "build", "layout")
-
 
 def snap(x):
     return round(round(x / GRID) * GRID, 4)
@@ -61,13 +58,13 @@ def draw_devices(spec_path, out_path):
 def devices_gds(devices):
     """Runs stage 1 for {cell name: (PCell, params)} and returns the gdstk library it wrote."""
     import gdstk
-    os.makedirs(BUILD, exist_ok=True)
-    spec = os.path.join(BUILD, "devices.json")
-    out = os.path.join(BUILD, "devices.gds")
+    from pushpush.sim import PDK
+    os.makedirs(build(), exist_ok=True)
+    spec = os.path.join(build(), "devices.json")
+    out = os.path.join(build(), "devices.gds")
     with open(spec, "w") as f:
         json.dump([[n, p, q] for n, (p, q) in sorted(devices.items())], f)
-    env = dict(os.environ, KLAYOUT_PATH=os.path.join(
-        os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout"))
+    env = dict(os.environ, KLAYOUT_PATH=os.path.join(PDK, "libs.tech", "klayout"))
     run = subprocess.run(["klayout", "-zz", "-r", os.path.abspath(__file__),
                           "-rd", f"spec={spec}", "-rd", f"out={out}"],
                          env=env, capture_output=True, text=True, timeout=600)
@@ -81,14 +78,22 @@ def devices_gds(devices):
     return cells
 
 
+def build():
+    """build/layout under the project's root (imported here: stage 1 runs this file alone)."""
+    from pushpush.sim import ROOT
+    return os.path.join(ROOT, "build", "layout")
+
+
 def mos_name(kind, w, l, ng):
     return f"{kind}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
 
 
 # --- stage 2: gdstk helpers -------------------------------------------------------------------
-def rect(cell, layer, x0, y0, x1, y1):
+def rect(cell, layer, x0, y0, x1, y1, datatype=None):
+    """A rectangle on a drawing layer, or on its datatype `datatype` (2: pin)."""
     import gdstk
     l, d = LAYER[layer]
+    d = d if datatype is None else datatype
     cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
                              (snap(max(x0, x1)), snap(max(y0, y1))), layer=l, datatype=d))
 
@@ -121,8 +126,8 @@ def port(cell, layer, name, x0, y0, x1, y1):
     """A port: metal, its pin shape (datatype 2) and the label on the pin layer."""
     import gdstk
     rect(cell, layer, x0, y0, x1, y1)
+    rect(cell, layer, x0, y0, x1, y1, datatype=2)
     l, _ = LAYER[layer]
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=l, datatype=2))
     cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=l,
                          texttype=2))
 
@@ -137,7 +142,7 @@ def boxes(cell, layer):
     return sorted(out)
 
 
-def mos_tile(name, dev, w, l, ng):
+def mos_tile(name, dev, ng):
     """An NMOS or PMOS of ng fingers (w total) with its terminals brought out as buses:
       G  a poly bar over the fingers' upper ends, contacted to a Metal1 bus above the device;
       S  the even diffusion strips, extended down to a Metal1 bus below the device;
@@ -195,12 +200,12 @@ def selftest():
     x = 0.0
     for k, w, l, ng in sizes:
         dev = cells[mos_name(k, w, l, ng)]
-        tile, ports = mos_tile("t_" + dev.name, dev, w, l, ng)
+        tile, ports = mos_tile("t_" + dev.name, dev, ng)
         lib.add(dev, tile)
         top.add(gdstk.Reference(tile, (x, 0)))
         x += tile.bounding_box()[1][0] - tile.bounding_box()[0][0] + 2.0
     lib.add(top)
-    out = os.path.join(BUILD, "tiles.gds")
+    out = os.path.join(build(), "tiles.gds")
     lib.write_gds(out)
     print(f"layout: {len(sizes)} MOS tiles in {out}")
 
