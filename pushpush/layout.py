@@ -55,13 +55,14 @@ def draw_devices(spec_path, out_path):
     ly.write(out_path)
 
 
-def devices_gds(devices):
-    """Runs stage 1 for {cell name: (PCell, params)} and returns the gdstk library it wrote."""
+def devices_gds(devices, tag="devices"):
+    """Runs stage 1 for {cell name: (PCell, params)} into build/layout/TAG.gds and returns its
+    cells by name."""
     import gdstk
     from pushpush.sim import PDK
     os.makedirs(build(), exist_ok=True)
-    spec = os.path.join(build(), "devices.json")
-    out = os.path.join(build(), "devices.gds")
+    spec = os.path.join(build(), f"{tag}.json")
+    out = os.path.join(build(), f"{tag}.gds")
     with open(spec, "w") as f:
         json.dump([[n, p, q] for n, (p, q) in sorted(devices.items())], f)
     env = dict(os.environ, KLAYOUT_PATH=os.path.join(PDK, "libs.tech", "klayout"))
@@ -72,6 +73,9 @@ def devices_gds(devices):
         raise SystemExit(f"layout: klayout failed drawing the devices:\n{run.stdout}{run.stderr}")
     lib = gdstk.read_gds(out)
     cells = {c.name: c for c in lib.cells}
+    for c in cells.values():         # the PCells' texts and pin shapes go: ports are pp_core's
+        c.remove(*c.labels)
+        c.remove(*[p for p in c.polygons if p.datatype == 2])
     missing = set(devices) - set(cells)
     if missing:
         raise SystemExit(f"layout: devices missing from {out}: {sorted(missing)}")
@@ -188,6 +192,121 @@ def mos_tile(name, dev, ng):
     return tile, {"G": ("Metal1", gbus), "S": ("Metal1", sbus), "D": ("Metal2", dbus)}
 
 
+# --- devices and their terminals --------------------------------------------------------------
+def nmos(w, l, ng):
+    return mos_name("nmos", w, l, ng), ("nmos", {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)})
+
+
+def pmos(w, l, ng):
+    return mos_name("pmos", w, l, ng), ("pmos", {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)})
+
+
+def cmim(w):
+    return f"cmim_{w:g}".replace(".", "p"), ("cmim", {"w": f"{w}u", "l": f"{w}u"})
+
+
+def rppd(w, l):
+    return f"rppd_w{w:g}_l{l:g}".replace(".", "p"), ("rppd", {"w": f"{w}u", "l": f"{l}u"})
+
+
+def ptap(w, l):
+    return f"ptap_w{w:g}_l{l:g}".replace(".", "p"), ("ptap1", {"w": f"{w}u", "l": f"{l}u"})
+
+
+def ntap(w, l):
+    return f"ntap_w{w:g}_l{l:g}".replace(".", "p"), ("ntap1", {"w": f"{w}u", "l": f"{l}u"})
+
+
+def at(box, x, y):
+    return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
+
+
+def put(parent, dev, x, y):
+    """Places a device or tile at (x, y); returns a function that moves its boxes there."""
+    import gdstk
+    parent.add(gdstk.Reference(dev, (snap(x), snap(y))))
+    return lambda box: at(box, snap(x), snap(y))
+
+
+def cap_plates(dev):
+    """A cmim's plates: top (TopMetal1, first in the schematic) and bottom (Metal5)."""
+    return {"top": boxes(dev, "TopMetal1")[0], "bot": boxes(dev, "Metal5")[0]}
+
+
+def res_pads(dev):
+    """An rppd's Metal1 pads, lower first."""
+    return sorted(boxes(dev, "Metal1"), key=lambda b: b[1])
+
+
+def tap_metal(dev):
+    """A ptap1's or ntap1's Metal1, as one box."""
+    m = boxes(dev, "Metal1")
+    return (min(b[0] for b in m), min(b[1] for b in m), max(b[2] for b in m), max(b[3] for b in m))
+
+
+def label_ports(cell, ports):
+    """Labels each port's box (its pin shape and text) in a cell drawn as a top cell."""
+    for name, (layer, box) in ports.items():
+        port(cell, layer, name, *box)
+
+
+# --- blocks -----------------------------------------------------------------------------------
+BUF_DEVICES = dict([nmos(36, 0.13, 12), cmim(10), rppd(0.5, 9.5), rppd(5, 2.5), ptap(6.42, 0.3)])
+
+
+def draw_buf(cells):
+    """pp_buf: MB (36 um, 12 fingers) with its ptap row under the source bus, RL (5 x 2.5 um
+    rppd) straight above the drain bus, CIN (10 x 10 um MIM) to the right with G on its
+    bottom plate, RBB beside it; IN is the top plate."""
+    import gdstk
+    c = gdstk.Cell("pp_buf")
+    tile, t = mos_tile("pp_buf_mb", cells[mos_name("nmos", 36, 0.13, 12)], 12)
+    put(c, tile, 0, 0)
+    (_, sb), (_, gb), (_, db) = t["S"], t["G"], t["D"]
+    tap = cells[ptap(6.42, 0.3)[0]]
+    m = put(c, tap, sb[0] - 0.08, -1.26)(tap_metal(tap))
+    vss = (sb[0], m[1], sb[2], sb[3])
+    rect(c, "Metal1", *vss)
+    # RL: lower pad down onto the drain bus (Via1), upper pad is VDD
+    rl = cells[rppd(5, 2.5)[0]]
+    lo, hi = map(put(c, rl, db[0] + 0.6, 5.0), res_pads(rl))
+    rect(c, "Metal1", lo[0], db[1], lo[2], lo[3])
+    via_array(c, "Via1", lo[0], db[1], lo[2], db[3])
+    vdd = (hi[0], hi[1], hi[2], hi[3] + 0.3)
+    rect(c, "Metal1", *vdd)
+    # CIN: G from the gate bus up a via stack onto the bottom plate
+    cin = cells[cmim(10)[0]]
+    pl = {k: put(c, cin, db[2] + 1.65, 0)(b) for k, b in cap_plates(cin).items()}
+    stack = (pl["bot"][0] - 0.5, gb[1] - 0.27, pl["bot"][0] + 0.3, gb[3] + 0.27)
+    rect(c, "Metal1", gb[2] - 0.01, gb[1], stack[0] + 0.01, gb[3])
+    via_stack(c, "Metal1", "Metal5", *stack)
+    # RBB: lower pad to the bottom plate by a stack, upper pad is VBB
+    rbb = cells[rppd(0.5, 9.5)[0]]
+    lo, hi = map(put(c, rbb, pl["bot"][2] + 0.8, 0.6), res_pads(rbb))
+    stack = (lo[0] - 0.22, pl["bot"][1], lo[2] + 0.22, lo[3])
+    via_stack(c, "Metal1", "Metal5", *stack)
+    rect(c, "Metal5", pl["bot"][2] - 0.01, stack[1], stack[0] + 0.01, stack[3])
+    vbb = (lo[0] - 0.22, hi[1], lo[2] + 0.22, hi[3] + 0.5)
+    rect(c, "Metal1", *vbb)
+    return c, {"IN": ("TopMetal1", pl["top"]), "OUT": ("Metal2", db), "VBB": ("Metal1", vbb),
+               "VDD": ("Metal1", vdd), "VSS": ("Metal1", vss)}
+
+
+def write_block(name, devices, draw):
+    """Draws one block alone as its own top cell, ports labelled, into build/layout/NAME.gds."""
+    import gdstk
+    cells = devices_gds(devices, tag=f"{name}-devices")
+    cell, ports = draw(cells)
+    label_ports(cell, ports)
+    lib = gdstk.Library(name, unit=1e-6, precision=1e-9)
+    lib.add(cell, *cell.dependencies(True))
+    out = os.path.join(build(), f"{name}.gds")
+    lib.write_gds(out)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"layout: {name} {x1 - x0:.1f} x {y1 - y0:.1f} um in {out}")
+    return out
+
+
 def selftest():
     """Draws one tile of each MOS kind used in pp_core into build/layout/tiles.gds."""
     import gdstk
@@ -215,6 +334,9 @@ if __name__ == "__main__":
         draw_devices(globals()["spec"], globals()["out"])
     elif sys.argv[1:] == ["--tiles"]:
         selftest()
+    elif sys.argv[1:2] == ["--block"]:
+        blk = {"pp_buf": (BUF_DEVICES, draw_buf)}
+        write_block(sys.argv[2], *blk[sys.argv[2]])
     else:
         sys.exit("layout: pp_core is not drawn yet; `python3 -m pushpush.layout --tiles` draws "
                  "the MOS tiles (signoff/pending: layout)")

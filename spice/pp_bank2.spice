@@ -18,7 +18,4 @@ XI0N RB0 R0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XI0P RB0 R0 VM VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XI1N RB1 R1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XI1P RB1 R1 VM VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* estimated wire loads (removed once drawn)
-Cw_RB0 RB0 VSS 3f
-Cw_RB1 RB1 VSS 3f
 .ends pp_bank2

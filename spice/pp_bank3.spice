@@ -30,8 +30,4 @@ XI1N BB1 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XI1P BB1 B1 VM VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XI2N BB2 B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XI2P BB2 B2 VM VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* estimated wire loads (removed once drawn)
-Cw_BB0 BB0 VSS 3f
-Cw_BB1 BB1 VSS 3f
-Cw_BB2 BB2 VSS 3f
 .ends pp_bank3

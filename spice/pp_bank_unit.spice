@@ -14,7 +14,4 @@ XS A G B VSS sg13_lv_nmos w={ws} l=0.13u ng={ngs}
 * switch nodes at BIAS so that an off switch sees at most VDD/2 + its share of the swing.
 XRA A BIAS VSS rppd w=0.5u l=38u
 XRB B BIAS VSS rppd w=0.5u l=38u
-* estimated wire loads (removed once drawn)
-Cw_A A VSS 3f
-Cw_B B VSS 3f
 .ends pp_bank_unit

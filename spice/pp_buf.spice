@@ -18,7 +18,4 @@ XMB OUT G VSS VSS sg13_lv_nmos w=36u l=0.13u ng=12
 * From X's 2f to the output about 1.0 at 21 GHz (tune at tt). A 3 mA buffer with a 216 fF Cin
 * gave no more swing: its input took X's 2f down by as much (doc/notes/amplitude-window.md).
 XRL VDD OUT VSS rppd w=5u l=2.5u
-* estimated wire loads (removed once drawn)
-Cw_G G VSS 3f
-Cw_OUT OUT VSS 10f
 .ends pp_buf

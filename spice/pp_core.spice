@@ -12,7 +12,4 @@ XC X Y VBT VBC VSS pp_couple
 XBR X Y R0 R1 VDD VSS pp_bank2
 XBUFP X OUTP VBB VDD VSS pp_buf
 XBUFN Y OUTN VBB VDD VSS pp_buf
-* estimated wire loads (removed once drawn)
-Cw_X X VSS 15f
-Cw_Y Y VSS 15f
 .ends pp_core

@@ -40,8 +40,4 @@ XRB2 G2 VBC VSS rppd w=2u l=3.8u
 * the gate that the fast-start charges against L = 0.5 um. Its drain S sits at VBC - VGS(Mc),
 * about 0.2 V, as its replica's in pp_bias does, so that no output conductance enters the copy.
 XMT S VBT VSS VSS sg13_lv_nmos w=400u l=0.26u ng=40
-* estimated wire loads (removed once drawn)
-Cw_G1 G1 VSS 3f
-Cw_G2 G2 VSS 3f
-Cw_S S VSS 10f
 .ends pp_couple

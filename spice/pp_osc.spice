@@ -28,9 +28,4 @@ XVN VT GN VT VSS sg13_lv_nmos w=48u l=0.5u ng=16
 * the fast-start; its thermal noise is in the phase-noise estimate (isf).
 XRGP GP VB_VAR VSS rppd w=0.5u l=9.5u
 XRGN GN VB_VAR VSS rppd w=0.5u l=9.5u
-* estimated wire loads (removed once drawn)
-Cw_P P VSS 25f
-Cw_N N VSS 25f
-Cw_GP GP VSS 3f
-Cw_GN GN VSS 3f
 .ends pp_osc
