@@ -25,7 +25,14 @@ mode:                         # the mode bench: six starts, the phase each settl
 band:                         # the band sweep: every core code, both VT ends, every resonator code
 	$(PYTHON) -m pushpush.band --sweep --corner $(CORNER)
 
-layout extract model sweep datasheet:
+layout:                       # pp_core drawn with the kit's PCells -> build/layout/pp_core.gds and its PNG
+	$(PYTHON) -m pushpush.layout
+
+extract: layout               # pp_core's extraction, then tune and osc at tt on it (signoff sim)
+	signoff extract signoff/pp_core.toml pp_core
+	signoff sim signoff/pushpush.toml tune osc --corner tt
+
+model sweep datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)" >&2; exit 2
 
 test:                         # the project's tests, the sign-off run, bench times, the pending list

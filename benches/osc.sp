@@ -4,7 +4,6 @@ osc: the whole oscillator at mid band (B = 3, VT = 0.54 V) from EN
 * The post script (python3 -m pushpush.post osc) prints f_ghz, rej_db, quad_err_deg, quad_deg, swing_mv,
 * startup_ns and power_mw, or the failing values and why.
 .include spice/coils.spice
-.include spice/pp_core.spice
 .include spice/pushpush.spice
 .param code=3 vt=0.54
 .include spice/band_table.spice

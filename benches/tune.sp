@@ -7,7 +7,6 @@ tune: the band ends and mid band of the whole oscillator, each from EN
 * tail_err_pct (each core's current in its tank coil, D2), bias_err_pct (VBT and VB_VAR at the
 * fast-start's end, D1) and vbt_4ns_pct (VBT 4 ns after EN, E3).
 .include spice/coils.spice
-.include spice/pp_core.spice
 .include spice/pushpush.spice
 .param code=7 vt=0.1
 .include spice/band_table.spice

@@ -67,8 +67,7 @@ def parse(argv):
 
 def osc_deck(corner, vdd, temp, code, vt):
     """benches/osc.sp at this corner, supply and temperature, with CODE and VT (sim.osc_deck)."""
-    head = sim.header(corner, vdd, temp) + "\n".join(
-        f".include {sim.ROOT}/spice/{b}.spice" for b in sim.LEAVES) + "\n"
+    head = sim.header(corner, vdd, temp) + sim.leaf_includes()
     title = (f"osc: whole oscillator from EN, corner {corner}, VDD {vdd:g} V, T {temp:g} C, "
              f"code {code}, VT {vt:g} V")
     return sim.osc_deck(head, code, vt, title=title)

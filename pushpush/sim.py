@@ -12,8 +12,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 MODELS = os.path.join(PDK, "libs.tech", "ngspice", "models")
 OSDI = os.path.join(PDK, "libs.tech", "ngspice", "osdi")
-LEAVES = ["pp_bank_unit", "pp_osc", "pp_bank3", "pp_bank2", "pp_couple", "pp_buf", "pp_bias"]
-UPPER = ["coils", "pp_core", "pushpush"]
+# Leaves: pp_core is drawn, so its extraction (signoff extract, make extract) stands in for its
+# schematic; pp_bias is still a schematic. The benches include the upper levels.
+EXTRACTED = os.path.join(ROOT, "build", "extracted", "pp_core.spice")
+LEAVES = ["pp_bias"]
+UPPER = ["coils", "pushpush"]
 
 
 class SimError(RuntimeError):
@@ -55,9 +58,11 @@ def header(corner, vdd=None, temp=None):
     return f"{model_lines(corner)}\n.option {options()}\n.temp {temp}\n.param vdd={vdd} {params}\n"
 
 
-def netlists():
-    """Every block file, leaves first, as .include lines."""
-    return "\n".join(f".include {ROOT}/spice/{b}.spice" for b in LEAVES + UPPER) + "\n"
+def leaf_includes():
+    """The leaves as .include lines outside signoff: pp_core's extraction, then pp_bias."""
+    if not os.path.exists(EXTRACTED):
+        raise SimError(f"{EXTRACTED} is missing: `make extract` draws and extracts pp_core")
+    return f".include {EXTRACTED}\n" + "".join(f".include {ROOT}/spice/{b}.spice\n" for b in LEAVES)
 
 
 def workdir(name):
@@ -110,8 +115,7 @@ def command_setup(name, corner="tt", vdd=None, temp=None, upper=True):
     c = corners()[corner]
     vdd = c["vdd"] if vdd is None else vdd
     d = workdir(name)
-    leaves = "\n".join(f".include {ROOT}/spice/{b}.spice" for b in LEAVES) + "\n"
-    return d, header(corner, vdd, temp) + leaves + upper, vdd, corner
+    return d, header(corner, vdd, temp) + leaf_includes() + upper, vdd, corner
 
 
 def osc_deck(head, code, vt, rcode=None, title=None):
