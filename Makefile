@@ -28,8 +28,9 @@ band:                         # the band sweep: every core code, both VT ends, e
 layout:                       # pp_core drawn with the kit's PCells -> build/layout/pp_core.gds and its PNG
 	$(PYTHON) -m pushpush.layout
 
-extract: layout               # pp_core's extraction, then tune and osc at tt on it (signoff sim)
+extract: layout               # pp_core's extraction, its fingers merged; tune and osc at tt on it
 	signoff extract signoff/pp_core.toml pp_core
+	$(PYTHON) -m pushpush.merge
 	signoff sim signoff/pushpush.toml tune osc --corner tt
 
 model sweep datasheet:

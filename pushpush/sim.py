@@ -12,9 +12,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 MODELS = os.path.join(PDK, "libs.tech", "ngspice", "models")
 OSDI = os.path.join(PDK, "libs.tech", "ngspice", "osdi")
-# Leaves: pp_core is drawn, so its extraction (signoff extract, make extract) stands in for its
-# schematic; pp_bias is still a schematic. The benches include the upper levels.
-EXTRACTED = os.path.join(ROOT, "build", "extracted", "pp_core.spice")
+# Leaves: pp_core is drawn, so its extraction (make extract: signoff extract, then pushpush.merge)
+# stands in for its schematic; pp_bias is still a schematic. The benches include the upper levels.
+EXTRACTED = os.path.join(ROOT, "build", "merged", "pp_core.spice")
 LEAVES = ["pp_bias"]
 UPPER = ["coils", "pushpush"]
 
@@ -61,7 +61,7 @@ def header(corner, vdd=None, temp=None):
 def leaf_includes():
     """The leaves as .include lines outside signoff: pp_core's extraction, then pp_bias."""
     if not os.path.exists(EXTRACTED):
-        raise SimError(f"{EXTRACTED} is missing: `make extract` draws and extracts pp_core")
+        raise SimError(f"{EXTRACTED} is missing: `make extract` draws, extracts and merges pp_core")
     return f".include {EXTRACTED}\n" + "".join(f".include {ROOT}/spice/{b}.spice\n" for b in LEAVES)
 
 

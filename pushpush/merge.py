@@ -1,0 +1,213 @@
+"""The project's netlist of the drawn core: Magic's extraction with its fingers merged.
+
+Magic extracts each gate finger as its own transistor (658 NMOS in pp_core where the schematic
+has 44) and keeps the dummies, whose four terminals are all on VSS. Each such device is one
+more PSP instance for ngspice: a 20 ns run of the oscillator took about five times its
+schematic's time. This script writes the same circuit with
+  - the fingers of one transistor (same model and L, same gate and bulk, the same two
+    diffusion nets in either order) as one device: w, ad, as, pd and ps summed, ng counted,
+    each finger's ad/as and pd/ps swapped where its drain and source are;
+  - the shorted dummies left out (no terminal can carry a current or a charge);
+  - every other line, the wiring capacitors among them, as Magic wrote it;
+  - each device named after the schematic's instance it stands for, where its nets and size
+    say which (xoi_xm1 for XOI's XM1: the flat netlist joins levels with '_' as Magic's nets
+    do); the units of a bank that nets cannot tell apart take the names in schematic order.
+signoff/pushpush.toml names the result as pp_core's `extracted` netlist; signoff checks that it
+matches the schematic and holds Magic's capacitance.
+
+python3 -m pushpush.merge [IN [OUT]]   default build/extracted/pp_core.spice -> build/merged/pp_core.spice
+"""
+import os
+import re
+import sys
+
+from pushpush.sim import ROOT
+
+MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.I)
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+SUMMED = ["w", "ad", "as", "pd", "ps"]
+SWAP = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+
+class MergeError(RuntimeError):
+    pass
+
+
+def number(text):
+    m = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text.strip())
+    if not m:
+        raise MergeError(f"not a number: {text!r}")
+    return float(m.group(1)) * SUFFIX.get(m.group(2).lower(), 1.0)
+
+
+def params(text):
+    out = {}
+    for item in text.split():
+        if "=" not in item:
+            raise MergeError(f"unexpected word {item!r} among a device's parameters")
+        k, v = item.split("=", 1)
+        out[k.lower()] = v
+    return out
+
+
+BLOCKS = ["pp_core", "pp_osc", "pp_bank_unit", "pp_bank3", "pp_bank2", "pp_couple", "pp_buf"]
+KIT = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2, "rppd": 3}
+
+
+def subckts(text):
+    """{name: (ports, defaults, [(instance, nodes, model, params)])} of a SPICE text."""
+    out, cur = {}, None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        tok = line.split("*")[0].split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt":
+            words = tok[2:]
+            ports = [w for w in words if "=" not in w and w.lower() != "params:"]
+            defaults = {k.lower(): v for k, v in (w.split("=", 1) for w in words if "=" in w)}
+            cur = out[tok[1].lower()] = (ports, defaults, [])
+        elif tok[0].lower() == ".ends":
+            cur = None
+        elif cur is not None and tok[0][0].lower() == "x":
+            args = [w for w in tok[1:] if "=" not in w]
+            p = {k.lower(): v for k, v in (w.split("=", 1) for w in tok[1:] if "=" in w)}
+            cur[2].append((tok[0].lower(), args[:-1], args[-1].lower(), p))
+    return out
+
+
+def flat_devices(subs, name="pp_core", path=(), nets=None, values=None):
+    """The kit devices under NAME: (path name, [flat nets], model, {w, l})."""
+    ports, defaults, body = subs[name]
+    nets = nets or {p: p for p in ports}
+    values = {**defaults, **(values or {})}
+    out = []
+    for inst, args, model, p in body:
+        here = [nets.get(a, "_".join(path + (a,)).lower()) for a in args]
+        p = {k: values.get(v.strip("{}").lower(), v) if v.startswith("{") else v
+             for k, v in p.items()}
+        if model in KIT:
+            out.append(("_".join(path + (inst,)), here, model, p))
+        elif model in subs:
+            out += flat_devices(subs, model, path + (inst,),
+                                dict(zip(subs[model][0], here)), p)
+        else:
+            raise MergeError(f"{name}: {inst} is of unknown subcircuit {model}")
+    return out
+
+
+def same_size(a, b):
+    return all(abs(number(a[k]) - number(b[k])) <= 1e-3 * number(b[k])
+               for k in ("w", "l") if k in a and k in b)
+
+
+def names(devices, schematic):
+    """{index of DEVICES: schematic name}: the candidate of the same model and size that shares
+    the most nets (terminals as sets; a MOS's gate and bulk apart), never one that shares none."""
+    free = list(schematic)
+    out = {}
+    for i, (nodes, model, p) in enumerate(devices):
+        def score(c):
+            _, cn, cm, cp = c
+            if cm != model or not same_size(p, cp):
+                return -1
+            if model.startswith("sg13_lv"):
+                return (len({cn[0], cn[2]} & {nodes[0], nodes[2]}) + (cn[1] == nodes[1])
+                        + (cn[3] == nodes[3]))
+            return len(set(cn[:2]) & set(nodes[:2]))
+        best = max(free, key=score, default=None)
+        if best is not None and score(best) > 0:
+            out[i] = best[0]
+            free.remove(best)
+    return out
+
+
+OTHER = re.compile(r"^(X\S+)\s+(.*?)\s+(cap_cmim|rppd)\s+(.*)$", re.I)
+
+
+def merge(lines, schematic=None):
+    """Returns (lines out, {'fingers': n in, 'devices': n out, 'dummies': n dropped,
+    'named': n named after the schematic})."""
+    out, groups, order, others = [], {}, [], []
+    stats = {"fingers": 0, "devices": 0, "dummies": 0, "named": 0}
+    body = False
+    for line in lines:
+        m = MOS.match(line.strip())
+        o = OTHER.match(line.strip()) if body and not m else None
+        if o:
+            others.append((o.group(1), o.group(2).split(), o.group(3).lower(), o.group(4)))
+            continue
+        if not m:
+            if line.lower().startswith(".ends") and body:
+                devs = [([grp["d"], key[1], grp["s"], key[2]], key[0],
+                         {"w": f"{grp['w']}", "l": key[4]}) for key, grp in
+                        ((k, groups[k]) for k in order)]
+                devs += [(nodes, model, params(rest)) for _, nodes, model, rest in others]
+                named = names(devs, schematic or [])
+                stats["named"] = len(named)
+                for k, key in enumerate(order):
+                    out.append(device_line(named.get(k, f"XM{k}"), key, groups[key]))
+                    stats["devices"] += 1
+                for j, (name, nodes, model, rest) in enumerate(others):
+                    out.append(f"{named.get(len(order) + j, name)} {' '.join(nodes)} {model} {rest}")
+                body = False
+            elif line.lower().startswith(".subckt"):
+                body = True
+            out.append(line.rstrip("\n"))
+            continue
+        name, d, g, s, b, model, rest = m.groups()
+        p = params(rest)
+        stats["fingers"] += 1
+        if d == g == s == b:
+            stats["dummies"] += 1
+            continue
+        if "ng" in p and int(number(p["ng"])) != 1:
+            raise MergeError(f"{name}: ng={p['ng']}; Magic's fingers have ng=1")
+        key = (model.lower(), g, b, tuple(sorted((d, s))), p.get("l"))
+        if key not in groups:
+            groups[key] = {"d": d, "s": s, "ng": 0, "rest": p, **{k: 0.0 for k in SUMMED}}
+            order.append(key)
+        grp = groups[key]
+        flip = d != grp["d"]
+        for k in SUMMED:
+            grp[SWAP[k] if flip and k in SWAP else k] += number(p.get(k, "0"))
+        grp["ng"] += 1
+    if body:
+        raise MergeError("a .subckt without its .ends")
+    return out, stats
+
+
+def device_line(name, key, grp):
+    model, g, b, _, l_ = key
+    p = dict(grp["rest"])
+    for k in SUMMED:
+        p[k] = f"{grp[k]:.6g}"
+    p["ng"] = str(grp["ng"])
+    words = " ".join(f"{k}={v}" for k, v in p.items())
+    return f"{name} {grp['d']} {g} {grp['s']} {b} {model} {words}"
+
+
+def main(argv):
+    src = argv[0] if argv else os.path.join(ROOT, "build", "extracted", "pp_core.spice")
+    dst = argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "merged", "pp_core.spice")
+    if not os.path.exists(src):
+        sys.exit(f"merge: {src} is missing: `make extract` writes it (signoff extract)")
+    try:
+        text = "".join(open(os.path.join(ROOT, "spice", f"{b}.spice")).read() for b in BLOCKS)
+        with open(src) as f:
+            out, stats = merge(f.readlines(), flat_devices(subckts(text)))
+    except MergeError as e:
+        sys.exit(f"merge: {src}: {e}")
+    os.makedirs(os.path.dirname(dst), exist_ok=True)
+    with open(dst, "w") as f:
+        f.write(f"* generated by pushpush/merge.py from {os.path.relpath(src, ROOT)}: Magic's "
+                f"extraction with {stats['fingers']} transistor fingers as {stats['devices']} "
+                f"devices ({stats['dummies']} shorted dummies left out), {stats['named']} "
+                f"devices named after the schematic\n")
+        f.write("\n".join(out) + "\n")
+    print(f"merge: {stats['fingers']} fingers -> {stats['devices']} devices, "
+          f"{stats['dummies']} shorted dummies left out, {stats['named']} devices named after "
+          f"the schematic: {dst}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
