@@ -34,15 +34,15 @@ INQN xdut.qn 0 trrandom(2 {tstep} 0 {isig} 0)
 * the filtered biases, their sources before the filters and FS (bias error at FS end).
 .save v(outp) v(outn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.x) v(xdut.y) i(vdd)
 + v(b0) v(b1) v(b2) v(r0) v(r1) v(vt)
-+ v(xdut.xcore.xoi.gp) v(xdut.xcore.xoi.gn) v(xdut.xcore.xoq.gp) v(xdut.xcore.xoq.gn)
-+ v(xdut.xcore.xbi.xu0.a) v(xdut.xcore.xbi.xu0.b) v(xdut.xcore.xbi.xu1a.a) v(xdut.xcore.xbi.xu1a.b) v(xdut.xcore.xbi.xu1b.a) v(xdut.xcore.xbi.xu1b.b)
-+ v(xdut.xcore.xbi.xu2a.a) v(xdut.xcore.xbi.xu2a.b) v(xdut.xcore.xbi.xu2b.a) v(xdut.xcore.xbi.xu2b.b) v(xdut.xcore.xbi.xu2c.a) v(xdut.xcore.xbi.xu2c.b)
-+ v(xdut.xcore.xbi.xu2d.a) v(xdut.xcore.xbi.xu2d.b) v(xdut.xcore.xbq.xu0.a) v(xdut.xcore.xbq.xu0.b) v(xdut.xcore.xbq.xu1a.a) v(xdut.xcore.xbq.xu1a.b)
-+ v(xdut.xcore.xbq.xu1b.a) v(xdut.xcore.xbq.xu1b.b) v(xdut.xcore.xbq.xu2a.a) v(xdut.xcore.xbq.xu2a.b) v(xdut.xcore.xbq.xu2b.a) v(xdut.xcore.xbq.xu2b.b)
-+ v(xdut.xcore.xbq.xu2c.a) v(xdut.xcore.xbq.xu2c.b) v(xdut.xcore.xbq.xu2d.a) v(xdut.xcore.xbq.xu2d.b) v(xdut.xcore.xbr.xu0.a) v(xdut.xcore.xbr.xu0.b)
-+ v(xdut.xcore.xbr.xu1a.a) v(xdut.xcore.xbr.xu1a.b) v(xdut.xcore.xbr.xu1b.a) v(xdut.xcore.xbr.xu1b.b)
-+ v(xdut.xcore.xc.g1) v(xdut.xcore.xc.g2) v(xdut.xcore.xc.s)
-+ v(xdut.xcore.xbufp.g) v(xdut.xcore.xbufn.g)
++ v(xdut.xcore.xoi_gp) v(xdut.xcore.xoi_gn) v(xdut.xcore.xoq_gp) v(xdut.xcore.xoq_gn)
++ v(xdut.xcore.xbi_xu0_a) v(xdut.xcore.xbi_xu0_b) v(xdut.xcore.xbi_xu1a_a) v(xdut.xcore.xbi_xu1a_b) v(xdut.xcore.xbi_xu1b_a) v(xdut.xcore.xbi_xu1b_b)
++ v(xdut.xcore.xbi_xu2a_a) v(xdut.xcore.xbi_xu2a_b) v(xdut.xcore.xbi_xu2b_a) v(xdut.xcore.xbi_xu2b_b) v(xdut.xcore.xbi_xu2c_a) v(xdut.xcore.xbi_xu2c_b)
++ v(xdut.xcore.xbi_xu2d_a) v(xdut.xcore.xbi_xu2d_b) v(xdut.xcore.xbq_xu0_a) v(xdut.xcore.xbq_xu0_b) v(xdut.xcore.xbq_xu1a_a) v(xdut.xcore.xbq_xu1a_b)
++ v(xdut.xcore.xbq_xu1b_a) v(xdut.xcore.xbq_xu1b_b) v(xdut.xcore.xbq_xu2a_a) v(xdut.xcore.xbq_xu2a_b) v(xdut.xcore.xbq_xu2b_a) v(xdut.xcore.xbq_xu2b_b)
++ v(xdut.xcore.xbq_xu2c_a) v(xdut.xcore.xbq_xu2c_b) v(xdut.xcore.xbq_xu2d_a) v(xdut.xcore.xbq_xu2d_b) v(xdut.xcore.xbr_xu0_a) v(xdut.xcore.xbr_xu0_b)
++ v(xdut.xcore.xbr_xu1a_a) v(xdut.xcore.xbr_xu1a_b) v(xdut.xcore.xbr_xu1b_a) v(xdut.xcore.xbr_xu1b_b)
++ v(xdut.xcore.xc_g1) v(xdut.xcore.xc_g2) v(xdut.xcore.xc_s)
++ v(xdut.xcore.xbufp_g) v(xdut.xcore.xbufn_g)
 + i(l.xdut.xli.l1) i(l.xdut.xli.l2) i(l.xdut.xlq.l1) i(l.xdut.xlq.l2)
 + v(xdut.vbt) v(xdut.xbias.vb0) v(xdut.vb_var) v(xdut.xbias.vv0) v(xdut.xbias.fs)
 .control

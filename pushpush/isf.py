@@ -147,34 +147,34 @@ DV_VAR = 5e-3           # VB_VAR step, and one gate's step
 C_GATE_EST = 0.60e-12   # precharge estimates only (the step is read on the measured voltages):
 C_VBVAR_EST = 4.0e-12   #   gate island 0.49 pF MIM + varactor; VB_VAR's 4 pF filter MIM
 R_GATE = 5e3            # pp_osc's gate resistor, feeds the DC of the gate step
-IDS_MC1 = "@n.xdut.xcore.xc.xmc1.nsg13_lv_nmos[ids]"
-GATES = ["xcore.xoi.gp", "xcore.xoi.gn", "xcore.xoq.gp", "xcore.xoq.gn"]
-# Inner nodes held through 1 H at the frozen points: the nodes of these blocks that are not
-# their ports (inner_nodes reads them from the netlist: Mc's gates and sources, the varactor
-# gates), under these instance paths.
-INNER_BLOCKS = {"pp_couple": ["xcore.xc"], "pp_osc": ["xcore.xoi", "xcore.xoq"]}
+IDS_MC1 = "@n.xdut.xcore.xc_xmc1.nsg13_lv_nmos[ids]"
+GATES = ["xcore.xoi_gp", "xcore.xoi_gn", "xcore.xoq_gp", "xcore.xoq_gn"]
+# Inner nodes held through 1 H at the frozen points: the nodes of pp_core's flat netlist (its
+# extraction; a block's inner node n of instance XC is xc_n there) that belong to these
+# instances (inner_nodes reads them: Mc's gates and sources, the varactor gates).
+INNER_BLOCKS = ["xc", "xoi", "xoq"]
 NOISE_PLOT = "Noise Spectral Density Curves"
 
 # Source groups: (name, regular expression on the device path, how it is read).
 # 'pair'/'mc': full ISF (cyclostationary); 'stat': harmonic weights; LF groups separately.
 RF_GROUPS = [
-    ("pair", r"xdut\.xcore\.xo[iq]\.xm[12]\.", "full_f0"),
-    ("couple_rf", r"xdut\.xcore\.xc\.xmc[12]\.", "full_2f0"),
-    ("couple_rf", r"xdut\.xcore\.xc\.", "stat"),
-    ("tank", r"xdut\.xl[iq]\.|xdut\.xcore\.xb[iq]\.", "stat"),
-    ("var_rf", r"xdut\.xcore\.xo[iq]\.", "stat"),
-    ("res", r"xdut\.xlr\.|xdut\.xcore\.xbr\.", "stat"),
-    ("buf", r"xdut\.xcore\.xbuf[pn]\.", "stat"),
+    ("pair", r"xdut\.xcore\.xo[iq]_xm[12]\.", "full_f0"),
+    ("couple_rf", r"xdut\.xcore\.xc_xmc[12]\.", "full_2f0"),
+    ("couple_rf", r"xdut\.xcore\.xc_", "stat"),
+    ("tank", r"xdut\.xl[iq]\.|xdut\.xcore\.xb[iq]_", "stat"),
+    ("var_rf", r"xdut\.xcore\.xo[iq]_", "stat"),
+    ("res", r"xdut\.xlr\.|xdut\.xcore\.xbr_", "stat"),
+    ("buf", r"xdut\.xcore\.xbuf[pn]_", "stat"),
     ("bias_rf", r"xdut\.xbias\.", "stat"),
     ("other_rf", r".", "stat"),
 ]
 TAIL_GROUPS = [
-    ("mc_flicker", r"xdut\.xcore\.xc\.xmc[12]\."),
-    ("vbt", r"xdut\.xcore\.xc\.xrb[12]\.|xdut\.xbias\."),
-    ("tail_other", r"xdut\.xcore\.xc\."),      # every other device of pp_couple: the tail source
+    ("mc_flicker", r"xdut\.xcore\.xc_xmc[12]\."),
+    ("vbt", r"xdut\.xcore\.xc_xrb[12]\.|xdut\.xbias\."),
+    ("tail_other", r"xdut\.xcore\.xc_"),      # every other device of pp_couple: the tail source
 ]
 PAIR_DEVICES = {  # device path -> (drain node, source node), for the sign of its ISF
-    f"xdut.xcore.xo{c}.xm{k}.": ((p if k == 1 else n), s)
+    f"xdut.xcore.xo{c}_xm{k}.": ((p if k == 1 else n), s)
     for c, p, n, s in (("i", "ip", "in", "x"), ("q", "qp", "qn", "y")) for k in (1, 2)}
 
 
@@ -412,10 +412,10 @@ def subckt_inner_nodes(text, name):
 
 
 def inner_nodes(netlist):
-    """The frozen points' inner nodes (INNER_BLOCKS) as instance paths under xdut; the varactor
-    gates GATES among them."""
-    inner = [f"{path}.{n}" for block, paths in INNER_BLOCKS.items() for path in paths
-             for n in subckt_inner_nodes(netlist, block)]
+    """The frozen points' inner nodes (INNER_BLOCKS' nodes in pp_core's flat netlist) as paths
+    under xdut; the varactor gates GATES among them."""
+    inner = [f"xcore.{n}" for n in subckt_inner_nodes(netlist, "pp_core")
+             if n.split("_", 1)[0] in INNER_BLOCKS]
     missing = [g for g in GATES if g not in inner]
     if missing:
         raise IsfError(f"the varactor gates {missing} are not inner nodes of pp_osc")
@@ -746,7 +746,7 @@ def _tail_angle(drift, coefs, tail_probe, t_start):
             raise IsfError("the pulse-free run lacks Mc1's drain current")
         sig, what = drift[key[0]][win], "Mc1's channel current (ids)"
     else:
-        sig = (drift["v(xcore.xc.g1)"] - drift["v(xcore.xc.s1)"])[win]
+        sig = (drift["v(xcore.xc_g1)"] - drift["v(xcore.xc_s)"])[win]
         what = "a proxy, Mc1's gate-source voltage (no XMC1 in the netlist)"
     good = np.isfinite(theta)
     coef = fourier_fit(theta[good], sig[good], M_ISF)
@@ -853,13 +853,13 @@ def _lowf(work, coefs, th_i, th_q, pushing, k_vbvar, k_gate):
         s[g] = s.get(g, 0.0) + (pushing / 2) ** 2 * np.mean(a) ** 2 / FM ** 2
     s["pair_flicker"] = sum(np.mean(a) ** 2 for a in amp_pair.values()) / (2 * np.pi * FM) ** 2
     pv = _noise(work, "isf_lf_vbvar", [FM])
-    own = r"xdut\.xcore\.xo[iq]\.xrg[pn]\."
+    own = r"xdut\.xcore\.xo[iq]_xrg[pn]\."
     s["vbvar"] = k_vbvar ** 2 * sum(pv[n] for n in device_totals(list(pv))[0]
                                     if not re.search(own, n)) / FM ** 2
     s_gates = 0.0
     for k, g in enumerate(GATES):
         pg = _noise(work, f"isf_lf_g{k}", [FM])
-        res = f"xdut.{g.rsplit('.', 1)[0]}.xr{g.rsplit('.', 1)[1]}."     # xcore.xoi.gp -> .xrgp.
+        res = f"xdut.{g.rsplit('_', 1)[0]}_xr{g.rsplit('_', 1)[1]}."     # xcore.xoi_gp -> _xrgp.
         mine = [n for n in device_totals(list(pg))[0] if res in n]
         if len(mine) != 1:
             raise IsfError(f"no single noise total of the resistor of {g}: {mine}")
@@ -874,9 +874,8 @@ def estimate(corner="tt", vdd=None, temp=None):
     work, head, vdd, corner = sim.command_setup("isf", corner, vdd, temp)
     if not inside:
         head = ".option seed=1\n" + head   # a fixed seed outside signoff (signoff sets its own)
-    netlist = open(os.environ["SIGNOFF_NETLIST"]).read() if inside else "".join(
-        open(os.path.join(sim.ROOT, "spice", f"{b}.spice")).read() for b in INNER_BLOCKS)
-    tail_probe = re.search(r"^XMC1\s", netlist, re.M | re.I) is not None
+    netlist = open(os.environ["SIGNOFF_NETLIST"] if inside else sim.EXTRACTED).read()
+    tail_probe = re.search(r"^xc_xmc1\s", netlist, re.M | re.I) is not None
     inner = inner_nodes(netlist)
     run = Runner(work)
     clock = Clock()

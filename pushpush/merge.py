@@ -100,9 +100,32 @@ def same_size(a, b):
                for k in ("w", "l") if k in a and k in b)
 
 
-def names(devices, schematic):
-    """{index of DEVICES: schematic name}: the candidate of the same model and size that shares
-    the most nets (terminals as sets; a MOS's gate and bulk apart), never one that shares none."""
+def adjacency(devices):
+    """{net: the nets it meets through a capacitor or a resistor} of [(nodes, model, ...)]."""
+    adj = {}
+    for nodes, model, *_ in devices:
+        if not model.startswith("sg13_lv"):
+            a, b = nodes[:2]
+            adj.setdefault(a, set()).add(b)
+            adj.setdefault(b, set()).add(a)
+    return adj
+
+
+def oriented(nodes, cn, adj_e, adj_c):
+    """How well a transistor's diffusion nets fit a schematic transistor's, and whether they
+    fit swapped: (score, swapped). A net fits by its name, or by the named nets it meets
+    through the bank's capacitors and resistors."""
+    def fit(e, c):
+        return 2 if e == c else len((adj_e.get(e, set()) - {e}) & adj_c.get(c, set()))
+    straight = fit(nodes[0], cn[0]) + fit(nodes[2], cn[2])
+    swapped = fit(nodes[0], cn[2]) + fit(nodes[2], cn[0])
+    return max(straight, swapped), swapped > straight
+
+
+def names(devices, schematic, adj_e=None, adj_c=None):
+    """{index of DEVICES: schematic name}: the candidate of the same model and size that fits
+    best (a transistor by gate, bulk and its diffusion nets, oriented; any other device by
+    its nets as a set), never one that shares no net."""
     free = list(schematic)
     out = {}
     for i, (nodes, model, p) in enumerate(devices):
@@ -111,8 +134,8 @@ def names(devices, schematic):
             if cm != model or not same_size(p, cp):
                 return -1
             if model.startswith("sg13_lv"):
-                return (len({cn[0], cn[2]} & {nodes[0], nodes[2]}) + (cn[1] == nodes[1])
-                        + (cn[3] == nodes[3]))
+                return (oriented(nodes, cn, adj_e or {}, adj_c or {})[0]
+                        + (cn[1] == nodes[1]) + (cn[3] == nodes[3]))
             return len(set(cn[:2]) & set(nodes[:2]))
         best = max(free, key=score, default=None)
         if best is not None and score(best) > 0:
@@ -126,8 +149,8 @@ OTHER = re.compile(r"^(X\S+)\s+(.*?)\s+(cap_cmim|rppd)\s+(.*)$", re.I)
 
 def merge(lines, schematic=None):
     """Returns (lines out, {'fingers': n in, 'devices': n out, 'dummies': n dropped,
-    'named': n named after the schematic})."""
-    out, groups, order, others = [], {}, [], []
+    'named': n named after the schematic, 'nets': n unnamed nets named after it})."""
+    out, groups, order, others, netmap = [], {}, [], [], {}
     stats = {"fingers": 0, "devices": 0, "dummies": 0, "named": 0}
     body = False
     for line in lines:
@@ -138,17 +161,23 @@ def merge(lines, schematic=None):
             continue
         if not m:
             if line.lower().startswith(".ends") and body:
-                devs = [([grp["d"], key[1], grp["s"], key[2]], key[0],
+                sch = schematic or []
+                mos = [([grp["d"], key[1], grp["s"], key[2]], key[0],
                          {"w": f"{grp['w']}", "l": key[4]}) for key, grp in
-                        ((k, groups[k]) for k in order)]
-                devs += [(nodes, model, params(rest)) for _, nodes, model, rest in others]
-                named = names(devs, schematic or [])
-                stats["named"] = len(named)
+                       ((k, groups[k]) for k in order)]
+                adj_e = adjacency([(nodes, model) for _, nodes, model, _ in others])
+                adj_c = adjacency([(c[1], c[2]) for c in sch])
+                named = names(mos, [c for c in sch if c[2].startswith("sg13_lv")], adj_e, adj_c)
+                netmap.update(unnamed_nets(mos, named, sch, adj_e, adj_c))
+                rest_devs = [([netmap.get(n, n) for n in nodes], model, params(rest))
+                             for _, nodes, model, rest in others]
+                named_o = names(rest_devs, [c for c in sch if not c[2].startswith("sg13_lv")])
+                stats["named"] = len(named) + len(named_o)
                 for k, key in enumerate(order):
                     out.append(device_line(named.get(k, f"XM{k}"), key, groups[key]))
                     stats["devices"] += 1
                 for j, (name, nodes, model, rest) in enumerate(others):
-                    out.append(f"{named.get(len(order) + j, name)} {' '.join(nodes)} {model} {rest}")
+                    out.append(f"{named_o.get(j, name)} {' '.join(nodes)} {model} {rest}")
                 body = False
             elif line.lower().startswith(".subckt"):
                 body = True
@@ -173,7 +202,30 @@ def merge(lines, schematic=None):
         grp["ng"] += 1
     if body:
         raise MergeError("a .subckt without its .ends")
-    return out, stats
+    stats["nets"] = len(netmap)
+    renamed = []
+    for line in out:
+        if line[:1] in "*." or not line.strip():
+            renamed.append(line)
+        else:
+            renamed.append(" ".join(netmap.get(t, t) for t in line.split()))
+    return renamed, stats
+
+
+def unnamed_nets(mos, named, schematic, adj_e, adj_c):
+    """{Magic's net name: the schematic's} for the nets that LVS left unnamed (net_...) at the
+    terminals of the transistors named after the schematic: a bank's units that nets cannot
+    tell apart, each unit's nodes from its switch."""
+    by_name = {c[0]: c[1] for c in schematic}
+    out = {}
+    for k, sch_name in named.items():
+        cn = list(by_name[sch_name])
+        if oriented(mos[k][0], cn, adj_e, adj_c)[1]:
+            cn[0], cn[2] = cn[2], cn[0]
+        for e, c in zip(mos[k][0], cn):
+            if e.startswith("net_") and out.setdefault(e, c) != c:
+                raise MergeError(f"net {e} stands for both {out[e]} and {c}")
+    return out
 
 
 def device_line(name, key, grp):
@@ -202,11 +254,11 @@ def main(argv):
         f.write(f"* generated by pushpush/merge.py from {os.path.relpath(src, ROOT)}: Magic's "
                 f"extraction with {stats['fingers']} transistor fingers as {stats['devices']} "
                 f"devices ({stats['dummies']} shorted dummies left out), {stats['named']} "
-                f"devices named after the schematic\n")
+                f"devices and {stats['nets']} nets named after the schematic\n")
         f.write("\n".join(out) + "\n")
     print(f"merge: {stats['fingers']} fingers -> {stats['devices']} devices, "
-          f"{stats['dummies']} shorted dummies left out, {stats['named']} devices named after "
-          f"the schematic: {dst}")
+          f"{stats['dummies']} shorted dummies left out, {stats['named']} devices and "
+          f"{stats['nets']} nets named after the schematic: {dst}")
 
 
 if __name__ == "__main__":

@@ -50,21 +50,21 @@ def devices():
     """
     dev = []
     for c, (p, n, s) in (("i", ("ip", "in", "x")), ("q", ("qp", "qn", "y"))):
-        dev += [(f"xcore.xo{c}.XM1", f"v({p})", f"v({n})", f"v({s})"),
-                (f"xcore.xo{c}.XM2", f"v({n})", f"v({p})", f"v({s})")]
+        dev += [(f"xcore.xo{c}_xm1", f"v({p})", f"v({n})", f"v({s})"),
+                (f"xcore.xo{c}_xm2", f"v({n})", f"v({p})", f"v({s})")]
     for c in "iq":
         for g in ("gp", "gn"):
-            dev.append((f"xcore.xo{c}.XV{g[1].upper()} (varactor)", "v(vt)", f"v(xcore.xo{c}.{g})",
+            dev.append((f"xcore.xo{c}_xv{g[1]} (varactor)", "v(vt)", f"v(xcore.xo{c}_{g})",
                         "v(vt)"))
     for bank, units, bits in (("xbi", UNITS3, "b"), ("xbq", UNITS3, "b"), ("xbr", UNITS2, "r")):
         for u in units:
-            dev.append((f"xcore.{bank}.{u}.XS", f"v(xcore.{bank}.{u}.a)", f"v({bits}{u[2]})",
-                        f"v(xcore.{bank}.{u}.b)"))
-    dev += [("xcore.xc.XMC1", "v(x)", "v(xcore.xc.g1)", "v(xcore.xc.s)"),
-            ("xcore.xc.XMC2", "v(y)", "v(xcore.xc.g2)", "v(xcore.xc.s)"),
-            ("xcore.xc.XMT", "v(xcore.xc.s)", "v(vbt)", "0"),
-            ("xcore.xbufp.XMB", "v(outp)", "v(xcore.xbufp.g)", "0"),
-            ("xcore.xbufn.XMB", "v(outn)", "v(xcore.xbufn.g)", "0")]
+            dev.append((f"xcore.{bank}_{u}_xs", f"v(xcore.{bank}_{u}_a)", f"v({bits}{u[2]})",
+                        f"v(xcore.{bank}_{u}_b)"))
+    dev += [("xcore.xc_xmc1", "v(x)", "v(xcore.xc_g1)", "v(xcore.xc_s)"),
+            ("xcore.xc_xmc2", "v(y)", "v(xcore.xc_g2)", "v(xcore.xc_s)"),
+            ("xcore.xc_xmt", "v(xcore.xc_s)", "v(vbt)", "0"),
+            ("xcore.xbufp_xmb", "v(outp)", "v(xcore.xbufp_g)", "0"),
+            ("xcore.xbufn_xmb", "v(outn)", "v(xcore.xbufn_g)", "0")]
     return dev
 
 

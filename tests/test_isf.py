@@ -187,55 +187,52 @@ def test_dbc_and_window_mean():
 
 def test_device_totals_and_groups():
     names = ["frequency", "onoise_spectrum", "onoise_r.xdut.xli.r1", "onoise_r.xdut.xli.r1_thermal",
-             "onoise_r.xdut.xli.r1_1overf", "onoise_n.xdut.xcore.xoi.xm1.nsg13_lv_nmos",
-             "onoise_n.xdut.xcore.xoi.xm1.nsg13_lv_nmos_flicker",
-             "onoise_n.xdut.xcore.xoi.xm1.nsg13_lv_nmos_flicker#2",
+             "onoise_r.xdut.xli.r1_1overf", "onoise_n.xdut.xcore.xoi_xm1.nsg13_lv_nmos",
+             "onoise_n.xdut.xcore.xoi_xm1.nsg13_lv_nmos_flicker",
+             "onoise_n.xdut.xcore.xoi_xm1.nsg13_lv_nmos_flicker#2",
              "onoise_n.xdut.xbias.xid_n.nsg13_lv_nmos"]
     totals, gens = isf.device_totals(names)
-    assert totals == ["onoise_r.xdut.xli.r1", "onoise_n.xdut.xcore.xoi.xm1.nsg13_lv_nmos",
+    assert totals == ["onoise_r.xdut.xli.r1", "onoise_n.xdut.xcore.xoi_xm1.nsg13_lv_nmos",
                       "onoise_n.xdut.xbias.xid_n.nsg13_lv_nmos"]
     assert len(gens) == 4
     assert isf.group_of(totals[0], isf.RF_GROUPS)[0] == "tank"
     assert isf.group_of(totals[1], isf.RF_GROUPS)[0] == "pair"
-    assert isf.group_of("onoise_n.xdut.xcore.xc.xmc2.nsg13_lv_nmos", isf.RF_GROUPS)[2] == "full_2f0"
-    assert isf.group_of("onoise_n.xdut.xcore.xoq.xrgn.nr1", isf.RF_GROUPS)[0] == "var_rf"
-    assert isf.group_of("onoise_n.xdut.xcore.xc.xrb1.nr1", isf.TAIL_GROUPS)[0] == "vbt"
+    assert isf.group_of("onoise_n.xdut.xcore.xc_xmc2.nsg13_lv_nmos", isf.RF_GROUPS)[2] == "full_2f0"
+    assert isf.group_of("onoise_n.xdut.xcore.xoq_xrgn.nr1", isf.RF_GROUPS)[0] == "var_rf"
+    assert isf.group_of("onoise_n.xdut.xcore.xc_xrb1.nr1", isf.TAIL_GROUPS)[0] == "vbt"
     assert isf.group_of(totals[1], isf.TAIL_GROUPS) is None
     # the tail source, whatever pp_couple draws it with (Rs in the first cut, MT after)
     for dev in ("xmt.nsg13_lv_nmos", "xrs1.nr1"):
-        assert isf.group_of(f"onoise_n.xdut.xcore.xc.{dev}", isf.TAIL_GROUPS)[0] == "tail_other"
-    assert isf.group_of("onoise_n.xdut.xcore.xc.xmc1.nsg13_lv_nmos_flicker",
+        assert isf.group_of(f"onoise_n.xdut.xcore.xc_{dev}", isf.TAIL_GROUPS)[0] == "tail_other"
+    assert isf.group_of("onoise_n.xdut.xcore.xc_xmc1.nsg13_lv_nmos_flicker",
                         isf.TAIL_GROUPS)[0] == "mc_flicker"
 
 
 def test_inner_nodes_are_read_from_the_netlist():
-    """The nodes of pp_couple and pp_osc that are not ports: a continuation line, comments,
-    'key=value' parameters and a two-node wire capacitor are read as SPICE reads them."""
-    couple = """* pp_couple: a test netlist
-.subckt pp_couple X Y VBT VBC VSS
-XMC1 X G1 S VSS sg13_lv_nmos w=200u l=0.13u ng=80
-XMC2 Y G2
-+ S VSS sg13_lv_nmos w=200u l=0.13u ng=80
-XRB1 G1 VBC VSS rppd w=2u l=3.8u $ 500 ohm
-XRB2 G2 VBC VSS rppd w=2u l=3.8u
-XMT S VBT VSS VSS sg13_lv_nmos w=400u l=0.26u ng=40
-Cw_S S VSS 10f
-.ends pp_couple
+    """The nodes of pp_core's flat netlist that belong to XC, XOI and XOQ and are not ports: a
+    continuation line, comments, 'key=value' parameters and a two-node wire capacitor are
+    read as SPICE reads them."""
+    core = """* pp_core: a test netlist, flat as an extraction
+.subckt pp_core VDD VSS VT VB_VAR IP IN QP QN X Y VBT VBC
+xc_xmc1 X xc_g1 xc_s VSS sg13_lv_nmos w=200u l=0.13u ng=80
+xc_xmc2 Y xc_g2
++ xc_s VSS sg13_lv_nmos w=200u l=0.13u ng=80
+xc_xrb1 xc_g1 VBC VSS rppd w=2u l=3.8u $ 500 ohm
+xc_xmt xc_s VBT VSS VSS sg13_lv_nmos w=400u l=0.26u ng=40
+xoi_xm1 IP IN X VSS sg13_lv_nmos w=50u l=0.13u ng=20
+xoi_xcp IP xoi_gp cap_cmim w=18u l=18u
+xoi_xcn IN xoi_gn cap_cmim w=18u l=18u
+xoq_xcp QP xoq_gp cap_cmim w=18u l=18u
+xoq_xcn QN xoq_gn cap_cmim w=18u l=18u
+xbi_xu0_xs xbi_xu0_a B0 xbi_xu0_b VSS sg13_lv_nmos w=20.8u l=0.13u ng=8
+Cw12 xoi_gn VSS 3f
+.ends pp_core
 """
-    osc = """.subckt pp_osc P N S VT VB_VAR VSS
-XM1 P N S VSS sg13_lv_nmos w=50u l=0.13u ng=20
-XCP P GP cap_cmim w=18u l=18u
-XCN N GN cap_cmim w=18u l=18u
-XRGP GP VB_VAR VSS rppd w=0.5u l=9.5u
-Cw_GN GN VSS 3f
-.ends pp_osc
-"""
-    assert isf.subckt_inner_nodes(couple, "pp_couple") == ["g1", "g2", "s"]
-    assert isf.inner_nodes(couple + osc) == [
-        "xcore.xc.g1", "xcore.xc.g2", "xcore.xc.s", "xcore.xoi.gn", "xcore.xoi.gp",
-        "xcore.xoq.gn", "xcore.xoq.gp"]
+    assert isf.inner_nodes(core) == [
+        "xcore.xc_g1", "xcore.xc_g2", "xcore.xc_s", "xcore.xoi_gn", "xcore.xoi_gp",
+        "xcore.xoq_gn", "xcore.xoq_gp"]
     with pytest.raises(isf.IsfError):
-        isf.inner_nodes(couple)                  # no pp_osc: no varactor gates
+        isf.inner_nodes(core.replace("xoq_gp", "net_1"))      # a varactor gate missing
 
 
 def write_noise_raw(path, names, values, title="isf tag=case"):

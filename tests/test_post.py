@@ -89,9 +89,9 @@ def quiet_run(vdd=1.2, code=7, rcode=2, vt=0.1, tstop=20e-9):
     raw = {"time": t}
     for n in ("ip", "in", "qp", "qn"):
         raw[f"v({n})"] = c(vdd)
-    for n in ("x", "y", "xcore.xc.s"):
+    for n in ("x", "y", "xcore.xc_s"):
         raw[f"v({n})"] = c(0.2)
-    for n in ("xcore.xc.g1", "xcore.xc.g2", "xcore.xbufp.g", "xcore.xbufn.g"):
+    for n in ("xcore.xc_g1", "xcore.xc_g2", "xcore.xbufp_g", "xcore.xbufn_g"):
         raw[f"v({n})"] = c(0.7)
     raw["v(outp)"] = raw["v(outn)"] = c(vdd - 0.3)
     raw["i(vdd)"] = c(-8e-3)
@@ -102,11 +102,11 @@ def quiet_run(vdd=1.2, code=7, rcode=2, vt=0.1, tstop=20e-9):
     raw["v(vt)"] = c(vt)
     for core in "iq":
         for g in ("gp", "gn"):
-            raw[f"v(xcore.xo{core}.{g})"] = c(0.6)
+            raw[f"v(xcore.xo{core}_{g})"] = c(0.6)
     for bank, units in (("xbi", post.UNITS3), ("xbq", post.UNITS3), ("xbr", post.UNITS2)):
         for u in units:
             for n in "ab":
-                raw[f"v(xcore.{bank}.{u}.{n})"] = c(vdd / 2)
+                raw[f"v(xcore.{bank}_{u}_{n})"] = c(vdd / 2)
     for core in "iq":
         raw[f"i(l.xdut.xl{core}.l1)"] = c(-post.CORE_CURRENT_A / 2)
         raw[f"i(l.xdut.xl{core}.l2)"] = c(post.CORE_CURRENT_A / 2)
@@ -121,10 +121,10 @@ def quiet_run(vdd=1.2, code=7, rcode=2, vt=0.1, tstop=20e-9):
 def test_stress_names_the_varactor_and_its_channel():
     raw = quiet_run(vt=0.1)
     t = raw["time"]
-    raw["v(xcore.xoq.gn)"] = 0.6 + 1.0 * np.sin(2 * np.pi * 10e9 * t)  # 1.5 V to VT = 0.1 V
+    raw["v(xcore.xoq_gn)"] = 0.6 + 1.0 * np.sin(2 * np.pi * 10e9 * t)  # 1.5 V to VT = 0.1 V
     (volts, why), (vds, why_ds) = post.stress(raw)
     assert volts == pytest.approx(1.5, abs=1e-4)
-    assert why.startswith("xcore.xoq.XVN (varactor) gate-channel (g=xcore.xoq.gn, VT)")
+    assert why.startswith("xcore.xoq_xvn (varactor) gate-channel (g=xcore.xoq_gn, VT)")
     # drain to source: the pairs' ip to x, 1.2 - 0.2 V; varactors have none
     assert vds == pytest.approx(1.0)
     assert "varactor" not in why_ds
@@ -136,10 +136,10 @@ def test_stress_takes_the_bank_gates_from_the_run():
     raw = quiet_run(code=7, rcode=2)
     for u in ("xu0", "xu1a"):
         for n in "ab":
-            raw[f"v(xcore.xbr.{u}.{n})"][:] = 0.0
+            raw[f"v(xcore.xbr_{u}_{n})"][:] = 0.0
     (volts, why), _ = post.stress(raw)
     assert volts == pytest.approx(1.2)
-    assert why.startswith("xcore.xbr.xu1a.XS gate-source (g=r1, xcore.xbr.xu1a.b)")
+    assert why.startswith("xcore.xbr_xu1a_xs gate-source (g=r1, xcore.xbr_xu1a_b)")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -205,7 +205,7 @@ def test_tail_error_of_the_core_further_from_the_design_value():
 # A missing vector fails the bench (R11)
 
 @pytest.mark.parametrize("name, reader", [
-    ("v(xcore.xbr.xu1b.b)", post.stress), ("v(r1)", post.stress), ("v(vt)", post.stress),
+    ("v(xcore.xbr_xu1b_b)", post.stress), ("v(r1)", post.stress), ("v(vt)", post.stress),
     ("i(l.xdut.xlq.l2)", post.tail), ("v(xbias.fs)", lambda raw: post.bias(raw, 1.2)),
     ("v(xbias.vv0)", lambda raw: post.bias(raw, 1.2))])
 def test_a_missing_saved_vector_raises(name, reader):
@@ -258,9 +258,9 @@ def test_tune_prints_every_own_figure(tmp_path, monkeypatch, capsys):
 
 
 def test_tune_with_a_vector_missing_prints_no_figures(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, drop="v(xdut.xcore.xbq.xu2d.a)")))
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, drop="v(xdut.xcore.xbq_xu2d_a)")))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert post.main("tune") == 1
     lines = capsys.readouterr().out.splitlines()
     assert all(l.startswith("*") for l in lines)
-    assert "lacks v(xcore.xbq.xu2d.a)" in lines[-1]
+    assert "lacks v(xcore.xbq_xu2d_a)" in lines[-1]
