@@ -1,10 +1,11 @@
 # localosc-pushpush: targets in the order a designer uses them.
-# make osc CORNER=ss_cold VDD=1.08 T=-20 CODE=7 VT=0.98
+# make osc CORNER=ss_cold VDD=1.08 T=-20 CODE=7 VT=0.98 (STEP=2: a 2 ps time step)
 CORNER ?= tt
 VDD    ?= 1.2
 T      ?= 27
 CODE   ?= 3
 VT     ?= 0.54
+STEP   ?= 1
 PYTHON ?= python3
 SHELL  := /bin/bash
 
@@ -14,7 +15,7 @@ tables:                       # gm/ID, fT and inverter delay tables of sg13_lv a
 	$(PYTHON) -m pushpush.tables tables
 
 osc:                          # a transient of the whole oscillator from EN, with its figures
-	$(PYTHON) -m pushpush.run_osc $(CORNER) $(VDD) $(T) $(CODE) $(VT)
+	$(PYTHON) -m pushpush.run_osc $(CORNER) $(VDD) $(T) $(CODE) $(VT) $(STEP)
 
 isf:                          # the phase-noise estimate (impulse sensitivity and .noise)
 	$(PYTHON) -m pushpush.isf --corner $(CORNER) --vdd $(VDD) --temp $(T)

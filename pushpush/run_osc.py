@@ -30,7 +30,7 @@ DECK = os.path.join(sim.ROOT, "benches", "osc.sp")
 TSTOP = 20e-9
 VT_MAX = 1.32  # the highest supply of the corners: VT is a pin voltage within it
 
-USAGE = "usage: python3 -m pushpush.run_osc CORNER VDD T CODE VT"
+USAGE = "usage: python3 -m pushpush.run_osc CORNER VDD T CODE VT [STEP_PS]"
 
 
 class ArgError(ValueError):
@@ -48,10 +48,14 @@ def number(text, what):
 
 
 def parse(argv):
-    """(corner, vdd, temp, code, vt) from the five arguments; ArgError says what is wrong."""
-    if len(argv) != 5:
+    """(corner, vdd, temp, code, vt, step_ps) from the five or six arguments; ArgError says what
+    is wrong."""
+    if len(argv) not in (5, 6):
         raise ArgError(f"{USAGE} (got {len(argv)} arguments)")
-    corner, vdd, temp, code, vt = argv
+    corner, vdd, temp, code, vt = argv[:5]
+    step = number(argv[5], "STEP_PS") if len(argv) == 6 else 1.0
+    if not 0.25 <= step <= 4:
+        raise ArgError(f"STEP_PS {step:g} is outside 0.25 to 4 ps")
     known = sim.corners()
     if corner not in known:
         raise ArgError(f"unknown corner '{corner}' (corners: {', '.join(known)})")
@@ -62,28 +66,41 @@ def parse(argv):
     vt = number(vt, "VT")
     if not 0 <= vt <= VT_MAX:
         raise ArgError(f"VT {vt:g} V is outside 0 to {VT_MAX} V")
-    return corner, vdd, temp, int(code), vt
+    return corner, vdd, temp, int(code), vt, step
 
 
-def osc_deck(corner, vdd, temp, code, vt):
-    """benches/osc.sp at this corner, supply and temperature, with CODE and VT (sim.osc_deck)."""
+def osc_deck(corner, vdd, temp, code, vt, step=1.0):
+    """benches/osc.sp at this corner, supply and temperature, with CODE and VT (sim.osc_deck);
+    a STEP other than 1 ps replaces the transient's step and largest step and the tank noise's
+    interval (its sigma scaled so that its density stays 4kT/Rp)."""
     head = sim.header(corner, vdd, temp) + sim.leaf_includes()
     title = (f"osc: whole oscillator from EN, corner {corner}, VDD {vdd:g} V, T {temp:g} C, "
              f"code {code}, VT {vt:g} V")
-    return sim.osc_deck(head, code, vt, title=title)
+    deck = sim.osc_deck(head, code, vt, title=title)
+    if step != 1.0:
+        tran = "tran 1p 20n 0 1p"
+        if tran not in deck:
+            raise ArgError(f"benches/osc.sp has no '{tran}' line to change the step of")
+        deck = deck.replace(tran, f"tran {step:g}p 20n 0 {step:g}p").replace(
+            "\n.end\n", f"\n.param tstep={step:g}p isig={5.3 / math.sqrt(step):.4g}u\n.end\n")
+    return deck
 
 
 def main(argv=None):
     try:
-        corner, vdd, temp, code, vt = parse(sys.argv[1:] if argv is None else argv)
+        corner, vdd, temp, code, vt, step = parse(sys.argv[1:] if argv is None else argv)
     except ArgError as e:
         print(f"run_osc: {e}", file=sys.stderr)
         return 2
-    work = sim.workdir("osc")
+    work = sim.workdir("osc" if step == 1.0 else f"osc_c{code}_vt{vt:g}_{step:g}ps")
     raw_path = os.path.join(work, "osc.raw")
     if os.path.exists(raw_path):
         os.remove(raw_path)
-    deck = osc_deck(corner, vdd, temp, code, vt)
+    try:
+        deck = osc_deck(corner, vdd, temp, code, vt, step)
+    except (ArgError, sim.SimError) as e:
+        print(f"run_osc: {e}", file=sys.stderr)
+        return 2
     start = time.time()
     try:
         sim.run_deck(deck, work, "osc")
@@ -93,7 +110,8 @@ def main(argv=None):
         print(f"* osc: no figures: {e}")
         return 1
     print(f"* osc: corner {corner}, VDD {vdd:g} V, T {temp:g} C, code {code} "
-          f"(resonator code from spice/band_table.spice), VT {vt:g} V; {time.time() - start:.0f} s")
+          f"(resonator code from spice/band_table.spice), VT {vt:g} V, step {step:g} ps; "
+          f"{time.time() - start:.0f} s")
     measure.print_figures(d)
     return 0
 
