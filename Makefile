@@ -37,12 +37,18 @@ extract: layout               # pp_core's extraction, its fingers merged; tune a
 model sweep datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)" >&2; exit 2
 
-test:                         # the project's tests, the sign-off run, bench times, the pending list
+test:                         # the drawn core, the tests, both sign-off runs, bench times, the pending list
+	$(PYTHON) -m pushpush.layout
+	signoff extract signoff/pp_core.toml pp_core
+	$(PYTHON) -m pushpush.merge
 	$(PYTHON) -m pytest -q tests
-	@mkdir -p build; start=$$(date +%s); status=0; \
-	set -o pipefail; signoff run signoff/pushpush.toml 2>&1 | tee build/signoff_run.log || status=$$?; \
-	echo "--- signoff run took $$(( $$(date +%s) - start )) s; each bench's CPU and wall time (R6, D7)"; \
+	@mkdir -p build; status=0; set -o pipefail; \
+	start=$$(date +%s); signoff run signoff/pp_core.toml 2>&1 | tee build/signoff_pp_core.log || status=$$?; \
+	echo "--- signoff run of pp_core took $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); signoff run signoff/pushpush.toml 2>&1 | tee build/signoff_run.log || status=$$?; \
+	echo "--- signoff run of pushpush took $$(( $$(date +%s) - start )) s; each bench's CPU and wall time (R6, D7)"; \
 	$(PYTHON) -m pushpush.runtimes || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \
-	echo "--- the verdict, signoff's last line (exit status $$status):"; tail -n 1 build/signoff_run.log; \
+	echo "--- the verdicts, signoff's last lines (exit status $$status):"; \
+	tail -n 1 build/signoff_pp_core.log; tail -n 1 build/signoff_run.log; \
 	exit $$status
