@@ -190,3 +190,44 @@ is the project's architecture page.
        simulation).
      - As D7: the band bench at tt only, isf's chain shortened; 329 CPU-min and 34 min in the CI run
        of 3eb7509.
+
+The drawn core's own checks (the architecture, Layout; signoff/pp_core.toml), with the run that
+shows each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 38 32
+
+   * - check
+     - what shows it
+     - latest result
+   * - L1. The drawn core passes the kit's design rules.
+     - drc of signoff/pp_core.toml (the kit's KLayout deck, one thread) on make layout's GDS.
+     - ``signoff run signoff/pp_core.toml`` (2026-12-22): no violation; density and antenna
+       rules not run. The first runs' failures and their fixes: note "The drawn core's first
+       drc and lvs runs".
+   * - L2. The drawn core is the schematic: both pairs, the coupling pair, every bank unit and
+       switch, the varactors and the buffers, dummies shorted.
+     - lvs of signoff/pp_core.toml (Magic and netgen against spice/pp_core.spice and its
+       blocks; parallel fingers merged, shorted dummies dropped).
+     - Same run: 141 devices and 20 ports match.
+   * - L3. The core fits its area.
+     - Row area of signoff/pp_core.toml, at most 40,000 um2.
+     - Same run: 36,640 um2 (255.3 x 143.5 um).
+   * - L4. The I and Q halves load their cores alike (mirror-image floorplan).
+     - The tank bench of signoff/pp_core.toml: each node's small-signal capacitance; row iq_asym
+       at most 1 %.
+     - Same run: 0.70 % at tt, 0.73 % at ss_cold (X against Y, through the resonator bank's
+       bottom plates on Y); IP against QP and IN against QN agree exactly.
+   * - L5. The rows are judged on the drawn core.
+     - pushpush.toml gives pp_core its layout and the project's netlist of its extraction
+       (pushpush/merge.py: fingers merged, shorted dummies out, capacitors as Magic wrote them),
+       which signoff checks against the schematic and Magic's capacitance at each run.
+     - The CI run of this issue (README, Results).
+   * - L6. The extracted runs fit CI, at a step chosen by its accuracy (E5).
+     - An extracted 20 ns run timed first; 1 ps against 2 ps on frequency, rejection,
+       quadrature and swing (note "Time step of the extracted runs"); CI prints each bench's
+       time.
+     - The merge brought a 20 ns run from about 25 min to 6.1 CPU-min at tt (note "The
+       extracted core simulated five times slower than its schematic"); 2 ps moves the
+       frequency 0.035 % and the swing 2.4 %, so 1 ps is kept.

@@ -1,12 +1,15 @@
-"""pp_core's layout, first part: the kit's device cells and the tiles that wire them.
+"""make layout: pp_core drawn with the kit's PCells, placed and wired by hand.
 
-Two stages in one file (architecture, Layout):
+Two stages (architecture, Layout):
   1. `klayout -zz -r pushpush/layout.py -rd spec=FILE -rd out=GDS` draws each device named in
      FILE (JSON: cell name, PCell name, parameters) with the kit's PCells, one at a time, into
      one GDS of device cells (KLayout's Python; the kit's PCell library SG13_dev).
-  2. `python3 -m pushpush.layout` (gdstk) places and wires them.
-This part holds the device stage, the layer table, via stacks, port labels and the MOS tile.
-The blocks, their floorplan and `make layout` are not drawn yet (signoff/pending: layout).
+  2. `python3 -m pushpush.layout` (gdstk) places and wires them: this file holds the layer
+     table, via stacks, port labels, the MOS tile, pp_osc, pp_buf and the core's floorplan;
+     pp_bank3, pp_bank2 and pp_couple are drawn in lay_bank3.py, lay_bank2.py and lay_couple.py,
+     one block a file. No router: every wire is written out.
+Out: build/layout/pp_core.gds (never committed) and doc/layout_pp_core.png.
+`python3 -m pushpush.layout --block pp_osc` draws one block alone, its ports labelled.
 """
 import json
 import math
@@ -632,7 +635,7 @@ def plot_png(cell, out, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
-    fig, ax = plt.subplots(figsize=(6.4, 6.4), dpi=110)
+    fig, ax = plt.subplots(figsize=(8.0, 4.8), dpi=110)
     for name, colour in PLOT:
         l, d = LAYER[name]
         polys = [p.points for p in cell.get_polygons(layer=l, datatype=d)]

@@ -9,8 +9,10 @@ and X - Y carries the 20 GHz second harmonic, filtered by a 2-bit switched reson
 by two common-source stages. The cores run current-limited: one tail device under the coupling
 pair sinks 2 x 2.4 mA, held within about 7 % over the corners by a replica of its stack that
 takes the 100 uA bench reference; its bias and the varactor bias are filtered below 1 MHz behind
-an enable fast-start. This is transistor-level schematics (with estimated wire loads); the
-drawn core, its extraction and the frequency model are later work (signoff/pending).
+an enable fast-start. The core (both cores, their banks, the coupling pair, the resonator bank
+and the buffers) is drawn and extracted, and every row simulates its extraction; the bias block
+is a schematic, the coils lumped models; the frequency model and the datasheet are later work
+(signoff/pending).
 
 ## Block diagram
 
@@ -30,6 +32,36 @@ drawn core, its extraction and the frequency model are later work (signoff/pendi
    IREF, EN -> pp_bias -> VBT (MT's replica, 2.5 MOhm / 2 pF, fast-started), VBC,
                           VBB, VB_VAR (4 MOhm / 4 pF, fast-started)
 ```
+
+## Layout
+
+![pp_core as drawn](doc/layout_pp_core.png)
+
+pp_core as drawn (`make layout`, picture doc/layout_pp_core.png from the same run): 255.3 x 143.5
+um, 36,640 um2 against 40,000. The I half (left) and the Q half (right) are one cell and its
+mirror image about the vertical axis. Top row: each core (pp_osc: the pair as common-centroid
+halves M1a M2a M2b M1b between dummies, the varactors under their coupling MIMs), its buffer,
+and the resonator bank pp_bank2 flipped on the axis so that its X and Y face down. Under them
+the X and Y lines (TopMetal2) from each core's common source to the coupling pair, the
+resonator bank and the buffer's input, and the tank jogs (TopMetal2) from each core's P and N
+(TopMetal1 edge wires) to its bank. Bottom row: pp_bank3 I and Q (seven units in one array,
+B2 B1 B2 B0 B2 B1 B2 between dummy switches) beside pp_couple (MC1 and MC2 as ABBA halves
+between dummies over the tail MT, its MIMs under X and Y). The tank ports IP IN ... QN QP and
+the outputs leave at the top edge, the codes, VT and VB_VAR at the bottom left, VBT and VBC at
+the bottom on the axis; X and Y are labelled on their lines beside the axis, where the coupling
+pair's block stands between them and the bottom edge. Every port is labelled on metal in the top
+cell.
+
+Checks (`signoff run signoff/pp_core.toml`, 2026-12-22, on the layout of this commit's
+make layout): drc passes the kit's KLayout deck (no violation; density and antenna rules not
+run); lvs: 141 devices and 20 ports match; wiring capacitance 1,750 fF; the tank bench's
+iq_asym (a node of core I against its mirror image in core Q, small signal at mid band) 0.70 %
+at tt, 0.73 % worst (ss_cold), against the project's own 1 %: the I and Q tank nodes agree
+exactly, X and Y differ by 0.7 % through the resonator bank, whose schematic puts Y, not X, on
+its units' bottom plates (below). The rows of signoff/pushpush.toml simulate the project's
+netlist of the core: Magic's extraction with each transistor's fingers merged and its shorted
+dummies left out (pushpush/merge.py; doc/notes/extracted-run-time.md), which signoff checks
+against the schematic at each run.
 
 ## Results
 
@@ -90,9 +122,10 @@ python3 -m pip install -r requirements.txt && make osc      # sets up and runs m
 bash .ci/run                                                 # the tests: pytest, then signoff run
 ```
 
-The test command that CI runs is `make test`: the pytest cases, `signoff run
-signoff/pushpush.toml`, each bench's CPU and wall minutes (`python3 -m pushpush.runtimes`),
-signoff/pending, and last signoff's verdict line again.
+The test command that CI runs is `make test`: make layout, the extraction and its merge, the
+pytest cases, `signoff run signoff/pp_core.toml` and `signoff run signoff/pushpush.toml`, each
+bench's CPU and wall minutes (`python3 -m pushpush.runtimes`), signoff/pending, and both
+verdict lines again.
 
 ## Make targets
 
@@ -102,9 +135,12 @@ signoff/pending, and last signoff's verdict line again.
 | `make osc CORNER=tt VDD=1.2 T=27 CODE=3 VT=0.54` | a transient of the whole oscillator from EN; prints frequency, 10 GHz rejection, swing, quadrature error and start-up time. Any corner of signoff/pushpush.toml, any VDD, T, CODE 0 to 7, VT 0 to 1.32 V; bad arguments give a one-line error and exit 2 |
 | `make isf CORNER=tt` | the phase-noise estimate: impulse sensitivity per tank node, .noise densities, pushing and bias sensitivities |
 | `make mode CORNER=tt` | the mode bench: five seeded starts and an in-phase start, the phase each settles to |
-| `make band CORNER=tt` | the band sweep: every core code at both VT ends against every resonator code, into doc/band_sweep.csv |
-| `make test` | the pytest cases, `signoff run signoff/pushpush.toml`, each bench's CPU and wall minutes, signoff/pending, the verdict line |
-| `make layout`, `make extract`, `make model`, `make sweep`, `make datasheet` | not built yet (signoff/pending); they exit 2 |
+| `make osc ... STEP=2` | the same with a 2 ps time step (the step's accuracy check, doc/notes/time-step.md) |
+| `make band CORNER=tt` | the band sweep: every core code at both VT ends against every resonator code, into doc/band_sweep.csv; `python3 -m pushpush.band --sweep --ends --out doc/band_ends.csv` sweeps the band's two ends only |
+| `make layout` | pp_core drawn: the kit's PCells (KLayout), placed and wired with gdstk (pushpush/layout.py and its block files) into build/layout/pp_core.gds, and doc/layout_pp_core.png |
+| `make extract` | `signoff extract signoff/pp_core.toml pp_core` (Magic, C only) into build/extracted/, its fingers merged into the project's netlist build/merged/pp_core.spice (pushpush/merge.py), then tune and osc at tt on it (`signoff sim`) |
+| `make test` | make layout, the extraction and its merge, the pytest cases, `signoff run signoff/pp_core.toml` (drc, lvs, pex, area, tank), `signoff run signoff/pushpush.toml`, each bench's CPU and wall minutes, signoff/pending, both verdict lines |
+| `make model`, `make sweep`, `make datasheet` | not built yet (signoff/pending); they exit 2 |
 
 ## Pins
 
@@ -140,6 +176,10 @@ to run; the 20 GHz output at X - Y is the same for both.
 ## Tools the project needs
 
 - ngspice (45 here) with the OSDI models of IHP SG13G2 under $PDK_ROOT/ihp-sg13g2 (PSP 103, r3_cmc).
+- KLayout (0.30 here) with the kit's PCell library (SG13_dev, $PDK_ROOT/ihp-sg13g2/libs.tech/klayout):
+  make layout draws every device with it.
+- Magic and netgen, which signoff runs for drc (with the kit's KLayout deck), lvs and the
+  extraction.
 - Python 3.11 with numpy, scipy, matplotlib, gdstk and pytest (requirements.txt).
 - `signoff`, the project's sign-off (`signoff help`): it runs every bench at every corner of the
   specification and judges the rows. Its last line is the verdict, and only SIGNOFF PASS is
