@@ -1,11 +1,11 @@
 # localosc-pushpush: targets in the order a designer uses them.
-# make osc CORNER=ss_cold VDD=1.08 T=-20 CODE=7 VT=0.98 (STEP=2: a 2 ps time step)
+# make osc CORNER=ss_cold VDD=1.08 T=-20 CODE=7 VT=0.98 (STEP=1: a 1 ps time step)
 CORNER ?= tt
 VDD    ?= 1.2
 T      ?= 27
 CODE   ?= 3
 VT     ?= 0.54
-STEP   ?= 1
+STEP   ?= 2
 PYTHON ?= python3
 SHELL  := /bin/bash
 

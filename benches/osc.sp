@@ -7,8 +7,8 @@ osc: the whole oscillator at mid band (B = 3, VT = 0.54 V) from EN
 .include spice/pushpush.spice
 .param code=3 vt=0.54
 .include spice/band_table.spice
-* tank noise: 4kT/Rp with Rp = 300 ohm a side, white to 1/(2 x 1 ps): sigma = 5.3 uA
-.param tstep=1p isig=5.3u
+* tank noise: 4kT/Rp with Rp = 300 ohm a side, white to 1/(2 x 2 ps): sigma = 3.75 uA; 2 ps step (doc/notes/time-step.md)
+.param tstep=2p isig=3.75u
 XDUT vdd 0 en iref vt b0 b1 b2 r0 r1 outp outn pushpush
 Vdd vdd 0 {vdd}
 Iref vdd iref {iref}
@@ -29,7 +29,7 @@ INQN xdut.qn 0 trrandom(2 {tstep} 0 {isig} 0)
 .control
 set num_threads=1
 shell rm -f osc.raw
-tran 1p 20n 0 1p
+tran 2p 20n 0 2p
 set curplottitle = "pushpush tag=osc"
 write osc.raw v(outp) v(outn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.x) v(xdut.y) i(vdd)
 .endc

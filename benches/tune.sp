@@ -10,8 +10,8 @@ tune: the band ends and mid band of the whole oscillator, each from EN
 .include spice/pushpush.spice
 .param code=7 vt=0.1
 .include spice/band_table.spice
-* tank noise: 4kT/Rp with Rp = 300 ohm a side, white to 1/(2 x 1 ps): sigma = 5.3 uA
-.param tstep=1p isig=5.3u
+* tank noise: 4kT/Rp with Rp = 300 ohm a side, white to 1/(2 x 2 ps): sigma = 3.75 uA; 2 ps step (doc/notes/time-step.md)
+.param tstep=2p isig=3.75u
 XDUT vdd 0 en iref vt b0 b1 b2 r0 r1 outp outn pushpush
 Vdd vdd 0 {vdd}
 Iref vdd iref {iref}
@@ -48,21 +48,21 @@ INQN xdut.qn 0 trrandom(2 {tstep} 0 {isig} 0)
 .control
 set num_threads=1
 shell rm -f tune_lo.raw tune_mid.raw tune_hi.raw
-tran 1p 20n 0 1p
+tran 2p 20n 0 2p
 set curplottitle = "pushpush tag=tune_lo"
 write tune_lo.raw
 destroy all
 alterparam code=3
 alterparam vt=0.54
 reset
-tran 1p 20n 0 1p
+tran 2p 20n 0 2p
 set curplottitle = "pushpush tag=tune_mid"
 write tune_mid.raw
 destroy all
 alterparam code=0
 alterparam vt=0.98
 reset
-tran 1p 20n 0 1p
+tran 2p 20n 0 2p
 set curplottitle = "pushpush tag=tune_hi"
 write tune_hi.raw
 destroy all

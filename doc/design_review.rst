@@ -230,4 +230,5 @@ shows each:
        time.
      - The merge brought a 20 ns run from about 25 min to 6.1 CPU-min at tt (note "The
        extracted core simulated five times slower than its schematic"); 2 ps moves the
-       frequency 0.035 % and the swing 2.4 %, so 1 ps is kept.
+       frequency 0.035 % and the swing 2.4 % and takes 205 s against 369 s; a whole run at
+       1 ps would not have fitted CI, so the deck benches step at 2 ps.

@@ -4,10 +4,10 @@ python3 -m pushpush.mode [--corner tt]     (the flag only outside signoff; insid
 or `signoff run` the corner, header and netlist come from signoff through sim.command_setup)
 
 Six transients of the whole oscillator at mid band, each benches/osc.sp itself (same stimulus,
-loads, EN at 0.2 ns, 20 ns, max step 1 ps) with its trrandom tank noise replaced by PWL currents
+loads, EN at 0.2 ns, 20 ns, its step) with its trrandom tank noise replaced by PWL currents
 written here from fixed numpy seeds, so that the seeds are this bench's own and not signoff's:
   s1 .. s5   one independent stream a tank node (IP, IN, QP, QN) from seed 1 .. 5, sigma and
-             step as osc.sp's (5.3 uA per 1 ps);
+             step as osc.sp's (tstep and isig);
   inphase    the same 20 ps current kick into IP and into QP just after EN, so that both cores
              start with the same differential phase, over seed 1's noise scaled down 10x: the
              cores must leave the in-phase state (R1's failing case locks there).

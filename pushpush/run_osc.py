@@ -29,6 +29,7 @@ from pushpush import measure, sim
 DECK = os.path.join(sim.ROOT, "benches", "osc.sp")
 TSTOP = 20e-9
 VT_MAX = 1.32  # the highest supply of the corners: VT is a pin voltage within it
+STEP_PS = 2.0  # the deck's own time step (doc/notes/time-step.md)
 
 USAGE = "usage: python3 -m pushpush.run_osc CORNER VDD T CODE VT [STEP_PS]"
 
@@ -53,7 +54,7 @@ def parse(argv):
     if len(argv) not in (5, 6):
         raise ArgError(f"{USAGE} (got {len(argv)} arguments)")
     corner, vdd, temp, code, vt = argv[:5]
-    step = number(argv[5], "STEP_PS") if len(argv) == 6 else 1.0
+    step = number(argv[5], "STEP_PS") if len(argv) == 6 else STEP_PS
     if not 0.25 <= step <= 4:
         raise ArgError(f"STEP_PS {step:g} is outside 0.25 to 4 ps")
     known = sim.corners()
@@ -69,16 +70,16 @@ def parse(argv):
     return corner, vdd, temp, int(code), vt, step
 
 
-def osc_deck(corner, vdd, temp, code, vt, step=1.0):
+def osc_deck(corner, vdd, temp, code, vt, step=STEP_PS):
     """benches/osc.sp at this corner, supply and temperature, with CODE and VT (sim.osc_deck);
-    a STEP other than 1 ps replaces the transient's step and largest step and the tank noise's
-    interval (its sigma scaled so that its density stays 4kT/Rp)."""
+    a STEP other than the deck's 2 ps replaces the transient's step and largest step and the
+    tank noise's interval (its sigma scaled so that its density stays 4kT/Rp)."""
     head = sim.header(corner, vdd, temp) + sim.leaf_includes()
     title = (f"osc: whole oscillator from EN, corner {corner}, VDD {vdd:g} V, T {temp:g} C, "
              f"code {code}, VT {vt:g} V")
     deck = sim.osc_deck(head, code, vt, title=title)
-    if step != 1.0:
-        tran = "tran 1p 20n 0 1p"
+    if step != STEP_PS:
+        tran = "tran 2p 20n 0 2p"
         if tran not in deck:
             raise ArgError(f"benches/osc.sp has no '{tran}' line to change the step of")
         deck = deck.replace(tran, f"tran {step:g}p 20n 0 {step:g}p").replace(
@@ -92,7 +93,7 @@ def main(argv=None):
     except ArgError as e:
         print(f"run_osc: {e}", file=sys.stderr)
         return 2
-    work = sim.workdir("osc" if step == 1.0 else f"osc_c{code}_vt{vt:g}_{step:g}ps")
+    work = sim.workdir("osc" if step == STEP_PS else f"osc_c{code}_vt{vt:g}_{step:g}ps")
     raw_path = os.path.join(work, "osc.raw")
     if os.path.exists(raw_path):
         os.remove(raw_path)

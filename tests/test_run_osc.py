@@ -41,9 +41,9 @@ def test_bad_arguments_exit_2_with_one_line(argv, word, capsys):
 
 
 def test_a_good_set_parses():
-    assert run_osc.parse(GOOD) == ("tt", 1.2, 27.0, 3, 0.54, 1.0)
-    assert run_osc.parse(["ss_cold", "1.08", "-20", "7", "0.98"]) == ("ss_cold", 1.08, -20.0, 7, 0.98, 1.0)
-    assert run_osc.parse(GOOD + ["2"])[5] == 2.0
+    assert run_osc.parse(GOOD) == ("tt", 1.2, 27.0, 3, 0.54, 2.0)
+    assert run_osc.parse(["ss_cold", "1.08", "-20", "7", "0.98"]) == ("ss_cold", 1.08, -20.0, 7, 0.98, 2.0)
+    assert run_osc.parse(GOOD + ["1"])[5] == 1.0
 
 
 def test_every_corner_of_the_limits_file_is_accepted():

@@ -1,4 +1,4 @@
-# Time step of the extracted runs: 1 ps kept
+# Time step of the extracted runs: 2 ps
 
 Design review E5 asks for the step to be chosen by an accuracy check. Runs: `make osc CORNER=tt
 CODE=3 VT=0.54` and the same with `STEP=2` (the deck's step and largest step 2 ps, its tank noise
@@ -20,8 +20,18 @@ refused (envelope still moving 1.38 %) and the 2 ps run counts with 36 degrees o
 error and 55 mV: that point does not lock in quadrature at either step (doc/notes/low-band-lock.md),
 so it says nothing about the step.
 
-Frequency, rejection and quadrature agree within what the rows resolve; the swing moves 2.4 %.
-The whole CI run fits its 100 minutes at 1 ps (README, Simulation times), so every bench keeps
-1 ps; 2 ps is the lever if a later bench (the model's, issue of the frequency model) needs the time.
-Runs that need only a frequency were not shortened: no bench here needs a frequency alone (tune,
-osc, mode and band all judge swing, rejection or quadrature, which need the settled envelope).
+Frequency, rejection and quadrature agree within what the rows resolve; the swing moves 2.4 %
+(9 mV at 374 mV), against rows of 150 mV.
+
+- **What failed at 1 ps:** a whole `signoff run signoff/pushpush.toml` on the extracted core at
+  1 ps (2026-12-22, started 20:19) had, after 55 minutes, finished none of tune's five corners
+  and 17 of osc's 30 mismatch samples, with mode, band and isf still to come; it was stopped
+  there. Other runs shared the cores part of that time (the band's ends, two workers; two
+  speed tests), but the extracted runs cost about 1.5 times the schematic's (one 20 ns run at
+  tt under the same load: 336 s against 226 s of CPU; alone 369 s), so the whole run would not
+  have fitted CI's 100 minutes.
+- **Fix:** benches/osc.sp and benches/tune.sp step at 2 ps (tran 2p 20n 0 2p; the tank noise
+  every 2 ps, sigma 3.75 uA); mode and band follow osc.sp, make osc takes STEP=1 for a 1 ps run.
+  isf keeps its own 1 ps (its pulses and fits were not part of this check).
+- Runs that need only a frequency were not shortened: every bench here judges swing,
+  rejection or quadrature in the same run as its frequency, and those need the settled envelope.
