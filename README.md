@@ -135,7 +135,7 @@ verdict lines again.
 | `make osc CORNER=tt VDD=1.2 T=27 CODE=3 VT=0.54` | a transient of the whole oscillator from EN; prints frequency, 10 GHz rejection, swing, quadrature error and start-up time. Any corner of signoff/pushpush.toml, any VDD, T, CODE 0 to 7, VT 0 to 1.32 V; bad arguments give a one-line error and exit 2 |
 | `make isf CORNER=tt` | the phase-noise estimate: impulse sensitivity per tank node, .noise densities, pushing and bias sensitivities |
 | `make mode CORNER=tt` | the mode bench: five seeded starts and an in-phase start, the phase each settles to |
-| `make osc ... STEP=2` | the same with a 2 ps time step (the step's accuracy check, doc/notes/time-step.md) |
+| `make osc ... STEP=1` | the same with a 1 ps time step instead of the benches' 2 ps (the step's accuracy check, doc/notes/time-step.md) |
 | `make band CORNER=tt` | the band sweep: every core code at both VT ends against every resonator code, into doc/band_sweep.csv; `python3 -m pushpush.band --sweep --ends --out doc/band_ends.csv` sweeps the band's two ends only |
 | `make layout` | pp_core drawn: the kit's PCells (KLayout), placed and wired with gdstk (pushpush/layout.py and its block files) into build/layout/pp_core.gds, and doc/layout_pp_core.png |
 | `make extract` | `signoff extract signoff/pp_core.toml pp_core` (Magic, C only) into build/extracted/, its fingers merged into the project's netlist build/merged/pp_core.spice (pushpush/merge.py), then tune and osc at tt on it (`signoff sim`) |
@@ -161,8 +161,18 @@ chosen from the band sweep at tt (`make band CORNER=tt`, doc/band_sweep.csv, 202
 the shared-tail circuit of 6712a40; the VBT filter and the replica's current changed after it): for each core code the resonator code with the most swing among
 those that keep lock, swing and rejection at both VT ends. R = 0 is that code wherever any
 holds, and no higher code gave more swing at any point, so the table is R = 0 throughout.
-Output frequency and swing at tt from the same sweep with R = 0 ("-": no counted run, the
-code's low end does not lock in quadrature; doc/notes/low-band-lock.md):
+On the drawn core the band's two ends were swept again against every resonator code
+(`python3 -m pushpush.band --sweep --ends --workers 2 --out doc/band_ends.csv`, tt, 1 ps step,
+pp_core's extraction, 2026-12-22): R = 0 still gives the most swing at code 0, VT 0.98 V
+(23.49 GHz, 168 mV, 32.6 dB; R = 1: 23.58 GHz, 99 mV; R = 2 not settled; R = 3 no
+oscillation), and at code 7, VT 0.1 V no resonator code gives a counted run (R = 0: 18.22 GHz,
+envelope still moving 1.2 %; R = 1 to 3 do not oscillate). So the table stays R = 0 throughout;
+the whole sweep of every core code (64 runs) was not repeated on the extraction for want of
+time, and the band bench checks the table's sixteen points at tt in every signoff run.
+Against the schematic the extraction moved the high end from 23.97 to 23.49 GHz (-2.0 %, tt),
+inside the budget's 22.8 GHz, so no coil or bank was retuned.
+Output frequency and swing at tt from the schematic's sweep with R = 0 ("-": no counted run,
+the code's low end does not lock in quadrature; doc/notes/low-band-lock.md):
 
 | B2..B0 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
