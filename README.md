@@ -65,38 +65,42 @@ against the schematic at each run.
 
 ## Results
 
-Figures of the shared-tail circuit (spice/ as of commit 86ebf80), on the schematics with
-estimated wire loads, no block drawn yet, each from one bench at the corners named, 2026-12-22:
-tune from `signoff sim signoff/pushpush.toml tune --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`,
-the mode bench from `... mode --corner ss_cold,tt`, osc from `... osc --corner tt` (30 mismatch
-samples), isf from `... isf --corner tt` and `--corner ss_hot`; the band bench and the CI times are in the
-CI run's output (`bash .ci/run`, which prints every figure and each bench's CPU and wall time).
-Worst figure over the corners the row names; where a run gives no counted oscillation its bench
-prints the failing value (NaN, 0, 999 or 90) and the row says why.
+Figures on the drawn core's extraction (pushpush/merge.py's netlist of it), each from one bench
+at the corners named, 2026-12-22, the deck benches at a 2 ps step: tune from `signoff sim
+signoff/pushpush.toml tune --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`; mid band at tt from
+`make osc` (1 ps and 2 ps, doc/notes/time-step.md). The rows of osc's mismatch samples, mode,
+band and isf on the extraction come from the CI run (`bash .ci/run`, which prints every figure,
+the pending list and each bench's time); the "schematic" column gives the figure of the same row
+on the schematics with estimated wire loads (spice/ as of 86ebf80, the previous results). Where a
+run gives no counted oscillation its bench prints the failing value (NaN, 0, 999 or 90) and the
+row says why.
 
-| row | limit | worst figure | at | status |
+| row | limit | extracted: worst figure, where | schematic | status |
 |---|---|---|---|---|
-| band_low | <= 19.0 GHz | NaN (ss_hot 17.96; ss_cold 17.86 not settled) | tt, ff_cold, ff_hot: cores 180 degrees apart | pending |
-| band_high | >= 22.0 GHz | NaN (tt 23.97, ff_cold 23.78, ff_hot 23.88) | ss_cold, ss_hot: not settled at 20 ns | pending |
-| rejection | >= 25 dB | 0 (failing value; counted points 39.7 to 66.4) | every corner: one point not counted | pending |
-| rejection_mismatch | >= 25 dB | 48.7 dB (nominal 53.8) | tt, worst of 30 samples | met |
-| rejection_stretch | >= 35 dB (stretch) | 0 (as rejection) | every corner | printed, gates nothing |
-| quadrature | <= 3 deg | 1.73 deg (nominal 0.09) | tt, worst of 30 samples | met |
-| swing | >= 150 mV | 0 (failing value; counted 157 to 468 mV) | every corner: one point not counted | pending |
-| startup | <= 10 ns | 999 (failing value; tt 8.9, ff 6.7 to 7.9 ns) | ss_cold: not settled at 20 ns | pending |
-| power | <= 20 mW | 15.45 mW (samples 14.85 to 16.06) | tt | met |
-| phase_noise | <= -92 dBc/Hz | -96.7 dBc/Hz (tt -99.4), estimate | ss_hot | met |
-| phase_noise_stretch | <= -100 dBc/Hz (stretch) | -96.7 dBc/Hz (tt -99.4) | ss_hot | printed, gates nothing |
-| code_overlap | >= 2 % | not built | the model | pending |
-| model_error | <= 1 % | not built | the model | pending |
-| vstress (own, R5, D5) | <= 1.5 V | 1.53 V (tt 1.46, ss_cold 1.40) | ff_cold, code 0, during start-up | pending |
-| vds_off (own, D5) | <= 1.8 V | 1.53 V | ff_cold | met |
-| tail_current (own, D2) | <= 10 % | 9.85 % (tt 2.84, ff_hot 8.71) | ss_cold | met |
-| bias_settle (own, D1) | <= 1 % | 0.56 % (tt 0.31) | ff_cold | met |
-| mode_lock (own, R1) | <= 3 deg | 90 (failing value: quadrature from all six starts, envelope still moving 9 %; tt 0.10) | ss_cold | pending |
-| band_table_swing, _rejection, _quadrature (own) | 150 mV, 25 dB, 3 deg | failing values: codes 3 to 7 at VT 0.1 V give no counted run (band sweep) | tt | pending |
+| band_low | <= 19.0 GHz | NaN at ss_cold (17.81, not settled), ff_cold, ff_hot (no 2f at X - Y); tt 18.22 (cores 26.6 deg off quadrature), ss_hot 17.90 | NaN at tt, ss_cold, ff | pending |
+| band_high | >= 22.0 GHz | NaN at ss_cold, ss_hot (23.64, 23.68, not settled); tt 23.51, ff_cold 23.44, ff_hot 23.52 | NaN at ss; tt 23.97 | pending |
+| rejection | >= 25 dB | 0 (a point not counted at every corner but tt); tt 25.1 at the low end; mid band tt 36.7 | 0; counted 39.7 to 66.4 | pending |
+| swing | >= 150 mV | tt 60 mV at the low end (cores off quadrature); 0 elsewhere | 0; counted 157 to 468 | pending |
+| startup | <= 10 ns | tt 10.27 ns (code 0, VT 0.98 V); ss_cold 999 | ss_cold 999; tt 8.9 | pending |
+| vstress (own) | <= 1.5 V | 1.55 V ff_cold, 1.52 ff_hot; tt 1.47 | 1.53 ff_cold | pending |
+| vds_off (own) | <= 1.8 V | 1.55 V ff_cold | 1.53 | met |
+| tail_current (own) | <= 10 % | 12.3 % ss_cold (low end, not settled); tt 3.0 | 9.85 | pending |
+| bias_settle (own) | <= 1 % | 0.63 % ff_cold | 0.56 | met |
+| power, quadrature, rejection_mismatch | 20 mW, 3 deg, 25 dB | the CI run (osc, 30 samples); mid band tt: 15.40 mW, 0.20 deg, 36.7 dB | 15.45 mW, 1.73 deg, 48.7 dB | met on the schematic |
+| phase_noise | <= -92 dBc/Hz | the CI run (isf, tt and ss_hot) | -96.7 ss_hot | met on the schematic |
+| mode_lock (own) | <= 3 deg | the CI run | 90 at ss_cold; tt 0.10 | pending |
+| band_table_swing, _rejection, _quadrature (own) | 150 mV, 25 dB, 3 deg | the CI run (band, tt) | failing values | pending |
+| code_overlap, model_error | 2 %, 1 % | not built | not built | pending |
+| pp_core: area, iq_asym (pp_core.toml) | 40,000 um2, 1 % | 36,640 um2; 0.73 % ss_cold | - | met |
 
-Mid band (code 3, VT 0.54 V) at tt: 21.19 GHz, 53.8 dB, 360 mV, quadrature 89.91 degrees,
+What the extraction moved: the tank's added capacitance lowers the high end by 2.0 % (23.97 to
+23.51 GHz at tt, code 0, VT 0.98 V) and slows the 2f's growth at X (start-up 10.27 ns there);
+mid band rejection falls from 53.8 to 36.7 dB (X and Y load differently through the resonator
+bank, and each bank puts N, not P, on its units' bottom plates: the tank bench reads IP 337.5
+and IN 343.6 fF). No coil or bank was retuned: the band's ends keep the budget's margin at tt
+(18.22 <= 18.3 and 23.51 >= 22.8 GHz).
+
+On the schematic (previous results): mid band (code 3, VT 0.54 V) at tt: 21.19 GHz, 53.8 dB, 360 mV, quadrature 89.91 degrees,
 start-up 8.95 ns, the cores 2.44 and 2.41 mA. The tail's bias is 20 % (tt) to 35 % (ss) off its final
 value 4 ns after EN (tune's vbt_4ns_pct), against the architecture's 2 % budget: the fast-start
 settles it by its end (bias_settle), not by 4 ns. isf at tt: white -108.8, low-frequency -99.9
@@ -105,7 +109,9 @@ gate), VBT's (-106.1, pushing -96 MHz/mA) and VB_VAR's (-111.3, K_vbvar -2.57 GH
 isf_linearity 1.006, drift 0.47 mrad. At ss_hot: -96.7 dBc/Hz, the gates' share -99.7, VBT's -102.6
 (pushing -164 MHz/mA), amplitude time constant 0.49 ns against the bench's 0.5 ns bound.
 
-Simulation times (R6, D7, E5): the CI run of 3eb7509 (`bash .ci/run` in a clean clone beside the
+Simulation times (R6, D7, E5) on the extracted core at the 2 ps step: a 20 ns run at tt alone
+takes 205 s (369 s at 1 ps); CI prints each bench's CPU and wall minutes. On the schematics,
+the CI run of 3eb7509 (`bash .ci/run` in a clean clone beside the
 project, 2026-12-22, 8 cores) ended SIGNOFF OPEN after 34 min, its signoff run 30.6 min; each
 bench's CPU and wall minutes there (`python3 -m pushpush.runtimes` on its run folders; the band
 bench's figures read again after runtimes learnt to count decks in a bench's own subfolders):
