@@ -1,0 +1,15 @@
+# isf on the extracted core does not fit CI's time
+
+- **What failed:** the CI run of 56d1987 (`bash .ci/run` in a clean clone, 2026-12-22, started
+  21:41) finished tune, osc (five corners and 30 samples), mode and most of band on the
+  extracted core within about 50 minutes at the 2 ps step, but isf, which signoff starts after
+  the deck benches (22:06 here), had its pulse-free run (65.6 ns at its own 1 ps step) only at
+  31 ns after 24 minutes, beside the mode and band runs (14 ngspice runs on 8 cores). With its
+  pulse round (six 41 ns runs a corner) and frozen points still to come, the run was heading
+  past 90 minutes for isf alone.
+- **Cause:** isf keeps a 1 ps step and 336 ns of transient a corner; on the extraction each ns
+  costs about 1.5 times the schematic's (doc/notes/time-step.md), and it starts last.
+- **Fix, not yet made:** the same accuracy check for isf's chain at 2 ps (its pulses, the
+  12-crossing fits and the frozen points), then the 2 ps step there too; failing that, a
+  shorter pulse-free run (its length follows from TAU_MAX = 0.5 ns, doc/notes/isf-chain.md).
+- **Run that shows it:** the CI run above; its verdict was not read in this session.
