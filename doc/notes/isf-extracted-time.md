@@ -5,11 +5,14 @@
   extracted core within about 50 minutes at the 2 ps step, but isf, which signoff starts after
   the deck benches (22:06 here), had its pulse-free run (65.6 ns at its own 1 ps step) only at
   31 ns after 24 minutes, beside the mode and band runs (14 ngspice runs on 8 cores). With its
-  pulse round (six 41 ns runs a corner) and frozen points still to come, the run was heading
-  past 90 minutes for isf alone.
+  pulse round (six 41 ns runs a corner) and frozen points still to come. At 30 minutes isf's own
+  limit for one ngspice run (Runner, 1800 s) stopped the pulse-free run at both corners; isf
+  printed no figure and phase_noise failed. Every other failing row of that run was on the
+  pending list; the run took 3,430 s (57 min) in all and ended SIGNOFF FAIL for this alone.
 - **Cause:** isf keeps a 1 ps step and 336 ns of transient a corner; on the extraction each ns
   costs about 1.5 times the schematic's (doc/notes/time-step.md), and it starts last.
 - **Fix, not yet made:** the same accuracy check for isf's chain at 2 ps (its pulses, the
   12-crossing fits and the frozen points), then the 2 ps step there too; failing that, a
   shorter pulse-free run (its length follows from TAU_MAX = 0.5 ns, doc/notes/isf-chain.md).
-- **Run that shows it:** the CI run above; its verdict was not read in this session.
+- **Run that shows it:** the CI run above (/work/ci, read to its end). phase_noise stands on
+  signoff/pending until the fix is made and run.
