@@ -86,10 +86,10 @@ row says why.
 | vds_off (own) | <= 1.8 V | 1.55 V ff_cold | 1.53 | met |
 | tail_current (own) | <= 10 % | 12.3 % ss_cold (low end, not settled); tt 3.0 | 9.85 | pending |
 | bias_settle (own) | <= 1 % | 0.63 % ff_cold | 0.56 | met |
-| power, quadrature, rejection_mismatch | 20 mW, 3 deg, 25 dB | the CI run (osc, 30 samples); mid band tt: 15.40 mW, 0.20 deg, 36.7 dB | 15.45 mW, 1.73 deg, 48.7 dB | met on the schematic |
-| phase_noise | <= -92 dBc/Hz | the CI run (isf, tt and ss_hot) | -96.7 ss_hot | met on the schematic |
-| mode_lock (own) | <= 3 deg | the CI run | 90 at ss_cold; tt 0.10 | pending |
-| band_table_swing, _rejection, _quadrature (own) | 150 mV, 25 dB, 3 deg | the CI run (band, tt) | failing values | pending |
+| power, quadrature, rejection_mismatch | 20 mW, 3 deg, 25 dB | tt nominal 15.42 mW; worst of 30 samples 2.59 deg, 35.4 dB (CI run of 56d1987) | 15.45 mW, 1.73 deg, 48.7 dB | met |
+| phase_noise | <= -92 dBc/Hz | not measured: isf timed out in the CI run of 56d1987 | -96.7 ss_hot | pending |
+| mode_lock (own) | <= 3 deg | 90 at ss_cold (envelopes still moving 11 %); tt 0.26 (CI run of 56d1987) | 90 at ss_cold; tt 0.10 | pending |
+| band_table_swing, _rejection, _quadrature (own) | 150 mV, 25 dB, 3 deg | failing values: 8 of 16 points count; codes 3 to 6 at VT 0.1 V and 7 at 0.98 V do not oscillate (CI run of 56d1987) | failing values | pending |
 | code_overlap, model_error | 2 %, 1 % | not built | not built | pending |
 | pp_core: area, iq_asym (pp_core.toml) | 40,000 um2, 1 % | 36,640 um2; 0.73 % ss_cold | - | met |
 
@@ -110,7 +110,11 @@ isf_linearity 1.006, drift 0.47 mrad. At ss_hot: -96.7 dBc/Hz, the gates' share 
 (pushing -164 MHz/mA), amplitude time constant 0.49 ns against the bench's 0.5 ns bound.
 
 Simulation times (R6, D7, E5) on the extracted core at the 2 ps step: a 20 ns run at tt alone
-takes 205 s (369 s at 1 ps); CI prints each bench's CPU and wall minutes. On the schematics,
+takes 205 s (369 s at 1 ps); CI prints each bench's CPU and wall minutes. The CI run of 56d1987
+(`bash .ci/run` in a clean clone, 2026-12-22, 8 cores) took 57 min, its pushpush run 56.7 min:
+tune 73.9 / 15.8, osc 170.4 / 33.8, mode 111.4 / 19.3, band 101.9 / 25.5 CPU- / wall-min, and
+isf 99.2 / 30.1 before its pulse-free runs hit their 30-minute limit (phase_noise not measured,
+doc/notes/isf-extracted-time.md). On the schematics,
 the CI run of 3eb7509 (`bash .ci/run` in a clean clone beside the
 project, 2026-12-22, 8 cores) ended SIGNOFF OPEN after 34 min, its signoff run 30.6 min; each
 bench's CPU and wall minutes there (`python3 -m pushpush.runtimes` on its run folders; the band
