@@ -20,6 +20,7 @@ python3 -m pushpush.merge [IN [OUT]]   default build/extracted/pp_core.spice -> 
 import os
 import re
 import sys
+import tomllib
 
 from pushpush.sim import ROOT
 
@@ -50,8 +51,14 @@ def params(text):
     return out
 
 
-BLOCKS = ["pp_core", "pp_osc", "pp_bank_unit", "pp_bank3", "pp_bank2", "pp_couple", "pp_buf"]
-KIT = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2, "rppd": 3}
+KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"}
+
+
+def schematic_files():
+    """pp_core's schematic files, as signoff/pushpush.toml lists them for its lvs."""
+    with open(os.path.join(ROOT, "signoff", "pushpush.toml"), "rb") as f:
+        cells = tomllib.load(f)["cell"]
+    return [os.path.join(ROOT, p) for c in cells if c["name"] == "pp_core" for p in c["schematic"]]
 
 
 def subckts(text):
@@ -244,7 +251,10 @@ def main(argv):
     if not os.path.exists(src):
         sys.exit(f"merge: {src} is missing: `make extract` writes it (signoff extract)")
     try:
-        text = "".join(open(os.path.join(ROOT, "spice", f"{b}.spice")).read() for b in BLOCKS)
+        text = ""
+        for path in schematic_files():
+            with open(path) as f:
+                text += f.read()
         with open(src) as f:
             out, stats = merge(f.readlines(), flat_devices(subckts(text)))
     except MergeError as e:
