@@ -1,13 +1,14 @@
 """pp_bank2's layout: the resonator's 2-bit switched MIM bank between X and Y (spice/pp_bank2.spice).
 
 Floorplan (x = 0 is the units' axis of symmetry):
-  CA column (X top plates, A bottom plates) | switch array | CB column (B top plates, Y bottom plates)
+  CA column (X top plates, A bottom plates) | switch array | CB column (Y top plates, B bottom plates)
   The switch array is vertical: dummy, U1A (R1), U0 (R0), U1B (R1), dummy, each unit beside its
   own pair of MIMs, so A and B are short Metal5 stubs; X and Y are TopMetal2 over the columns.
   Bias resistors RA/RB stand upright outside the columns (mirror images); the divider RM1/RM2
   (3 x 38 um each) left of the RA's; XCM bottom right; the two inverters bottom centre.
-  CB's top plate is B (schematic: XCB B N), so Y reaches its bottom plates through TopVia1 stacks
-  on Metal5 tabs at the column's outer edge and B reaches its top plates by TopMetal2.
+  X and Y are both top plates (schematic: XCA P A, XCB N B; review K4), so the two columns are
+  mirror images about x = 0 but for the switch straps' heights: the bottom plates, and their
+  parasitic to the substrate, are on the switch nodes, and X and Y load alike.
 Run: python3 -m pushpush.lay_bank2  (writes build/layout/pp_bank2.gds)
 """
 import gdstk
@@ -56,7 +57,6 @@ def draw_bank2(cells):
     x0 = -wt / 2
     rail = 8.0, 8.5                       # VSS rails (Metal1), both gaps
     gline = 7.25, 7.75                    # gate lines (Metal3): R1 left, R0 right
-    ybox = {}                             # B's stack box per unit (right gap)
     for i in (2, 1, 0, -1, -2):
         y0 = YC + i * P - 1.5
         mv = put(c, tile, x0, y0)
@@ -85,19 +85,15 @@ def draw_bank2(cells):
             rect(c, "Metal5", -8.9, ds[1], ds[0] + 0.2, ds[3])
             rect(c, "Metal5", -8.9, bot[3] - 1.7, -7.0, ds[3])
             rect(c, "Metal5", bot[2] - 0.5, bot[3] - 1.7, -7.0, bot[3] - 0.6)
-        # B: Metal5 from the S strap to a stack up to TopMetal2 in the gap, then over CB's top plate
-        top = cb[k]["top"]
-        yb = (ss[1] + ss[3]) / 2
-        box = (7.0, yb - 0.95, 8.9, yb + 0.95)        # TM1 1.96 from the top plate (TM1.b)
-        if box[1] < cb[k]["bot"][1]:      # U1A: its S strap is beside the plate below; jog up
-            box = (7.0, top[1] - 0.45, 8.9, top[1] + 1.45)
-            rect(c, "Metal5", 7.0, ss[1], 8.9, box[3])
-        rect(c, "Metal5", ss[2] - 0.2, ss[1], 7.5, ss[3])
-        via_stack(c, "Metal5", "TopMetal2", *box)
-        tm2 = (7.0, min(box[1], top[1]), top[2] - 1.0, max(box[3], top[3] - 0.6))
-        rect(c, "TopMetal2", *tm2)
-        via_array(c, "TopVia2", top[0], max(tm2[1], top[1]), tm2[2], min(tm2[3], top[3]))
-        ybox[k] = box
+        # B: Metal5 from the S strap into CB's bottom plate, A's image (jog up for U1A, whose
+        # S strap is beside the plate below)
+        bot = cb[k]["bot"]
+        if ss[1] >= bot[1] + 0.3 and ss[3] <= bot[3] - 0.3:
+            rect(c, "Metal5", ss[2] - 0.2, ss[1], bot[0] + 0.5, ss[3])
+        else:
+            rect(c, "Metal5", ss[2] - 0.2, ss[1], 8.9, ss[3])
+            rect(c, "Metal5", 7.0, ss[1], 8.9, bot[1] + 1.7)
+            rect(c, "Metal5", 7.0, bot[1] + 0.6, bot[0] + 0.5, bot[1] + 1.7)
         # gate: Metal1 out of the bus to the gate line (R1 left for U1A/U1B, R0 right for U0)
         s = 1 if i == 0 else -1
         gx = gline if s > 0 else (-gline[1], -gline[0])
@@ -115,16 +111,12 @@ def draw_bank2(cells):
         rect(c, "Metal1", min(s * rail[0], s * rail[1]), YBOT + 0.3,
              max(s * rail[0], s * rail[1]), ydt)
 
-    # --- Y: Metal5 tabs at the CB column's outer edge, stacks up to the TopMetal2 stripe ----------
-    ystripe = (XC + 12.8, 0.0, XC + 14.8, YTOP)
-    rect(c, "TopMetal2", *ystripe)
-    for k in range(3):
-        bot = cb[k]["bot"]
-        ym = (bot[1] + bot[3]) / 2 - 3.0
-        rect(c, "Metal5", bot[2] - 0.5, ym - 0.95, ystripe[0] + 0.2, ym + 0.95)
-        via_stack(c, "Metal5", "TopMetal2", ystripe[0], ym - 0.95, ystripe[2], ym + 0.95)
-    yport = (ystripe[2] - 6.6, YTOP - 2.4, ystripe[2], YTOP)
-    rect(c, "TopMetal2", *yport)
+    # --- Y: TopMetal2 over the CB column, TopVia2 onto each top plate (X's image) ---------------
+    ybus = (XC, 0.0, XC + 12.2, YTOP)
+    rect(c, "TopMetal2", *ybus)
+    for p in cb:
+        via_array(c, "TopVia2", *p["top"])
+    yport = (ybus[0], YTOP - 2.4, ybus[2], YTOP)
 
     # --- bias resistors and divider ----------------------------------------------------------
     res = cells[rppd(0.5, 38)[0]]
@@ -146,17 +138,12 @@ def draw_bank2(cells):
             rect(c, "Metal2", min(xr, xv) - 0.25, lev - 0.2, max(xr, xv) + 0.25, lev + 0.2)
             via_array(c, "Via2", xv - 0.25, lev - 0.2, xv + 0.25, lev + 0.2)
             rect(c, "Metal3", xv - 0.25, lev - 0.2, xv + 0.25, lev + 0.2)
-            if side < 0:                  # A: from CA's bottom plate by a Metal5 tab
-                bot = ca[k]["bot"]
-                yt = (bot[1] + bot[3]) / 2 + 2.0
-                rect(c, "Metal5", xv - 0.3, yt - 0.3, bot[0] + 0.5, yt + 0.3)
-                via_stack(c, "Metal3", "Metal5", xv - 0.3, yt - 0.3, xv + 0.3, yt + 0.3)
-            else:                         # B: Metal4 from its gap stack under the CB plate
-                box = ybox[k]
-                yt = (box[1] + box[3]) / 2
-                via_array(c, "Via4", box[0], yt - 0.3, box[2], yt + 0.3)
-                rect(c, "Metal4", box[0], yt - 0.3, xv + 0.3, yt + 0.3)
-                via_stack(c, "Metal3", "Metal4", xv - 0.3, yt - 0.3, xv + 0.3, yt + 0.3)
+            # A (B): from CA's (CB's) bottom plate by a Metal5 tab at the column's outer edge
+            bot = (ca if side < 0 else cb)[k]["bot"]
+            yt = (bot[1] + bot[3]) / 2 + 2.0
+            edge = bot[0] + 0.5 if side < 0 else bot[2] - 0.5
+            rect(c, "Metal5", xv - side * 0.3, yt - 0.3, edge, yt + 0.3)
+            via_stack(c, "Metal3", "Metal5", xv - 0.3, yt - 0.3, xv + 0.3, yt + 0.3)
             rect(c, "Metal3", xv - 0.15, yt, xv + 0.15, lev + 0.2)
     # lower pads: RBk on Metal4 lines (column 0, 2: RB1; 1: RB0)
     def down(pad, lev, metal="Metal4"):

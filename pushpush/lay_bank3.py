@@ -4,10 +4,12 @@
 draws the kit's PCells, this file places and wires them with gdstk).
 Floorplan, left to right: the divider RM1/RM2 (six 38 um rppd pieces) under XCM, a dummy switch
 with the three bias inverters below it, seven unit columns B2 B1 B2 B0 B2 B1 B2 (common centroid
-by code), a dummy switch. A unit column, top down: CA (P on top), the N strip (TopMetal1 with
-TopVia1 down to CB's bottom plate), CB (B on top), the switch with RA left and RB right of it.
-P (TopMetal2 over the CA row) and N (TopMetal2 over the N strip) run across the array; the code
-lines B0-B2 (Metal3) run under the switches, the bias lines BB0-BB2 (Metal2) under the resistors.
+by code), a dummy switch. A unit column, top down: CA (P on its top plate, A on its bottom plate),
+CB (N on its top plate, B on its bottom plate), the switch with RA left and RB right of it.
+P and N load alike (review K4): each is a top plate with a TopMetal2 wire over its upper end,
+the same shape one MIM pitch apart; the bottom plates sit on the switch nodes. P (over the CA
+row) and N (over the CB row) run across the array; the code lines B0-B2 (Metal3) run under the
+switches, the bias lines BB0-BB2 (Metal2) under the resistors.
 """
 import gdstk
 
@@ -29,10 +31,10 @@ XD = X0 - PITCH                          # left dummy column
 YR = 3.0                                 # rppd bodies 3.0..41.0 (pads 2.57..2.87, 41.13..41.43)
 ACT = 40.18 - 2.6                        # switch Activ bottom: D bus top 41.43 at the pads
 YCB = 42.24                              # CB's MIM origin: Metal5 41.64..47.64
-YCA = 51.32                              # CA's MIM origin: Metal5 50.72..56.72 (1.7 TM1 space)
-YSTRIP = (48.23, 50.13)                  # N strip, TopMetal1, 1.7 from both top plates
-YP = (53.71, 56.72)                      # P wire, TopMetal2, 3.56 above N (P-N coupling)
-YN = (46.1, 50.15)                       # N wire, TopMetal2
+YCA = 51.32                              # CA's MIM origin: Metal5 50.72..56.72 (the footprint
+                                         # of the N strip that sat between the rows is kept)
+YP = (53.71, 56.72)                      # P wire, TopMetal2, over CA's top plate's upper end
+YN = (YP[0] - (YCA - YCB), YP[1] - (YCA - YCB))   # N wire: the P wire's image over CB, 6.07 below
 YCODE = {0: (33.9, 34.3), 1: (34.6, 35.0), 2: (35.3, 35.7)}    # code lines, Metal3
 YBB = {0: (0.9, 1.2), 1: (1.45, 1.75), 2: (2.0, 2.3)}          # bias lines, Metal2
 YVSS = (0.0, 0.5)                        # VSS strip, Metal1, the bottom edge
@@ -120,21 +122,17 @@ def draw_bank3(cells):
         via_stack(c, "Metal1", "Metal2", x + 0.1, 41.08, x + 0.75, 41.48)
         rect(c, "Metal1", x + 0.1, sb[1], sb[0] + 0.01, sb[3])
         via_stack(c, "Metal1", "Metal2", x + 0.1, sb[1], x + 0.75, sb[3])
-        # B: CB's top plate down (TopMetal1 beyond the bottom plate, TopVia1) onto the drain
-        # bus, which reaches on to RB's top pad
+        # B: CB's bottom plate straight down (a Metal2-Metal5 stack on the drain bus, its Metal5
+        # into the plate), the drain bus on to RB's top pad
         cb = {n: put(c, mim, x + XMIM, YCB)(b) for n, b in cap_plates(mim).items()}
         bx = (x + 2.75, 40.1, x + 4.95, 41.38)
-        via_stack(c, "Metal2", "TopMetal1", *bx)
-        rect(c, "TopMetal1", bx[0], bx[1], bx[2], cb["top"][1] + 0.05)
+        via_stack(c, "Metal2", "Metal5", *bx)
+        rect(c, "Metal5", bx[0], bx[1], bx[2], cb["bot"][1] + 0.05)
         rect(c, "Metal2", db[2] - 0.01, db[1], rb[1][2] + 0.02, db[3])
         via_array(c, "Via1", *rb[1])
-        # N: CB's bottom plate up under the N strip, TopVia1 into it
-        nx = (cb["bot"][0], YSTRIP[0], cb["bot"][2], YSTRIP[1])
-        rect(c, "Metal5", cb["bot"][0], cb["bot"][3] - 0.01, cb["bot"][2], 49.55)   # 1.2 from CA
-        via_array(c, "TopVia1", *nx)
-        via_array(c, "TopVia2", *nx)
-        # P: CA's top plate up into the P wire, at the plate's top end (P wire far from N)
-        via_array(c, "TopVia2", ca["top"][0], ca["top"][3] - 1.9, ca["top"][2], ca["top"][3])
+        # P and N: each top plate up into its wire at the plate's upper end, alike
+        for pl in (ca, cb):
+            via_array(c, "TopVia2", pl["top"][0], pl["top"][3] - 1.9, pl["top"][2], pl["top"][3])
         # G: the gate bus left to a Metal2 drop onto code line k
         rect(c, "Metal1", x + 1.0, gb[1], gb[0] + 0.01, gb[3])
         via_array(c, "Via1", x + 1.0, gb[1], x + 1.3, gb[3])
@@ -146,9 +144,8 @@ def draw_bank3(cells):
             rect(c, "Metal1", lo[0], YBB[k][0], lo[2], lo[3])
             via_array(c, "Via1", lo[0], YBB[k][0], lo[2], YBB[k][1])
 
-    # --- tank wires: P over the CA row (port top left), N over the N strip (port top right) --
+    # --- tank wires: P over the CA row (port top left), N over the CB row (port top right) ---
     xl, xr = X0 + 0.5, X0 + (len(CODES) - 1) * PITCH + 6.85
-    rect(c, "TopMetal1", X0 + 0.15, YSTRIP[0], xr, YSTRIP[1])
     rect(c, "TopMetal2", xl, YP[0], xr - 1.9, YP[1])                 # past the last CA via
     nport = (xr + 0.1, YP[0], xr + 5.7, YP[1])                       # 2.0 from P
     rect(c, "TopMetal2", xl, YN[0], nport[2], YN[1])
