@@ -13,15 +13,9 @@ tune: the band ends and mid band of the whole oscillator, each from EN
 * tank noise: 4kT/Rp with Rp = 300 ohm a side, white to 1/(2 x 2 ps): sigma = 3.75 uA; 2 ps step (doc/notes/time-step.md)
 .param tstep=2p isig=3.75u
 XDUT vdd 0 en iref vt b0 b1 b2 r0 r1 outp outn pushpush
-Vdd vdd 0 {vdd}
-Iref vdd iref {iref}
-Ven en 0 pwl(0 0 0.2n 0 0.22n {vdd})
-Vt vt 0 {vt}
-Vb0 b0 0 {vdd*(code-2*floor(code/2))}
-Vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vb2 b2 0 {vdd*floor(code/4)}
-Vr0 r0 0 {vdd*(rcode-2*floor(rcode/2))}
-Vr1 r1 0 {vdd*floor(rcode/2)}
+* the pins' sources, each through its source impedance (VT from a loop filter, the rest
+* from CMOS drivers with real edges; K10)
+.include benches/drivers.spice
 CLP outp 0 20f
 CLN outn 0 20f
 INIP xdut.ip 0 trrandom(2 {tstep} 0 {isig} 0)

@@ -466,22 +466,16 @@ def read_noise(path, tag, freqs):
 
 def stimulus(en_dc=False):
     """The bench's sources, as benches/osc.sp: mid band (CODE, VT), the resonator code from
-    spice/band_table.spice, 20 fF a side on the outputs; EN rising at 0.2 ns, or held high."""
+    spice/band_table.spice, the pins' sources with their impedances from benches/drivers.spice,
+    20 fF a side on the outputs; EN rising at 0.2 ns, or held high (en0 = vdd)."""
     return "\n".join([
         f".param code={CODE} vt={VT}",
         f".include {sim.ROOT}/spice/band_table.spice",
         "XDUT vdd 0 en iref vt b0 b1 b2 r0 r1 outp outn pushpush",
-        "Vdd vdd 0 {vdd}",
-        "Iref vdd iref {iref}",
-        "Ven en 0 {vdd}" if en_dc else "Ven en 0 pwl(0 0 0.2n 0 0.22n {vdd})",
-        "Vt vt 0 {vt}",
-        "Vb0 b0 0 {vdd*(code-2*floor(code/2))}",
-        "Vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}",
-        "Vb2 b2 0 {vdd*floor(code/4)}",
-        "Vr0 r0 0 {vdd*(rcode-2*floor(rcode/2))}",
-        "Vr1 r1 0 {vdd*floor(rcode/2)}",
-        "CLP outp 0 20f",
-        "CLN outn 0 20f"]) + "\n"
+        f".include {sim.ROOT}/benches/drivers.spice"]
+        + ([".param en0={vdd}"] if en_dc else [])
+        + ["CLP outp 0 20f",
+           "CLN outn 0 20f"]) + "\n"
 
 
 def startup_noise():

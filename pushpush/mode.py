@@ -88,7 +88,7 @@ def mode_deck(osc_text, head, run, streams, times):
     lines = osc_text.splitlines()
     out = [f"mode {run}: whole oscillator at mid band from EN, tank noise from this bench's seeds",
            head.rstrip("\n")]
-    found = {"noise": 0, "raw": 0, "tag": 0, "param": 0, "table": 0}
+    found = {"noise": 0, "raw": 0, "tag": 0, "param": 0, "table": 0, "drivers": 0}
     for line in lines[1:]:
         word = line.split()[0].upper() if line.split() else ""
         if word == ".INCLUDE":
@@ -96,6 +96,10 @@ def mode_deck(osc_text, head, run, streams, times):
             if block == "band_table":  # the resonator code from the core code, kept in place
                 out.append(f".include {sim.ROOT}/spice/band_table.spice")
                 found["table"] += 1
+                continue
+            if block == "drivers":     # the pins' sources and their impedances, kept in place
+                out.append(f".include {sim.ROOT}/benches/drivers.spice")
+                found["drivers"] += 1
                 continue
             if block not in sim.UPPER:
                 raise ValueError(f"{DECK}: unexpected include '{line}'")
@@ -115,7 +119,7 @@ def mode_deck(osc_text, head, run, streams, times):
         if re.match(r"^\.param\s+code=", line, re.I):
             out.append(".param code=3 vt=0.54")  # mid band, B = 3, VT = 0.54 V (last one holds)
             found["param"] += 1
-    if found != {"noise": 4, "raw": 2, "tag": 1, "param": 1, "table": 1}:
+    if found != {"noise": 4, "raw": 2, "tag": 1, "param": 1, "table": 1, "drivers": 1}:
         raise ValueError(f"{DECK}: lines this bench replaces not found as expected: {found}")
     return "\n".join(out) + "\n"
 
