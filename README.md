@@ -52,16 +52,17 @@ the bottom on the axis; X and Y are labelled on their lines beside the axis, whe
 pair's block stands between them and the bottom edge. Every port is labelled on metal in the top
 cell.
 
-Checks (`signoff run signoff/pp_core.toml`, 2026-12-22, on the layout of this commit's
-make layout): drc passes the kit's KLayout deck (no violation; density and antenna rules not
-run); lvs: 141 devices and 20 ports match; wiring capacitance 1,750 fF; the tank bench's
-iq_asym (a node of core I against its mirror image in core Q, small signal at mid band) 0.70 %
-at tt, 0.73 % worst (ss_cold), against the project's own 1 %: the I and Q tank nodes agree
-exactly, X and Y differ by 0.7 % through the resonator bank, whose schematic puts Y, not X, on
-its units' bottom plates (below). The rows of signoff/pushpush.toml simulate the project's
-netlist of the core: Magic's extraction with each transistor's fingers merged and its shorted
-dummies left out (pushpush/merge.py; doc/notes/extracted-run-time.md), which signoff checks
-against the schematic at each run.
+Checks (`signoff run signoff/pp_core.toml`, 2026-12-23, on the layout of 7ca2307's make
+layout): drc passes the kit's KLayout deck (no violation; density and antenna rules not run);
+lvs: 141 devices and 20 ports match; the tank bench's iq_asym (a node of core I against its
+mirror image in core Q, small signal at mid band) 0.10 % at tt, 0.13 % worst (ss_cold), against
+the project's own 1 %, and its pn_asym (P against N of one core) 0.24 % at tt, 0.38 % worst
+(ss_cold): every bank unit has both of its differential nodes (P and N, X and Y) on the MIMs'
+top plates and the switch nodes on the bottom plates (review K4, doc/notes/bank-plates.md;
+before it N and Y sat on bottom plates: pn_asym 1.88 %, iq_asym 0.70 % at tt).
+The rows of signoff/pushpush.toml simulate the project's netlist of the core: Magic's extraction
+with each transistor's fingers merged and its shorted dummies left out (pushpush/merge.py;
+doc/notes/extracted-run-time.md), which signoff checks against the schematic at each run.
 
 ## Results
 
