@@ -547,9 +547,11 @@ def draw_core(cells):
     rect(half, "Metal1", rl[0], v[1] - 0.6, rl[1], v[3] + 0.6)
     u = pb["VSS"][1]                                          # the buffer's VSS onto osc's
     rect(half, "Metal1", v[2] - 0.01, max(v[1], u[1]), u[0] + 0.01, min(v[3], u[3]))
-    # the buffer: OUT up to the top edge (Metal2), VDD and VBB up to their lines
+    # the buffer: OUT up to the top edge (Metal2) from the drain bus's inner end, away from the
+    # core's N wires (doc/notes/out-riser.md), VDD and VBB up to their lines
     o = pb["OUT"][1]
-    rect(half, "Metal2", o[0] + 0.2, o[1], o[0] + 0.8, ytl["VSS"][1])
+    orise = (o[2] - 0.8, o[2] - 0.2)
+    rect(half, "Metal2", orise[0], o[1], orise[1], ytl["VSS"][1])
     for net, layer in (("VDD", "Metal4"), ("VBB", "Metal3")):
         b = pb[net][1]
         c = (b[0] + b[2]) / 2
@@ -589,7 +591,7 @@ def draw_core(cells):
     ports = {"IP": ("TopMetal2", (po["P"][1][0], yt1 - 2.0, po["P"][1][2], yt1)),
              "IN": ("TopMetal2", (po["N"][1][0], yt1 - 2.0, po["N"][1][2], yt1)),
              "X": ("TopMetal2", (xl[2] - 4.0, xl[1], xl[2], xl[3])),
-             "OUTP": ("Metal2", (o[0] + 0.2, yt1 - 1.0, o[0] + 0.8, yt1)),
+             "OUTP": ("Metal2", (orise[0], yt1 - 1.0, orise[1], yt1)),
              "VDD": ("Metal4", (jx["VDD"] - 0.25, ytl["VDD"][0], jx["VDD"] + 1.75, ytl["VDD"][1])),
              "VBB": ("Metal3", (-2.0, ytl["VBB"][0], 0.0, ytl["VBB"][1])),
              "VSS": ("Metal5", (rl[0], ytl["VSS"][0], rl[1], ytl["VSS"][1]))}
