@@ -98,11 +98,11 @@ XMNCC DNC IREF SNC VSS sg13_lv_nmos w=60u l=0.26u ng=6
 * MNCEN: MNC's enable, above its cascode (a source switch would add its drop to MNC's VGS);
 * 60 um, about 10 mV at 600 uA.
 XMNCEN PG EN DNC VSS sg13_lv_nmos w=60u l=0.13u ng=24
-* MPD: 125 um (25 fingers of 5 um), L = 0.5 um, 4.8 uA/um (pmos_L0.5 row 0.600: 5.2 uA/um,
-* |VGS| 0.6 V at tt). PG carries only MPD, MPR, MPBCQ and MPBB (385 um, 1.7 pF): 600 uA slews
+* MPD: 130 um (26 fingers of 5 um), L = 0.5 um, 4.6 uA/um (pmos_L0.5 row 0.600: 5.2 uA/um,
+* |VGS| 0.6 V at tt). PG carries only MPD, MPR, MPBCQ and MPBB (400 um, 1.7 pF): 600 uA slews
 * it past the PMOS threshold in about 1 ns at ss_cold (the first cut's PG carried 624 um and took
 * 2 ns).
-XMPD PG PG VDD VDD sg13_lv_pmos w=125u l=0.5u ng=25
+XMPD PG PG VDD VDD sg13_lv_pmos w=130u l=0.5u ng=26
 * PG pulled to VDD while disabled, so that every PMOS copy is off.
 XMPGU PG EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * Charge compensation: when MNC (at EN) and MNB (at BST's end) start or stop, their channels and
@@ -116,7 +116,7 @@ XCKR RG ENB cap_cmim w=3.2u l=3.2u
 XCKR2 RG BSTB cap_cmim w=3.2u l=3.2u
 
 * --- VBCQ: a quiet copy of VBC at half its current (MPBCQ 50 um = 10 fingers of MPD's 5 um,
-* 240 uA; MBCQ 20 um = 8 fingers of MBC's 2.5 um; RBCQ twice RBC) for the cascodes of the
+* 230 uA; MBCQ 20 um = 8 fingers of MBC's 2.5 um; RBCQ twice RBC) for the cascodes of the
 * replicas (MCR, MCRB) and of MN2. VBC itself sags by up to 0.15 V while the cores start (Cc
 * couples X and Y into Mc's gates), and a replica cascoded from it sat 10 % off while it did.
 XMPBCQ VBCQ PG VDD VDD sg13_lv_pmos w=50u l=0.5u ng=10
@@ -133,14 +133,14 @@ XID3_P EN3 D3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMBCQEN SBCQS EN3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
 XMBCQU VBCQ EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
-* --- tail bias: a replica of pp_couple's stack at 1/5 of MT (D2). MPR copies 39/25 of MPD,
-* 0.94 mA, into VB0; MCR (80 um = 32 fingers of Mc's 2.5 um, one fifth of Mc1 + Mc2), gate on
+* --- tail bias: a replica of pp_couple's stack at 1/5 of MT (D2). MPR copies 40/26 of MPD,
+* 0.92 mA, into VB0; MCR (80 um = 32 fingers of Mc's 2.5 um, one fifth of Mc1 + Mc2), gate on
 * VBCQ, is the cascode of MTR (80 um = 8 fingers of MT's 10 um, one fifth of MT), whose gate is
-* VB0 itself: MT carries 5 x 0.94 = 4.68 mA at DC, 2.34 mA a core, 2.5 % under the design value
+* VB0 itself: MT carries 5 x 0.92 = 4.62 mA at DC, 2.31 mA a core, 4 % under the design value
 * of pp_couple, because the 2f on S raises the tail's mean current by 2 % (ss_cold) to 7 % (tt,
 * ff) while the cores oscillate: the ratio centres tune's tail_err_pct between ss_cold (low) and
 * ff_hot (high) (doc/notes/bias-at-enable.md).
-XMPR VB0 PG VDD VDD sg13_lv_pmos w=195u l=0.5u ng=39
+XMPR VB0 PG VDD VDD sg13_lv_pmos w=200u l=0.5u ng=40
 XMCR VB0 VBCQ ST VSS sg13_lv_nmos w=80u l=0.13u ng=32
 XMTR ST VB0 VSS VSS sg13_lv_nmos w=80u l=0.26u ng=8
 * VB0 held at VSS while disabled (MT off, so that nothing flows while the gates precharge).
@@ -171,7 +171,7 @@ XMPGBU PGB BST VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XMPBS PBS BSTB VDD VDD sg13_lv_pmos w=60u l=0.13u ng=24
 XMPB PB PGB PBS VDD sg13_lv_pmos w=220u l=0.26u ng=55
 * Sink: MTRB (150 um = 15 fingers of MT's 10 um) and its cascode MCRB (150 um = 60 of Mc's 2.5 um)
-* carry the BR's 1.74 mA at MTR's density (11.6 uA/um), so VBT settles at VB0's level.
+* carry the BR's 1.74 mA at MTR's density (11.5 uA/um), so VBT settles at VB0's level.
 XMCRB NCB VCB STB VSS sg13_lv_nmos w=150u l=0.13u ng=60
 XMTRB STB VBT VSS VSS sg13_lv_nmos w=150u l=0.26u ng=15
 * MCRB's gate VCB: VDD while disabled (so that joining VBCQ at BST's start shares no charge: a
@@ -217,7 +217,7 @@ XMBCEN SBCS EN VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4
 * against X and Y (Cc's charge moves by 0.3 pC instead of 2 pC at EN; R2, E3).
 XMBCU VBC EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
-* --- VBB: MPBB (20 um = 4 of MPD's 5 um fingers) copies 96 uA into MBB, one 1.8 um finger at
+* --- VBB: MPBB (20 um = 4 of MPD's 5 um fingers) copies 92 uA into MBB, one 1.8 um finger at
 * pp_buf's 55.6 uA/um. From PG, not PG2: the buffers' gates are AC-coupled to the tanks, and with
 * VBB still at 0 V when the tanks first swing (PG2 follows VB0, 2.5 ns at ff_hot) they went
 * 0.2 V under VSS, 1.59 V from their drains (tune at ff_hot, code 0, VT 0.98 V).
