@@ -232,3 +232,12 @@ shows each:
        extracted core simulated five times slower than its schematic"); 2 ps moves the
        frequency 0.035 % and the swing 2.4 % and takes 205 s against 369 s; a whole run at
        1 ps would not have fitted CI, so the deck benches step at 2 ps.
+   * - K2. At ss_cold the tail's bias arrives late and low: VBT 35 % off its final value 4.2 ns
+       after EN; the .op 10.8 % under the design value (MNC's drain at PG, not at MREF's level).
+     - tune's vbt_4ns_pct at every corner (2 % at ss_cold: the architecture, Bias and
+       amplitude) and rows tail_current and bias_settle. Note "The tail's bias arrived late and
+       low at ss_cold".
+     - ``signoff sim signoff/pushpush.toml tune --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+       --samples 0`` (2026-12-23, spice/ of 397b89c): vbt_4ns_pct 0.58 % at ss_cold, at most
+       1.07 % (ss_hot); tail_err_pct 3.65 % (tt) to 9.76 % (ff_hot); bias_err_pct at most
+       0.49 % (ff_hot).
