@@ -181,12 +181,12 @@ XMVCN VCB BSTB2 VCBN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMVCN2 VCBN EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMVCU VCB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * Switches onto VBT. After BST they are guarded: PB and NCB are tied to VB0 (GP, GN), so each
-* switch sits at VBT - VB0, about 0 V, and leaks nothing into the 10 MOhm filter (SWN off with
-* 0.4 V across it leaks 41 nA at ff_hot, 0.6 nA at tt: 0.4 V through 10 MOhm). SWP's n-well is on VB0, not VDD, for
-* the same reason (its drain junction would leak from VDD into VBT, as the bypass PMOS did:
-* +2.2 mV at ss_hot); it also lowers its threshold. SWP 80 um: 0.22 V at 1.7 mA at ss_cold,
-* which leaves MPB 0.33 V (its VDSsat about 0.2 V).
-* SWN 40 um: its source NCB sits 0.25 V under VBT, VGS about 0.8 V at ss_cold.
+* switch sits at VBT - VB0, about 0 V, and leaks nothing into the 10 MOhm filter (SWN off with 0.4
+* V across it leaks 41 nA at ff_hot, 0.6 nA at tt: 0.4 V through 10 MOhm). SWP's n-well is on VB0,
+* not VDD, for the same reason (its drain junction would leak from VDD into VBT, as the bypass
+* PMOS did: +2.2 mV at ss_hot); it also lowers its threshold. SWP 80 um: 0.22 V at 1.7 mA at
+* ss_cold, which leaves MPB 0.33 V (its VDSsat about 0.2 V). SWN 40 um: its source NCB sits 0.25 V
+* under VBT, VGS about 0.8 V at ss_cold.
 XSWP PB BSTB VBT VB0 sg13_lv_pmos w=80u l=0.13u ng=32
 XGP PB BSTB2 VB0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XSWN VBT BST NCB VSS sg13_lv_nmos w=40u l=0.13u ng=16
