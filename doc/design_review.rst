@@ -2,8 +2,8 @@ The project's review table
 ==========================
 
 Every finding of the design reviews (the design review of the plan, R1 to R12, and its second
-review, S1 and S2; the review of the first cut, D1 to D7, and of the revised plan, E1 to E5)
-with the test or run that shows it handled and its latest result, which names its run. Rows
+review, S1 and S2; the review of the first cut, D1 to D7, and of the revised plan, E1 to E5;
+the review of the drawn core, K1 to K10) with the test or run that shows it handled and its latest result, which names its run. Rows
 whose result waits for the runs of the issue now under way say so in the same words. Bench and
 row names are those of the signoff configuration (some rows still planned); "the architecture"
 is the project's architecture page.
@@ -190,6 +190,73 @@ is the project's architecture page.
        simulation).
      - As D7: the band bench at tt only, isf's chain shortened; 329 CPU-min and 34 min in the CI run
        of 3eb7509.
+   * - K1. At the band's low end the quadrature lock is weak: X's 2f is small and at the wrong
+       phase, so the pull into quadrature takes about 12 ns from EN and low-band runs do not
+       settle in quadrature by 20 ns.
+     - Taken up by the issue after this one (quadrature over the whole band within the oxide
+       bound): a note with X's 2f, its phase against the core's own 2f and the pull-in from a
+       180-degree start at codes 0, 3 and 7 at both VT ends; the mode bench's in-phase start at
+       both band ends; tune at every corner (rows band_low, swing, rejection, mode_lock).
+     - Open: K1_RESULT
+   * - K2. At ss_cold the bias arrives late (VBT 35 % off 4.2 ns after EN) and the tail's DC is
+       10.8 % under its design value (MNC's drain at PG, not at MREF's level).
+     - K2_SHOWN
+     - K2_RESULT
+   * - K3. At the slow corners the band top has no amplitude window: with R = 0 the resonance
+       sits 8 to 12 % below 2f, so X's 2f and the swing stay short within the stress bound.
+     - Taken up by the issue after this one, with K1 (the X/Y network placed at every code);
+       tune's swing and vstress at ss_cold and ss_hot. The pending line of swing names it.
+     - Open: K3_RESULT
+   * - K4. The bank units put P (X) on a top plate and N (Y) on a bottom plate, so N and Y carry
+       more capacitance; the fundamental reaches X - Y and mid-band rejection fell from 53.8 dB
+       (schematic) to 36.7 dB on the extraction.
+     - pp_bank_unit with P, N, X and Y on top plates and the switch nodes on bottom plates, both
+       banks redrawn; the tank bench of signoff/pp_core.toml prints pn_asym_pct beside
+       iq_asym_pct (row iq_asym); osc's mid-band rejection on the extraction. Note "Bank units
+       on like plates".
+     - ``signoff run signoff/pp_core.toml`` (2026-12-23, 7ca2307): pn_asym 1.88 -> 0.24 % at
+       tt (0.38 ss_cold, 0.12 ff_hot), iq_asym 0.70 -> 0.10 %; ``signoff sim
+       signoff/pushpush.toml osc --corner tt --samples 0`` on that extraction: mid-band
+       rejection 36.7 -> 44.8 dB (53.8 on the schematic). The rest of the gap was OUTP's riser
+       beside core I's N wire (IN-OUTP 0.324 fF, QN-OUTN alike): moved in 43b183f, the same
+       command gives 58.2 dB (note "The output wire ran beside the core's N wire").
+   * - K5. A small-signal admittance at the tank nodes sees X as an AC ground, so the planned
+       model misses the resonator and the quadrature pull.
+     - Taken up by the issue on the model: effective capacitance from large-signal runs of the
+       judged netlist with the X/Y network in place; comparison with counted transistor runs
+       only (rows code_overlap, model_error).
+     - Open: the model is not built (pending list).
+   * - K6. isf on the extraction has no margin at ss_hot (amplitude time constant 0.5198 ns
+       against TAU_MAX 0.5 ns) and its pulse-free run did not fit its own time limit.
+     - Taken up by the issue on phase noise and time: TAU_MAX and T_FIRST from an extracted
+       ss_hot run with margin; a 2 ps step only after its accuracy check (row phase_noise).
+     - Open: K6_RESULT
+   * - K7. CI's CPU minutes summed each run's wall time; the extracted sign-off run takes about
+       an hour against the specification's aim of 30 minutes.
+     - Taken up by the issue on phase noise and time: CPU time from the runs' own resource use;
+       runs that need only a settled lock stop once settled; budgets from single-run costs.
+     - Open: K7_RESULT
+   * - K8. A new user's first command, make osc on a fresh clone, stops because the extraction
+       is missing; one pytest case needs it too.
+     - Taken up by the issue on phase noise and time: make osc builds the extraction it
+       simulates (or says it runs the schematic); tests need nothing built.
+     - Open.
+   * - K9. Two pending lines read wrong: startup named tt, where the row is judged at ss_cold
+       only; tail_current blamed a moving envelope where the .op was already 10.8 % low.
+     - signoff/pending, read line by line against this issue's runs: each reason names the
+       corners its row is judged at and the cause measured.
+     - K9_RESULT
+   * - K10. The benches fed VT, the code pins and EN from ideal sources; VT's impedance couples
+       the cores through the varactors' 2f and was never seen.
+     - benches/drivers.spice: VT from a loop filter's last pole (2 kOhm, 2 pF at the pin), EN
+       and the codes from a 2/4 um inverter's 1.2 kOhm with 50 ps edges, in the deck benches
+       and the decks that mode, band, isf and make osc build. Note "The benches fed the pins
+       from ideal sources".
+     - ``signoff sim signoff/pushpush.toml tune mode --corner tt,ss_cold --samples 0``
+       (2026-12-23, the circuit of 5c3f050 with ideal sources and with drivers.spice): the lock
+       held wherever it held before; at tt the low end's I-Q phase -116.6 -> -82.3 degrees,
+       mid-band rejection 36.6 -> 39.1 dB, mode worst 0.26 -> 0.33 degrees; at ss_cold nothing
+       counted either way (envelopes still moving at 20 ns). K10_RESULT
 
 The drawn core's own checks (the architecture, Layout; signoff/pp_core.toml), with the run that
 shows each:
@@ -203,8 +270,8 @@ shows each:
      - latest result
    * - L1. The drawn core passes the kit's design rules.
      - drc of signoff/pp_core.toml (the kit's KLayout deck, one thread) on make layout's GDS.
-     - ``signoff run signoff/pp_core.toml`` (2026-12-22): no violation; density and antenna
-       rules not run. The first runs' failures and their fixes: note "The drawn core's first
+     - ``signoff run signoff/pp_core.toml`` (2026-12-23, 43b183f, both banks and the OUTP riser
+       redrawn): no violation; density and antenna rules not run. The first runs' failures and their fixes: note "The drawn core's first
        drc and lvs runs".
    * - L2. The drawn core is the schematic: both pairs, the coupling pair, every bank unit and
        switch, the varactors and the buffers, dummies shorted.
@@ -214,11 +281,13 @@ shows each:
    * - L3. The core fits its area.
      - Row area of signoff/pp_core.toml, at most 40,000 um2.
      - Same run: 36,640 um2 (255.3 x 143.5 um).
-   * - L4. The I and Q halves load their cores alike (mirror-image floorplan).
+   * - L4. The I and Q halves load their cores alike (mirror-image floorplan), and P and N
+       alike within a core (K4).
      - The tank bench of signoff/pp_core.toml: each node's small-signal capacitance; row iq_asym
-       at most 1 %.
-     - Same run: 0.70 % at tt, 0.73 % at ss_cold (X against Y, through the resonator bank's
-       bottom plates on Y); IP against QP and IN against QN agree exactly.
+       at most 1 %; pn_asym_pct printed beside it.
+     - ``signoff run signoff/pp_core.toml`` (2026-12-23, 43b183f): iq_asym 0.10 % at tt, 0.13 %
+       at ss_cold, 0.07 % at ff_hot (X against Y); pn_asym 0.30, 0.44, 0.17 %; IP against QP
+       and IN against QN agree exactly (before K4: iq_asym 0.70 %, pn_asym 1.88 % at tt).
    * - L5. The rows are judged on the drawn core.
      - pushpush.toml gives pp_core its layout and the project's netlist of its extraction
        (pushpush/merge.py: fingers merged, shorted dummies out, capacitors as Magic wrote them),

@@ -9,7 +9,10 @@ and X - Y carries the 20 GHz second harmonic, filtered by a 2-bit switched reson
 by two common-source stages. The cores run current-limited: one tail device under the coupling
 pair sinks 2 x 2.4 mA, held within about 7 % over the corners by a replica of its stack that
 takes the 100 uA bench reference; its bias and the varactor bias are filtered below 1 MHz behind
-an enable fast-start. The core (both cores, their banks, the coupling pair, the resonator bank
+an enable fast-start. While disabled the reference stack carries IREF to VSS and so sits at its
+working level; at EN a boosted replica charges the tail's bias within 1 % of its final value in
+4 ns at every corner (review K2), so that growth and the quadrature pull-in have the rest of the
+10 ns start-up. The core (both cores, their banks, the coupling pair, the resonator bank
 and the buffers) is drawn and extracted, and every row simulates its extraction; the bias block
 is a schematic, the coils lumped models; the frequency model and the datasheet are later work
 (signoff/pending).
@@ -29,7 +32,8 @@ is a schematic, the coils lumped models; the frequency model and the datasheet a
                 |   antiphase; MT (gate VBT) sinks both cores' current  |
                 |   from S, Mc1 and Mc2 its cascodes (gates at VBC)     |
              pp_buf -> OUTP                                    pp_buf -> OUTN
-   IREF, EN -> pp_bias -> VBT (MT's replica, 2.5 MOhm / 2 pF, fast-started), VBC,
+   IREF, EN -> pp_bias -> VBT (MT's replica, 10 MOhm / 3 pF; a boosted replica drives it
+                          for the first 5 to 9 ns after EN, then a bypass until FS ends), VBC,
                           VBB, VB_VAR (4 MOhm / 4 pF, fast-started)
 ```
 
