@@ -2,11 +2,11 @@ The project's review table
 ==========================
 
 Every finding of the design reviews (the design review of the plan, R1 to R12, and its second
-review, S1 and S2; the review of the first cut, D1 to D7, and of the revised plan, E1 to E5;
-the review of the drawn core, K1 to K10) with the test or run that shows it handled and its latest result, which names its run. Rows
-whose result waits for the runs of the issue now under way say so in the same words. Bench and
-row names are those of the signoff configuration (some rows still planned); "the architecture"
-is the project's architecture page.
+review, S1 and S2; the review of the first cut, D1 to D7, and of the revised plan, E1 to E5; the
+review of the drawn core, K1 to K10) with the test or run that shows it handled and its latest
+result, which names its run. Rows whose result waits for the runs of the issue now under way say
+so in the same words. Bench and row names are those of the signoff configuration (some rows
+still planned); "the architecture" is the project's architecture page.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,8 @@ is the project's architecture page.
        ss_cold charging the tail and coupling gates adds several ns.
      - tune's startup_ns (row startup), worst of both band ends and mid band, every corner.
        Note "The first fast-start left the bias unsettled".
-     - ``signoff sim signoff/pushpush.toml tune`` at the five corners (2026-12-22, 86ebf80): start-
+     - ``signoff sim signoff/pushpush.toml tune`` at the five corners (2026-12-22, 86ebf80):
+       start-
        up 8.9 ns at tt, 6.7 to 7.9 ns at ff; at ss_cold no point counts (envelope still
        moving 3 to 9 % at 20 ns): row startup pending. The bias settles by the fast-start's
        end (bias_settle) but is 35 % off 4 ns after EN at ss_cold.
@@ -43,7 +44,8 @@ is the project's architecture page.
        alone could break the phase-noise limit.
      - isf prints each source's share and the pushing it measured (row phase_noise). Note "The
        low-frequency phase-noise share is over its budget".
-     - ``signoff sim signoff/pushpush.toml isf --corner tt`` and ``--corner ss_hot`` (2026-12-22,
+     - ``signoff sim signoff/pushpush.toml isf --corner tt`` and ``--corner ss_hot``
+       (2026-12-22,
        spice/ of 86ebf80): -99.4 and -96.7 dBc/Hz (row phase_noise met); share_vbt -106.1 and
        -102.6 dBc/Hz with pushing -96 and -164 MHz/mA behind a 10 MOhm / 3 pF filter; the
        gate resistors' share (-101.9, -99.7) leads (note "The low-frequency phase-noise share
@@ -51,7 +53,8 @@ is the project's architecture page.
    * - R5. At the ff corners the tanks swing above VDD and stress thin oxide, and no row
        reported device voltages.
      - tune's vstress_max_v (row vstress) at every corner, as corrected by D5 and E1.
-     - Same tune runs: vstress_max_v 1.46 V at tt, 1.40 V at ss_cold, 1.53 V at ff_cold and 1.51 V
+     - Same tune runs: vstress_max_v 1.46 V at tt, 1.40 V at ss_cold, 1.53 V at ff_cold and 1.51
+       V
        at ff_hot (the on pair device at code 0 during start-up): pending at ff (note "The
        amplitude window: stress above, 2f at X below").
    * - R6. The planned runs, isf above all, did not fit CI's time.
@@ -70,7 +73,8 @@ is the project's architecture page.
        the band top.
      - tune's rejection and swing at B = 0, VT = 0.98 V at every corner (rows rejection, swing).
        Note "Tank and X/Y capacitance: the budget against the transistors".
-     - Same tune runs: code 0 at VT 0.98 V gives 39.7 to 44.1 dB and 157 to 190 mV at tt and ff; at
+     - Same tune runs: code 0 at VT 0.98 V gives 39.7 to 44.1 dB and 157 to 190 mV at tt and ff;
+       at
        ss_cold and ss_hot it locks but does not settle in 20 ns (rows rejection, swing
        pending).
    * - R9. One zero crossing and a fixed step cannot resolve the phase step of a 1 % impulse.
@@ -95,7 +99,8 @@ is the project's architecture page.
        kick.
      - One seeded stream a tank node in tune and osc; the mode bench's own seeded streams (row
        mode_lock).
-     - Six seeded starts of the mode bench at ss_cold (2026-12-22) each end in quadrature (see R1).
+     - Six seeded starts of the mode bench at ss_cold (2026-12-22) each end in quadrature (see
+       R1).
    * - S1. The phase-noise estimate left out noise on VB_VAR, which moves every varactor at
        about 2 GHz/V; its source resistance alone could reach the -92 dBc/Hz limit.
      - isf measures the frequency step for a VB_VAR step and for one varactor gate's bias, and
@@ -128,7 +133,8 @@ is the project's architecture page.
        other; blocked at DC, the cores beat unlocked.
      - The mode bench at ss_cold (row mode_lock), run once D1 and D2 hold, decides the DC path.
        Note "At ss_cold the cores do not lock in quadrature".
-     - With the tail held, a run at ss_cold decided: coil_res keeps its DC path; with DC blocks the
+     - With the tail held, a run at ss_cold decided: coil_res keeps its DC path; with DC blocks
+       the
        cores did not lock in 20 ns at ss_cold, without them both carry 2.24 mA and lock (note
        "At ss_cold the cores do not lock in quadrature", fourth attempt). The mode bench at
        ss_cold: see R1.
@@ -136,20 +142,23 @@ is the project's architecture page.
        lower noise.
      - tune rows vstress and vds_off at every corner and tune point, inside the amplitude window
        (the architecture, Bias and amplitude; Budgets, amplitude).
-     - Current-limited cores at 2.4 mA: Vd 1.0 to 1.48 V (first cut 1.68 to 1.93 V); vstress 1.46 V
+     - Current-limited cores at 2.4 mA: Vd 1.0 to 1.48 V (first cut 1.68 to 1.93 V); vstress
+       1.46 V
        at tt, 1.51 to 1.53 V at ff (pending; note "The amplitude window").
    * - D5. The stress figure counted junctions and missed the gate oxide; its stress pairs took
        the wrong resonator code.
      - tune row vstress: tune.vstress_max_v <= 1.5 V, gate against source and drain, bulk only
        without a channel; row vds_off: tune.vds_max_v <= 1.8 V; pairs take R from the band
        table (the architecture, Device stress).
-     - Same tune runs: vstress_max_v and vds_max_v as R5; every bank switch's gate level read from
+     - Same tune runs: vstress_max_v and vds_max_v as R5; every bank switch's gate level read
+       from
        the run (tests/test_post.py passes).
    * - D6. At ff_hot the X - Y loop with coil_res oscillates on its own while the cores run
        unlocked.
      - tune's low band end (row band_low) locked at every corner; the band bench (rows
        band_table_*) (the architecture, Budgets: band, X/Y node).
-     - Same tune runs: at ff_hot's low end (code 7, VT 0.1 V) the output is 8.7 mV, the cores 180
+     - Same tune runs: at ff_hot's low end (code 7, VT 0.1 V) the output is 8.7 mV, the cores
+       180
        degrees apart: no free-running X - Y loop, but no lock either (row band_low pending;
        note "At the band's low end the cores lock 180 degrees apart").
    * - D7. The sign-off run took about 80 min on schematics; extraction and the model would pass
@@ -168,7 +177,8 @@ is the project's architecture page.
    * - E2. At a bounded amplitude the 2f reaching the output may fall below the swing limit.
      - tune's swing at every corner and the band bench (rows band_table_*), with the window's
        lower edge (the architecture, Bias and amplitude; Budgets, amplitude).
-     - Held in part: with the resonator at or above 2f (band table R = 0) X carries 185 mV of 2f at
+     - Held in part: with the resonator at or above 2f (band table R = 0) X carries 185 mV of 2f
+       at
        mid band and the output 360 mV at tt, 157 to 190 mV at code 0, VT 0.98 V; the low end
        gives none (note "The amplitude window"). Row swing pending.
    * - E3. A smaller tail also weakens the coupling pair, which already lost quadrature at low
@@ -176,7 +186,8 @@ is the project's architecture page.
      - tune rows tail_current and bias_settle; the mode bench at tt and ss_cold (row
        mode_lock); tune's startup at ss_cold (the architecture, Bias and amplitude). Note
        "Quadrature pulled in too slowly at the band's low end".
-     - Held in part: y_cross 13 mS on 84 to 185 mV of 2f; quadrature pulls in within 7 to 9.5 ns at
+     - Held in part: y_cross 13 mS on 84 to 185 mV of 2f; quadrature pulls in within 7 to 9.5 ns
+       at
        tt, not within 20 ns at ss_cold (R1); ``signoff sim signoff/pushpush.toml osc --corner
        tt`` (86ebf80): worst of 30 mismatch runs 1.73 degrees (row quadrature met), rejection
        at least 48.7 dB.
@@ -188,7 +199,8 @@ is the project's architecture page.
    * - E5. The added runs exceed 600 CPU-min and 90 min wall even before extraction.
      - CI prints each bench's time; the band bench at tt only (the architecture, Budgets:
        simulation).
-     - As D7: the band bench at tt only, isf's chain shortened; 329 CPU-min and 34 min in the CI run
+     - As D7: the band bench at tt only, isf's chain shortened; 329 CPU-min and 34 min in the CI
+       run
        of 3eb7509.
    * - K1. At the band's low end the quadrature lock is weak: X's 2f is small and at the wrong
        phase, so the pull into quadrature takes about 12 ns from EN and low-band runs do not
@@ -197,16 +209,27 @@ is the project's architecture page.
        bound): a note with X's 2f, its phase against the core's own 2f and the pull-in from a
        180-degree start at codes 0, 3 and 7 at both VT ends; the mode bench's in-phase start at
        both band ends; tune at every corner (rows band_low, swing, rejection, mode_lock).
-     - Open: K1_RESULT
+     - Open: tune at tt (2026-12-23, 70afbb2): code 7 at VT 0.1 V 18.37 GHz, envelope still
+       moving 2.7 % at 20 ns; the band bench's 16 points not rerun since the CI run of 56d1987
+       (8 count).
    * - K2. At ss_cold the bias arrives late (VBT 35 % off 4.2 ns after EN) and the tail's DC is
        10.8 % under its design value (MNC's drain at PG, not at MREF's level).
-     - K2_SHOWN
-     - K2_RESULT
+     - tune's vbt_4ns_pct at every corner (own row bias_at_4ns, at most 2 %, the architecture's
+       budget); tune's tail_err_pct (row tail_current) and each core's current from an .op at
+       the five corners. Note "The tail's bias arrived late and low at ss_cold".
+     - ``signoff sim signoff/pushpush.toml tune --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
+       (2026-12-23, 70afbb2, extracted core): vbt_4ns_pct 0.76 % at ss_cold, at most 1.35 %
+       (ss_hot), against 33.9 % at ss_cold before; tail_err_pct 3.3 % (tt) to 9.2 % (ff_hot),
+       row tail_current met; bias_err_pct at most 0.54 %. The .op (osc deck outside signoff):
+       each core 2.200 mA at ss_cold (-8.3 %) to 2.495 mA at ff_hot (+4.0 %), against -10.8 to
+       +8.4 % before. The mode bench at ss_cold now counts: six starts within 0.14 degrees of
+       quadrature, pull-in 8.9 to 13.2 ns (row mode_lock met at tt and ss_cold, 1a61ba7).
    * - K3. At the slow corners the band top has no amplitude window: with R = 0 the resonance
        sits 8 to 12 % below 2f, so X's 2f and the swing stay short within the stress bound.
      - Taken up by the issue after this one, with K1 (the X/Y network placed at every code);
        tune's swing and vstress at ss_cold and ss_hot. The pending line of swing names it.
-     - Open: K3_RESULT
+     - Open: same tune run: code 0 at VT 0.98 V not settled at 20 ns at tt, ss_cold and ss_hot
+       (1.05 to 1.97 %).
    * - K4. The bank units put P (X) on a top plate and N (Y) on a bottom plate, so N and Y carry
        more capacitance; the fundamental reaches X - Y and mid-band rejection fell from 53.8 dB
        (schematic) to 36.7 dB on the extraction.
@@ -230,12 +253,13 @@ is the project's architecture page.
        against TAU_MAX 0.5 ns) and its pulse-free run did not fit its own time limit.
      - Taken up by the issue on phase noise and time: TAU_MAX and T_FIRST from an extracted
        ss_hot run with margin; a 2 ps step only after its accuracy check (row phase_noise).
-     - Open: K6_RESULT
+     - Open: phase_noise pending (note "isf on the extracted core does not fit CI's time").
    * - K7. CI's CPU minutes summed each run's wall time; the extracted sign-off run takes about
        an hour against the specification's aim of 30 minutes.
      - Taken up by the issue on phase noise and time: CPU time from the runs' own resource use;
        runs that need only a settled lock stop once settled; budgets from single-run costs.
-     - Open: K7_RESULT
+     - Open: CI still prints runtimes' figures as before; a 20 ns run at tt now costs 247 CPU-s
+       against 166 before this issue's bias and benches (timed 2026-12-23).
    * - K8. A new user's first command, make osc on a fresh clone, stops because the extraction
        is missing; one pytest case needs it too.
      - Taken up by the issue on phase noise and time: make osc builds the extraction it
@@ -245,7 +269,9 @@ is the project's architecture page.
        only; tail_current blamed a moving envelope where the .op was already 10.8 % low.
      - signoff/pending, read line by line against this issue's runs: each reason names the
        corners its row is judged at and the cause measured.
-     - K9_RESULT
+     - signoff/pending rewritten from this issue's runs (2026-12-23): startup names ss_cold, its
+       only corner, and what remains there after K2; tail_current and mode_lock left the list
+       (met); the planted faults stand under keys with no colon.
    * - K10. The benches fed VT, the code pins and EN from ideal sources; VT's impedance couples
        the cores through the varactors' 2f and was never seen.
      - benches/drivers.spice: VT from a loop filter's last pole (2 kOhm, 2 pF at the pin), EN
@@ -256,7 +282,11 @@ is the project's architecture page.
        (2026-12-23, the circuit of 5c3f050 with ideal sources and with drivers.spice): the lock
        held wherever it held before; at tt the low end's I-Q phase -116.6 -> -82.3 degrees,
        mid-band rejection 36.6 -> 39.1 dB, mode worst 0.26 -> 0.33 degrees; at ss_cold nothing
-       counted either way (envelopes still moving at 20 ns). K10_RESULT
+       counted either way (envelopes still moving at 20 ns). The lock's margin under mismatch
+       fell: ``signoff sim signoff/pushpush.toml osc --corner tt`` (1a61ba7) worst of 30 runs
+       3.32 degrees (row quadrature, now pending); reruns of that sample give 2.83 with every
+       pin ideal, 2.91 with VT alone ideal, 3.20 with the codes alone ideal: VT's impedance is
+       the larger part. The fix belongs to the core and is open.
 
 The drawn core's own checks (the architecture, Layout; signoff/pp_core.toml), with the run that
 shows each:
@@ -271,7 +301,8 @@ shows each:
    * - L1. The drawn core passes the kit's design rules.
      - drc of signoff/pp_core.toml (the kit's KLayout deck, one thread) on make layout's GDS.
      - ``signoff run signoff/pp_core.toml`` (2026-12-23, 43b183f, both banks and the OUTP riser
-       redrawn): no violation; density and antenna rules not run. The first runs' failures and their fixes: note "The drawn core's first
+       redrawn): no violation; density and antenna rules not run. The first runs' failures and
+       their fixes: note "The drawn core's first
        drc and lvs runs".
    * - L2. The drawn core is the schematic: both pairs, the coupling pair, every bank unit and
        switch, the varactors and the buffers, dummies shorted.
@@ -301,12 +332,3 @@ shows each:
        extracted core simulated five times slower than its schematic"); 2 ps moves the
        frequency 0.035 % and the swing 2.4 % and takes 205 s against 369 s; a whole run at
        1 ps would not have fitted CI, so the deck benches step at 2 ps.
-   * - K2. At ss_cold the tail's bias arrives late and low: VBT 35 % off its final value 4.2 ns
-       after EN; the .op 10.8 % under the design value (MNC's drain at PG, not at MREF's level).
-     - tune's vbt_4ns_pct at every corner (2 % at ss_cold: the architecture, Bias and
-       amplitude) and rows tail_current and bias_settle. Note "The tail's bias arrived late and
-       low at ss_cold".
-     - ``signoff sim signoff/pushpush.toml tune --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
-       --samples 0`` (2026-12-23, spice/ of 397b89c): vbt_4ns_pct 0.58 % at ss_cold, at most
-       1.07 % (ss_hot); tail_err_pct 3.65 % (tt) to 9.76 % (ff_hot); bias_err_pct at most
-       0.49 % (ff_hot).

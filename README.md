@@ -70,42 +70,46 @@ doc/notes/extracted-run-time.md), which signoff checks against the schematic at 
 
 ## Results
 
-Figures on the drawn core's extraction (pushpush/merge.py's netlist of it), each from one bench
-at the corners named, 2026-12-22, the deck benches at a 2 ps step: tune from `signoff sim
-signoff/pushpush.toml tune --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`; mid band at tt from
-`make osc` (1 ps and 2 ps, doc/notes/time-step.md). The rows of osc's mismatch samples, mode,
-band and isf on the extraction come from the CI run (`bash .ci/run`, which prints every figure,
-the pending list and each bench's time); the "schematic" column gives the figure of the same row
-on the schematics with estimated wire loads (spice/ as of 86ebf80, the previous results). Where a
-run gives no counted oscillation its bench prints the failing value (NaN, 0, 999 or 90) and the
-row says why.
+Figures on the drawn core's extraction (pushpush/merge.py's netlist of it), 2026-12-23, the deck
+benches at a 2 ps step, every pin fed through its source impedance (benches/drivers.spice,
+review K10): tune from `signoff sim signoff/pushpush.toml tune --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot` (spice/ of 70afbb2); osc's 30 mismatch samples and the mode
+bench from `signoff sim signoff/pushpush.toml osc --corner tt` and `... mode --corner tt,ss_cold`
+(spice/ of 1a61ba7, whose replica ran at 39/25 of MPD against today's 40/26, 1.3 % less current);
+the band bench and isf from the CI run of 56d1987 (not rerun since). The "before" column gives
+the same row in the CI run of 56d1987 (the core drawn, before this issue's bias, banks and
+benches). Where a run gives no counted oscillation its bench prints the failing value (NaN, 0,
+999 or 90) and the row says why. The CI run of this issue prints every figure again.
 
-| row | limit | extracted: worst figure, where | schematic | status |
+| row | limit | extracted: worst figure, where | before | status |
 |---|---|---|---|---|
-| band_low | <= 19.0 GHz | NaN at ss_cold (17.81, not settled), ff_cold, ff_hot (no 2f at X - Y); tt 18.22 (cores 26.6 deg off quadrature), ss_hot 17.90 | NaN at tt, ss_cold, ff | pending |
-| band_high | >= 22.0 GHz | NaN at ss_cold, ss_hot (23.64, 23.68, not settled); tt 23.51, ff_cold 23.44, ff_hot 23.52 | NaN at ss; tt 23.97 | pending |
-| rejection | >= 25 dB | 0 (a point not counted at every corner but tt); tt 25.1 at the low end; mid band tt 36.7 | 0; counted 39.7 to 66.4 | pending |
-| swing | >= 150 mV | tt 60 mV at the low end (cores off quadrature); 0 elsewhere | 0; counted 157 to 468 | pending |
-| startup | <= 10 ns | tt 10.27 ns (code 0, VT 0.98 V); ss_cold 999 | ss_cold 999; tt 8.9 | pending |
-| vstress (own) | <= 1.5 V | 1.55 V ff_cold, 1.52 ff_hot; tt 1.47 | 1.53 ff_cold | pending |
-| vds_off (own) | <= 1.8 V | 1.55 V ff_cold | 1.53 | met |
-| tail_current (own) | <= 10 % | 12.3 % ss_cold (low end, not settled); tt 3.0 | 9.85 | pending |
-| bias_settle (own) | <= 1 % | 0.63 % ff_cold | 0.56 | met |
-| power, quadrature, rejection_mismatch | 20 mW, 3 deg, 25 dB | tt nominal 15.42 mW; worst of 30 samples 2.59 deg, 35.4 dB (CI run of 56d1987) | 15.45 mW, 1.73 deg, 48.7 dB | met |
-| phase_noise | <= -92 dBc/Hz | not measured: isf timed out in the CI run of 56d1987 | -96.7 ss_hot | pending |
-| mode_lock (own) | <= 3 deg | 90 at ss_cold (envelopes still moving 11 %); tt 0.26 (CI run of 56d1987) | 90 at ss_cold; tt 0.10 | pending |
-| band_table_swing, _rejection, _quadrature (own) | 150 mV, 25 dB, 3 deg | failing values: 8 of 16 points count; codes 3 to 6 at VT 0.1 V and 7 at 0.98 V do not oscillate (CI run of 56d1987) | failing values | pending |
+| band_low | <= 19.0 GHz | NaN at tt (18.37, not settled), ss_cold (17.96, not settled), ff_cold, ff_hot (no oscillation); ss_hot 18.06 | NaN at ss_cold and ff; tt 18.22 | pending |
+| band_high | >= 22.0 GHz | NaN at tt, ss_cold, ss_hot (23.82, 23.95, 24.01, not settled); ff_cold 23.78, ff_hot 23.86 | NaN at ss; tt 23.51 | pending |
+| rejection | >= 25 dB | 0 (a point not counted at every corner); counted 37.4 to 58.6; mid band tt 58.6 | 0; tt 25.1; mid band 36.7 | pending |
+| swing | >= 150 mV | 0 (a point not counted at every corner); counted 94.6 (ss_hot low end) to 457.8 | tt 60; 0 elsewhere | pending |
+| startup | <= 10 ns | ss_cold 999 (low end and top not settled; mid band 15.8 ns) | ss_cold 999 | pending |
+| quadrature | <= 3 deg | worst of 30 samples 3.32 (sample 22), with VT through its source impedance; 2.83 with ideal pins (doc/notes/pin-sources.md) | 2.59 (ideal sources) | pending |
+| power, rejection_mismatch | 20 mW, 25 dB | worst of 30 samples 17.29 mW, 51.4 dB | 16.56 mW, 35.4 dB | met |
+| vstress (own) | <= 1.5 V | 1.54 V ff_cold, 1.51 ff_hot; tt 1.50 | 1.55 ff_cold | pending |
+| vds_off (own) | <= 1.8 V | 1.54 V ff_cold | 1.55 | met |
+| tail_current (own) | <= 10 % | 9.2 % ff_hot (mid band), 8.2 % ss_cold; tt 3.3 | 12.3 % ss_cold | met |
+| bias_settle (own) | <= 1 % | 0.54 % ff_hot | 0.63 | met |
+| bias_at_4ns (own, review K2) | <= 2 % | 1.35 % ss_hot, 0.76 % ss_cold, 0.58 % tt | 33.9 % ss_cold | met |
+| phase_noise | <= -92 dBc/Hz | not measured: isf timed out in the CI run of 56d1987 | -96.7 ss_hot (schematic) | pending |
+| mode_lock (own) | <= 3 deg | 0.14 deg at tt and at ss_cold; pull-in at most 9.3 ns (tt), 13.2 ns (ss_cold) | 90 at ss_cold | met |
+| band_table_swing, _rejection, _quadrature (own) | 150 mV, 25 dB, 3 deg | failing values: 8 of 16 points count (CI run of 56d1987) | same | pending |
 | code_overlap, model_error | 2 %, 1 % | not built | not built | pending |
-| pp_core: area, iq_asym (pp_core.toml) | 40,000 um2, 1 % | 36,640 um2; 0.73 % ss_cold | - | met |
+| pp_core: area, iq_asym (pp_core.toml) | 40,000 um2, 1 % | 36,640 um2; 0.13 % ss_cold; pn_asym 0.44 % ss_cold | 0.73 % | met |
 
-What the extraction moved: the tank's added capacitance lowers the high end by 2.0 % (23.97 to
-23.51 GHz at tt, code 0, VT 0.98 V) and slows the 2f's growth at X (start-up 10.27 ns there);
-mid band rejection falls from 53.8 to 36.7 dB (X and Y load differently through the resonator
-bank, and each bank puts N, not P, on its units' bottom plates: the tank bench reads IP 337.5
-and IN 343.6 fF). No coil or bank was retuned: the band's ends keep the budget's margin at tt
-(18.22 <= 18.3 and 23.51 >= 22.8 GHz).
+What this issue moved (review K2, K4, K10): the bias reaches 1.35 % of its final value 4 ns after
+EN at every corner (33.9 % at ss_cold before), so the mode bench now locks at ss_cold; the banks
+on like plates and the output riser moved away from the N wires take mid-band rejection at tt
+from 36.7 to 58.6 dB; with both, the tank lost about 1 % of its capacitance and the band moved up
+about 1 % (tt, code 0 at VT 0.98 V: 23.51 to 23.82 GHz; code 7 at 0.1 V: 18.22 to 18.37 GHz).
+Feeding VT through a loop filter's impedance made the lock weaker against mismatch (quadrature,
+above). A 20 ns run at tt now costs 247 CPU-s against 166 before (timed alone, 2026-12-23).
 
-On the schematic (previous results): mid band (code 3, VT 0.54 V) at tt: 21.19 GHz, 53.8 dB, 360 mV, quadrature 89.91 degrees,
+On the schematic (results before the core was drawn): mid band (code 3, VT 0.54 V) at tt: 21.19 GHz, 53.8 dB, 360 mV, quadrature 89.91 degrees,
 start-up 8.95 ns, the cores 2.44 and 2.41 mA. The tail's bias is 20 % (tt) to 35 % (ss) off its final
 value 4 ns after EN (tune's vbt_4ns_pct), against the architecture's 2 % budget: the fast-start
 settles it by its end (bias_settle), not by 4 ns. isf at tt: white -108.8, low-frequency -99.9

@@ -25,3 +25,14 @@
   11.5 % -> 3.2 to 12.5 % at 20 ns; every mode start ends within 0.3 degrees of quadrature);
   vbt_4ns_pct 33.9 -> 39.7. VT's impedance thus did not break the lock anywhere; it moved the
   low end's slow drift towards quadrature and changed the mid-band rejection by 2.4 dB.
+- **What it then showed (the lock under mismatch):** with this issue's bias (K2) and banks (K4),
+  `signoff sim signoff/pushpush.toml osc --corner tt` (30 mismatch runs, spice/ of 1a61ba7,
+  2026-12-23) gave a worst quadrature error of 3.32 degrees (sample 22; 3.18 sample 16) against
+  the row's 3 (2.59 in the CI run of 56d1987, ideal sources). Sample 22's deck rerun by hand with
+  the pins changed: every pin ideal 2.83, VT alone ideal 2.91, the code pins alone ideal 3.20,
+  as benched 3.32; sample 16: every pin ideal 2.71; and with the first cut's pp_bias 3.35 and
+  3.29 (the bias is not the cause). VT's 2 pF at the pin is a common node of both cores'
+  varactor channels, whose 2f currents cancel only in exact quadrature: under mismatch it pulls
+  against the lock. Not fixed yet: the cores' VT paths must be taken apart inside pp_core (or
+  the lock made stronger, K1), a change to the drawn core; row quadrature is pending with these
+  figures.
