@@ -210,8 +210,9 @@ still planned); "the architecture" is the project's architecture page.
        180-degree start at codes 0, 3 and 7 at both VT ends; the mode bench's in-phase start at
        both band ends; tune at every corner (rows band_low, swing, rejection, mode_lock).
      - Open: tune at tt (2026-12-23, 70afbb2): code 7 at VT 0.1 V 18.37 GHz, envelope still
-       moving 2.7 % at 20 ns; the band bench's 16 points not rerun since the CI run of 56d1987
-       (8 count).
+       moving 2.7 % at 20 ns; the band bench in the CI run of ce7fa64 (2026-12-23): 3 of 16
+       points count (8 in the CI run of 56d1987), nine not settled at 20 ns, four do not
+       oscillate.
    * - K2. At ss_cold the bias arrives late (VBT 35 % off 4.2 ns after EN) and the tail's DC is
        10.8 % under its design value (MNC's drain at PG, not at MREF's level).
      - tune's vbt_4ns_pct at every corner (own row bias_at_4ns, at most 2 %, the architecture's
@@ -286,7 +287,8 @@ still planned); "the architecture" is the project's architecture page.
        fell: ``signoff sim signoff/pushpush.toml osc --corner tt`` (1a61ba7) worst of 30 runs
        3.32 degrees (row quadrature, now pending); reruns of that sample give 2.83 with every
        pin ideal, 2.91 with VT alone ideal, 3.20 with the codes alone ideal: VT's impedance is
-       the larger part. The fix belongs to the core and is open.
+       the larger part. The fix belongs to the core and is open. The CI run of ce7fa64 (2026-12-23)
+       gave the same: 3.31 degrees, sample 22.
 
 The drawn core's own checks (the architecture, Layout; signoff/pp_core.toml), with the run that
 shows each:

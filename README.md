@@ -76,7 +76,8 @@ review K10): tune from `signoff sim signoff/pushpush.toml tune --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot` (spice/ of 70afbb2); osc's 30 mismatch samples and the mode
 bench from `signoff sim signoff/pushpush.toml osc --corner tt` and `... mode --corner tt,ss_cold`
 (spice/ of 1a61ba7, whose replica ran at 39/25 of MPD against today's 40/26, 1.3 % less current);
-the band bench and isf from the CI run of 56d1987 (not rerun since). The "before" column gives
+the band bench, isf and the rows marked so from the CI run of ce7fa64 (`bash .ci/run` in a
+clean clone, 2026-12-23), which gave the same tune figures. The "before" column gives
 the same row in the CI run of 56d1987 (the core drawn, before this issue's bias, banks and
 benches). Where a run gives no counted oscillation its bench prints the failing value (NaN, 0,
 999 or 90) and the row says why. The CI run of this issue prints every figure again.
@@ -88,16 +89,16 @@ benches). Where a run gives no counted oscillation its bench prints the failing 
 | rejection | >= 25 dB | 0 (a point not counted at every corner); counted 37.4 to 58.6; mid band tt 58.6 | 0; tt 25.1; mid band 36.7 | pending |
 | swing | >= 150 mV | 0 (a point not counted at every corner); counted 94.6 (ss_hot low end) to 457.8 | tt 60; 0 elsewhere | pending |
 | startup | <= 10 ns | ss_cold 999 (low end and top not settled; mid band 15.8 ns) | ss_cold 999 | pending |
-| quadrature | <= 3 deg | worst of 30 samples 3.32 (sample 22), with VT through its source impedance; 2.83 with ideal pins (doc/notes/pin-sources.md) | 2.59 (ideal sources) | pending |
-| power, rejection_mismatch | 20 mW, 25 dB | worst of 30 samples 17.29 mW, 51.4 dB | 16.56 mW, 35.4 dB | met |
+| quadrature | <= 3 deg | worst of 30 samples 3.31 (sample 22; CI run of ce7fa64), with VT through its source impedance; that sample 2.83 with ideal pins (doc/notes/pin-sources.md) | 2.59 (ideal sources) | pending |
+| power, rejection_mismatch | 20 mW, 25 dB | worst of 30 samples 17.09 mW, 51.3 dB; nominal 16.00 mW, 58.6 dB (CI run of ce7fa64) | 16.56 mW, 35.4 dB | met |
 | vstress (own) | <= 1.5 V | 1.54 V ff_cold, 1.51 ff_hot; tt 1.50 | 1.55 ff_cold | pending |
 | vds_off (own) | <= 1.8 V | 1.54 V ff_cold | 1.55 | met |
 | tail_current (own) | <= 10 % | 9.2 % ff_hot (mid band), 8.2 % ss_cold; tt 3.3 | 12.3 % ss_cold | met |
 | bias_settle (own) | <= 1 % | 0.54 % ff_hot | 0.63 | met |
 | bias_at_4ns (own, review K2) | <= 2 % | 1.35 % ss_hot, 0.76 % ss_cold, 0.58 % tt | 33.9 % ss_cold | met |
-| phase_noise | <= -92 dBc/Hz | not measured: isf timed out in the CI run of 56d1987 | -96.7 ss_hot (schematic) | pending |
-| mode_lock (own) | <= 3 deg | 0.14 deg at tt and at ss_cold; pull-in at most 9.3 ns (tt), 13.2 ns (ss_cold) | 90 at ss_cold | met |
-| band_table_swing, _rejection, _quadrature (own) | 150 mV, 25 dB, 3 deg | failing values: 8 of 16 points count (CI run of 56d1987) | same | pending |
+| phase_noise | <= -92 dBc/Hz | not measured: isf's pulse-free run timed out in the CI runs of 56d1987 and ce7fa64 | -96.7 ss_hot (schematic) | pending |
+| mode_lock (own) | <= 3 deg | 0.14 deg at tt and at ss_cold; pull-in at most 9.1 ns (tt), 13.8 ns (ss_cold) (CI run of ce7fa64) | 90 at ss_cold | met |
+| band_table_swing, _rejection, _quadrature (own) | 150 mV, 25 dB, 3 deg | failing values: 3 of 16 points count, nine not settled at 20 ns, four do not oscillate (CI run of ce7fa64) | 8 of 16 count | pending |
 | code_overlap, model_error | 2 %, 1 % | not built | not built | pending |
 | pp_core: area, iq_asym (pp_core.toml) | 40,000 um2, 1 % | 36,640 um2; 0.13 % ss_cold; pn_asym 0.44 % ss_cold | 0.73 % | met |
 
@@ -119,11 +120,13 @@ isf_linearity 1.006, drift 0.47 mrad. At ss_hot: -96.7 dBc/Hz, the gates' share 
 (pushing -164 MHz/mA), amplitude time constant 0.49 ns against the bench's 0.5 ns bound.
 
 Simulation times (R6, D7, E5) on the extracted core at the 2 ps step: a 20 ns run at tt alone
-takes 205 s (369 s at 1 ps); CI prints each bench's CPU and wall minutes. The CI run of 56d1987
-(`bash .ci/run` in a clean clone, 2026-12-22, 8 cores) took 57 min, its pushpush run 56.7 min:
-tune 73.9 / 15.8, osc 170.4 / 33.8, mode 111.4 / 19.3, band 101.9 / 25.5 CPU- / wall-min, and
-isf 99.2 / 30.1 before its pulse-free runs hit their 30-minute limit (phase_noise not measured,
-doc/notes/isf-extracted-time.md). On the schematics,
+takes 247 CPU-s since this issue's bias and benches (166 s before, both timed 2026-12-23 with
+`make osc`'s deck outside signoff; 369 s at 1 ps on 56d1987). The CI run of ce7fa64 (`bash
+.ci/run` in a clean clone beside the project, empty HOME, 2026-12-23, 8 cores) took 53.4 min,
+its pushpush run 52.9 min, pp_core's 11 s: tune 61.4 / 12.8, osc 147.8 / 28.9, mode 91.2 /
+16.1, band 87.4 / 22.1 CPU- / wall-min (as runtimes reads them: each run's wall time summed, review K7), and isf
+93.3 / 30.3 before its pulse-free runs hit their 30-minute limit (phase_noise not measured,
+doc/notes/isf-extracted-time.md). The CI run of 56d1987 (2026-12-22) took 57 min. On the schematics,
 the CI run of 3eb7509 (`bash .ci/run` in a clean clone beside the
 project, 2026-12-22, 8 cores) ended SIGNOFF OPEN after 34 min, its signoff run 30.6 min; each
 bench's CPU and wall minutes there (`python3 -m pushpush.runtimes` on its run folders; the band
