@@ -287,8 +287,8 @@ still planned); "the architecture" is the project's architecture page.
        fell: ``signoff sim signoff/pushpush.toml osc --corner tt`` (1a61ba7) worst of 30 runs
        3.32 degrees (row quadrature, now pending); reruns of that sample give 2.83 with every
        pin ideal, 2.91 with VT alone ideal, 3.20 with the codes alone ideal: VT's impedance is
-       the larger part. The fix belongs to the core and is open. The CI run of ce7fa64 (2026-12-23)
-       gave the same: 3.31 degrees, sample 22.
+       the larger part. The fix belongs to the core and is open. The CI run of ce7fa64
+       (2026-12-23) gave the same: 3.31 degrees, sample 22.
 
 The drawn core's own checks (the architecture, Layout; signoff/pp_core.toml), with the run that
 shows each:
