@@ -193,7 +193,7 @@ XSWN VBT BST NCB VSS sg13_lv_nmos w=40u l=0.13u ng=16
 XGN NCB BSTB2 VB0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * --- VBT filter: 10 MOhm (rhigh, 1.49 kOhm/sq, 6700 sq) and 3 pF (44.7 um square MIM) with MT's
-* 0.8 pF and MTRB's 0.3 pF of gate: 3.8 kHz. Its thermal noise at 1 MHz is sqrt(4kT/R)/(2 pi f C)
+* 0.8 pF and MTRB's 0.3 pF of gate: 3.9 kHz. Its thermal noise at 1 MHz is sqrt(4kT/R)/(2 pi f C)
 * = 1.5 nV (1.7 nV before MTRB's gate), on MT's gm of 43 mS 65 pA of tail current. The current-
 * limited cores push 405 MHz/mA (isf at tt), so 2.5 MOhm / 2 pF (4.6 nV) gave share_vbt
 * -88.7 dBc/Hz and a total of -87.9 against -92 (doc/notes/tail-current.md).
