@@ -205,14 +205,16 @@ still planned); "the architecture" is the project's architecture page.
    * - K1. At the band's low end the quadrature lock is weak: X's 2f is small and at the wrong
        phase, so the pull into quadrature takes about 12 ns from EN and low-band runs do not
        settle in quadrature by 20 ns.
-     - Taken up by the issue after this one (quadrature over the whole band within the oxide
-       bound): a note with X's 2f, its phase against the core's own 2f and the pull-in from a
-       180-degree start at codes 0, 3 and 7 at both VT ends; the mode bench's in-phase start at
-       both band ends; tune at every corner (rows band_low, swing, rejection, mode_lock).
-     - Open: tune at tt (2026-12-23, 70afbb2): code 7 at VT 0.1 V 18.37 GHz, envelope still
-       moving 2.7 % at 20 ns; the band bench in the CI run of ce7fa64 (2026-12-23): 3 of 16
-       points count (8 in the CI run of 56d1987), nine not settled at 20 ns, four do not
-       oscillate.
+     - Note "The quadrature lock over the band": the lock analysis at codes 0, 3 and 7 at both VT
+       ends from 180-degree starts, and every candidate with its figures. The design it arrives
+       at (pp_inject, a PMOS squarer of the other core's tank on each common node) is drawn on
+       the branch quadrature-inject, not on main; tune at every corner, osc and mode ran on it.
+     - Open on main. Probe runs at tt (2026-12-23): three of six points held a 180-degree start
+       on main's circuit, five of six with the squarer. On the branch's extraction (`signoff sim
+       signoff/pushpush.toml tune --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, 2026-12-23) the
+       low end counts in quadrature at every corner (17.38 to 18.25 GHz) and the worst of 30
+       mismatch runs is 1.94 degrees, but tail_current (14.6 % at ss_cold) and bias_at_4ns
+       (3.0 % at ff_hot), met on main, failed there, so it did not land.
    * - K2. At ss_cold the bias arrives late (VBT 35 % off 4.2 ns after EN) and the tail's DC is
        10.8 % under its design value (MNC's drain at PG, not at MREF's level).
      - tune's vbt_4ns_pct at every corner (own row bias_at_4ns, at most 2 %, the architecture's
@@ -227,10 +229,11 @@ still planned); "the architecture" is the project's architecture page.
        quadrature, pull-in 8.9 to 13.2 ns (row mode_lock met at tt and ss_cold, 1a61ba7).
    * - K3. At the slow corners the band top has no amplitude window: with R = 0 the resonance
        sits 8 to 12 % below 2f, so X's 2f and the swing stay short within the stress bound.
-     - Taken up by the issue after this one, with K1 (the X/Y network placed at every code);
-       tune's swing and vstress at ss_cold and ss_hot. The pending line of swing names it.
-     - Open: same tune run: code 0 at VT 0.98 V not settled at 20 ns at tt, ss_cold and ss_hot
-       (1.05 to 1.97 %).
+     - With K1: note "The quadrature lock over the band" (coil_res and the resonator code at the
+       top against Vd and swing); tune's swing and vstress at every corner.
+     - Open on main. On the branch quadrature-inject (coil_res 120 pH, R = 1 at B = 0): R = 0
+       gave the top 267 mV but Vd 1.60 V at tt, R = 1 138 mV at Vd 1.475 V (probe runs,
+       2026-12-23); in its tune run the top still had not settled at 20 ns at tt and ss.
    * - K4. The bank units put P (X) on a top plate and N (Y) on a bottom plate, so N and Y carry
        more capacitance; the fundamental reaches X - Y and mid-band rejection fell from 53.8 dB
        (schematic) to 36.7 dB on the extraction.

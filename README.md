@@ -102,6 +102,12 @@ benches). Where a run gives no counted oscillation its bench prints the failing 
 | code_overlap, model_error | 2 %, 1 % | not built | not built | pending |
 | pp_core: area, iq_asym (pp_core.toml) | 40,000 um2, 1 % | 36,640 um2; 0.13 % ss_cold; pn_asym 0.44 % ss_cold | 0.73 % | met |
 
+The quadrature design that should take the low band (a PMOS squarer of the other core's tank on
+each common node, review K1) is drawn and was run at every corner, but it is not on main: it
+failed tail_current and bias_at_4ns, which main meets (note "The quadrature lock over the band",
+branch quadrature-inject, `signoff sim signoff/pushpush.toml tune osc` on its extraction,
+2026-12-23).
+
 What this issue moved (review K2, K4, K10): the bias reaches 1.35 % of its final value 4 ns after
 EN at every corner (33.9 % at ss_cold before), so the mode bench now locks at ss_cold; the banks
 on like plates and the output riser moved away from the N wires take mid-band rejection at tt
