@@ -208,7 +208,8 @@ still planned); "the architecture" is the project's architecture page.
      - Note "The quadrature lock over the band": the lock analysis at codes 0, 3 and 7 at both VT
        ends from 180-degree starts, and every candidate with its figures. The design it arrives
        at (pp_inject, a PMOS squarer of the other core's tank on each common node) is drawn on
-       the branch quadrature-inject, not on main; tune at every corner, osc and mode ran on it.
+       the branch quadrature-inject, not on main; tune at every corner and osc ran on it, mode on
+       its previous bias step.
      - Open on main. Probe runs at tt (2026-12-23): three of six points held a 180-degree start
        on main's circuit, five of six with the squarer. On the branch's extraction (`signoff sim
        signoff/pushpush.toml tune --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, 2026-12-23) the

@@ -22,7 +22,8 @@ main.
   | 7 | 0.98 | 20.33 | 94.2 | 13.5 ns | 8.5 | -96 | 1.11 | 22 |
 
   "Core's 2f" is twice the phase of IP - IN at f; X's 2f is read over the last 0.5 ns. Three
-  of six points hold quadrature; where they do, X's 2f sits 155 to 170 degrees from the core's
+  of six points give a counted run in quadrature (B = 7 at VT 0.98 V ends 4 degrees off with
+  22 mV out, no counted run); where they do, X's 2f sits 155 to 170 degrees from the core's
   own and its size (53 to 123 mV) sets the output. The small-signal impedance of X - Y (an AC
   current between X and Y at the DC point with EN high, R = 0) peaks at 19.4 to 19.8 GHz with
   185 to 2,180 ohm, the cores' own negative conductance included, so it is no guide to the
@@ -32,8 +33,8 @@ main.
   other node's 2f, and the other node's 2f is the other core's own rectified swing through the
   X/Y network: about Vd^3, and small wherever the network's impedance at 2f is low or at the
   wrong phase. At B = 7, VT = 0.1 V: 13 mS x 16.6 mV = 0.2 mA against the core's 2.4 mA, a
-  lock range of about (0.2 / 2.4) / (2 Q) = 0.3 % of f, a pull-in time constant near 6 ns; the
-  drift seen (K1: about 12 ns from EN) agrees. Mid band has 186 mV (2.4 mA of injection) and
+  lock range of about (0.2 / 2.4) / (2 Q) = 0.3 % of f, a pull-in time constant near 6 ns, of the
+  same order as the drift seen (K1: about 12 ns from EN). Mid band has 186 mV (2.4 mA of injection) and
   pulls in within 2 ns. So the low band needs a 2f injection that does not come out of the
   low band's own small 2f: one taken from the other core's tank, whose swing (0.5 V a side)
   is large at every code.
