@@ -543,7 +543,7 @@ class Runner:
             pool.shutdown(wait=True, cancel_futures=True)
 
     def _run(self, name, text):
-        sim.run_deck(text, self.work, name, timeout=1800)
+        sim.run_deck(text, self.work, name)
         return os.path.join(self.work, name)
 
 

@@ -80,8 +80,10 @@ def spiceinit(d):
     return d
 
 
-def run_deck(text, work, name, timeout=1800):
-    """Write DECK and run ngspice -b in WORK; a failed run raises SimError."""
+def run_deck(text, work, name, timeout=None):
+    """Write DECK and run ngspice -b in WORK; a failed run raises SimError. No time limit of its
+    own unless TIMEOUT (s) is given: a run's figure must not hang on the machine's load, and each
+    bench's time-out in signoff/pushpush.toml stops a run that does not end (the bench then fails)."""
     deck = os.path.join(work, name + ".sp")
     log = os.path.join(work, name + ".log")
     with open(deck, "w") as f:

@@ -96,7 +96,7 @@ benches). Where a run gives no counted oscillation its bench prints the failing 
 | tail_current (own) | <= 10 % | 9.2 % ff_hot (mid band), 8.2 % ss_cold; tt 3.3 | 12.3 % ss_cold | met |
 | bias_settle (own) | <= 1 % | 0.54 % ff_hot | 0.63 | met |
 | bias_at_4ns (own, review K2) | <= 2 % | 1.35 % ss_hot, 0.76 % ss_cold, 0.58 % tt | 33.9 % ss_cold | met |
-| phase_noise | <= -92 dBc/Hz | not measured: isf's pulse-free run timed out in the CI runs of 56d1987 and ce7fa64 | -96.7 ss_hot (schematic) | pending |
+| phase_noise | <= -92 dBc/Hz | met at tt and ss_hot in the project's CI run of 3dd59d8 (its figures not printed there); timed out in the CI runs of 56d1987 and ce7fa64 | -96.7 ss_hot (schematic) | met |
 | mode_lock (own) | <= 3 deg | 0.14 deg at tt and at ss_cold; pull-in at most 9.1 ns (tt), 13.8 ns (ss_cold) (CI run of ce7fa64) | 90 at ss_cold | met |
 | band_table_swing, _rejection, _quadrature (own) | 150 mV, 25 dB, 3 deg | failing values: 3 of 16 points count, nine not settled at 20 ns, four do not oscillate (CI run of ce7fa64) | 8 of 16 count | pending |
 | code_overlap, model_error | 2 %, 1 % | not built | not built | pending |

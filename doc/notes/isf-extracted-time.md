@@ -14,5 +14,12 @@
 - **Fix, not yet made:** the same accuracy check for isf's chain at 2 ps (its pulses, the
   12-crossing fits and the frozen points), then the 2 ps step there too; failing that, a
   shorter pulse-free run (its length follows from TAU_MAX = 0.5 ns, doc/notes/isf-chain.md).
-- **Run that shows it:** the CI run above (/work/ci, read to its end). phase_noise stands on
-  signoff/pending until the fix is made and run.
+- **Run that shows it:** the CI run above (/work/ci, read to its end). phase_noise stood on
+  signoff/pending.
+- **Then:** in the project's CI run of 3dd59d8 (2026-12-23, 4,284 s) the pulse-free run ended
+  inside the 30 minutes at both corners, phase_noise was met at tt and ss_hot, and the run
+  failed on its pending row instead (signoff: nothing fails under it). Whether the row passed
+  hung on the machine's load. The per-run limit is gone (pushpush/sim.py: run_deck has no time
+  limit unless given one, and isf gives none); the bench's own 90 minutes in
+  signoff/pushpush.toml still stop a run that does not end, and then isf fails. The 2 ps step
+  (review K6) remains the fix of isf's time; it comes with the issue on phase noise and time.
