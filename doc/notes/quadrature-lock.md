@@ -119,6 +119,28 @@ main.
   squarer with its real bias at coil_res 150, 135 and 120 pH; the resonator codes at 120 pH on
   the drawn core. The low band now locks and counts at every corner, but its swing stays under
   150 mV wherever mid band's in-phase start stays unstable.
-- **Next, before the squarer can land:** MT's headroom at ss with 7.2 mA (MT drawn wider, at
-  its old 12 uA/um, or the squarers' current returned to VDD rather than through MT), the
-  boosted replica matched to MT's new density, then the low band's resonance.
+- **The tail current on the branch, measured** (probe runs of the whole oscillator on the
+  branch's extraction from EN, B = 0 at VT 0.98 V, R = 1, 20 ns, with 0 V sources in series
+  with MT and one injector's MTI; means over the last 2 ns, 2026-12-23):
+
+  | corner | MT mA | MTI mA | core mA | S V | replica's ST V | VBT - VB0 mV | VBC / VBCQ V |
+  |---|---|---|---|---|---|---|---|
+  | tt | 7.08 | 1.195 | 2.33 | 0.203 | 0.212 | +5.6 | 0.817 / 0.834 |
+  | ss_cold | 6.52 | 1.172 | 2.07 | 0.172 | 0.210 | +3.2 | 0.865 / 0.898 |
+  | ff_hot | 7.29 | 1.227 | 2.41 | 0.237 | 0.205 | -0.2 | 0.758 / 0.749 |
+
+  MT is to carry ten times the replica's 0.67 mA. Three errors add, and each reaches a core's
+  current 1.5 times over (7.2 mA through MT for 2.4 mA a core):
+  - VBT stays a few mV over VB0 at 20 ns (tt, ss);
+  - S sits 38 mV under the replica's ST at ss_cold. VBC sags 33 mV under its quiet copy VBCQ,
+    and Mc's gates sit 10 mV under VBC (gate current through Rb). MT is then at the edge of
+    saturation;
+  - the PMOS copy MPR works at VDD - VB0 against MPD's |VGS|, so its current follows VDD
+    (high at ff, low at ss).
+
+  MT drawn at 600 um (60 fingers) with its replicas scaled moved MT's current by under 1 % at
+  each corner: 6.57 (ss_cold), 7.06 (tt), 7.29 mA (ff_hot). Headroom alone is not the cause.
+- **Next, before the squarer can land:** S equal to the replica's ST (VBC as stiff as VBCQ, or
+  the replica's cascode on VBC), MPR's drain held at MPD's level (or a cascoded copy), VBT's
+  offset after the bypass opens; then the boosted replica matched again, then the low band's
+  resonance.
