@@ -64,6 +64,11 @@ the project's own 1 %, and its pn_asym (P against N of one core) 0.24 % at tt, 0
 (ss_cold): every bank unit has both of its differential nodes (P and N, X and Y) on the MIMs'
 top plates and the switch nodes on the bottom plates (review K4, doc/notes/bank-plates.md;
 before it N and Y sat on bottom plates: pn_asym 1.88 %, iq_asym 0.70 % at tt).
+Planted faults (signoff/pp_core.toml, `signoff run signoff/pp_core.toml --only faults`,
+2026-12-23): signoff applies each patch of tests/faults/ to a copy of the project and requires
+a check that passes on the product to fail there. Core Q's bank with its code lines B0 and B1
+crossed in pp_core's schematic (a circuit slip) and the resonator bank's riser drawn from its X
+port for Y too (a layout slip, the copy's layout drawn again) are both caught by lvs.
 The rows of signoff/pushpush.toml simulate the project's netlist of the core: Magic's extraction
 with each transistor's fingers merged and its shorted dummies left out (pushpush/merge.py;
 doc/notes/extracted-run-time.md), which signoff checks against the schematic at each run.
