@@ -11,6 +11,20 @@ SHELL  := /bin/bash
 
 .PHONY: tables osc isf mode band layout extract model sweep datasheet test
 
+# The runs outside signoff simulate pp_core's extraction: drawn, extracted and merged first when
+# it is missing or older than the core's schematics or layout code (a fresh clone builds it).
+MERGED   := build/merged/pp_core.spice
+CORE_SRC := $(addprefix spice/,pp_core.spice pp_osc.spice pp_bank_unit.spice pp_bank3.spice \
+              pp_bank2.spice pp_couple.spice pp_buf.spice) $(wildcard pushpush/lay*.py) \
+            pushpush/merge.py
+
+$(MERGED): $(CORE_SRC)
+	$(PYTHON) -m pushpush.layout
+	signoff extract signoff/pp_core.toml pp_core
+	$(PYTHON) -m pushpush.merge
+
+osc isf mode band: $(MERGED)
+
 tables:                       # gm/ID, fT and inverter delay tables of sg13_lv at tt -> tables/
 	$(PYTHON) -m pushpush.tables tables
 

@@ -98,6 +98,7 @@ def main(argv=None):
     if os.path.exists(raw_path):
         os.remove(raw_path)
     try:
+        sim.require_extracted()
         deck = osc_deck(corner, vdd, temp, code, vt, step)
     except (ArgError, sim.SimError) as e:
         print(f"run_osc: {e}", file=sys.stderr)

@@ -58,10 +58,15 @@ def header(corner, vdd=None, temp=None):
     return f"{model_lines(corner)}\n.option {options()}\n.temp {temp}\n.param vdd={vdd} {params}\n"
 
 
-def leaf_includes():
-    """The leaves as .include lines outside signoff: pp_core's extraction, then pp_bias."""
+def require_extracted():
+    """Outside signoff a run simulates build/merged/pp_core.spice; SimError if it is missing."""
     if not os.path.exists(EXTRACTED):
         raise SimError(f"{EXTRACTED} is missing: `make extract` draws, extracts and merges pp_core")
+
+
+def leaf_includes():
+    """The leaves as .include lines outside signoff: pp_core's extraction, then pp_bias. Only
+    the text: a run checks that the extraction exists (require_extracted) before it starts."""
     return f".include {EXTRACTED}\n" + "".join(f".include {ROOT}/spice/{b}.spice\n" for b in LEAVES)
 
 
@@ -117,6 +122,7 @@ def command_setup(name, corner="tt", vdd=None, temp=None, upper=True):
     c = corners()[corner]
     vdd = c["vdd"] if vdd is None else vdd
     d = workdir(name)
+    require_extracted()
     return d, header(corner, vdd, temp) + leaf_includes() + upper, vdd, corner
 
 
