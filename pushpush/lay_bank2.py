@@ -13,9 +13,9 @@ Run: python3 -m pushpush.lay_bank2  (writes build/layout/pp_bank2.gds)
 """
 import gdstk
 
-from pushpush.layout import (boxes, cap_plates, cmim, mos_name, mos_tile, nmos, pmos, ntap, ptap,
-                             put,
-                             rect, res_pads, rppd, tap_metal, via_array, via_stack, write_block)
+from pushpush.lay_prim import (boxes, cap_plates, cmim, mos_name, mos_tile, nmos, ntap, pmos, ptap,
+                               put, rect, res_pads, rppd, tap_metal, via_array, via_stack,
+                               write_block)
 
 SW = nmos(78, 0.13, 26)            # unit switch: Ron 9 ohm (26 fingers of 3 um)
 BANK2_DEVICES = dict([SW, nmos(0.5, 0.13, 1), pmos(1, 0.13, 1), cmim(11), cmim(11.5),

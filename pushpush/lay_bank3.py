@@ -1,6 +1,6 @@
 """pp_bank3's layout: the core's 3-bit switched MIM bank (spice/pp_bank3.spice).
 
-`python3 -m pushpush.lay_bank3` writes build/layout/pp_bank3.gds (stage 1 of pushpush/layout.py
+`python3 -m pushpush.lay_bank3` writes build/layout/pp_bank3.gds (stage 1 of pushpush/lay_prim.py
 draws the kit's PCells, this file places and wires them with gdstk).
 Floorplan, left to right: the divider RM1/RM2 (six 38 um rppd pieces) under XCM, a dummy switch
 with the three bias inverters below it, seven unit columns B2 B1 B2 B0 B2 B1 B2 (common centroid
@@ -13,9 +13,8 @@ switches, the bias lines BB0-BB2 (Metal2) under the resistors.
 """
 import gdstk
 
-from pushpush.layout import (cap_plates, cmim, mos_name, mos_tile, nmos, ntap, pmos, ptap,
-                             put, rect, res_pads, rppd, tap_metal, via_array, via_stack,
-                             write_block)
+from pushpush.lay_prim import (cap_plates, cmim, mos_name, mos_tile, nmos, ntap, pmos, ptap, put,
+                               rect, res_pads, rppd, tap_metal, via_array, via_stack, write_block)
 
 WSW, LSW, NGS = 20.8, 0.13, 8            # unit switch (schematic: ws, ngs)
 BANK3_DEVICES = dict([nmos(WSW, LSW, NGS), nmos(0.5, 0.13, 1), pmos(1, 0.13, 1), cmim(4.8),

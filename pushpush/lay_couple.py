@@ -10,8 +10,8 @@ Floorplan, bottom to top, symmetric about the vertical axis x = C:
 X and Y are TopMetal2 columns over their caps' top plates, up to the top edge.
 `python3 -m pushpush.lay_couple` writes build/layout/pp_couple.gds.
 """
-from pushpush.layout import (nmos, cmim, rppd, ptap, mos_tile, put, rect, via_array, via_stack,
-                             cap_plates, res_pads, write_block)
+from pushpush.lay_prim import (cap_plates, cmim, mos_tile, nmos, ptap, put, rect, res_pads, rppd,
+                               via_array, via_stack, write_block)
 
 PAIR = nmos(100, 0.13, 40)        # one half of MC1 or MC2: 40 fingers of 2.5 um, 20.7 um long
 DUMMY = nmos(5, 0.13, 2)          # a row end: same finger, gate and pitch as the pair

@@ -170,7 +170,7 @@ verdict lines again.
 | `make mode CORNER=tt` | the mode bench: five seeded starts and an in-phase start, the phase each settles to |
 | `make osc ... STEP=1` | the same with a 1 ps time step instead of the benches' 2 ps (the step's accuracy check, doc/notes/time-step.md) |
 | `make band CORNER=tt` | the band sweep: every core code at both VT ends against every resonator code, into doc/band_sweep.csv; `python3 -m pushpush.band --sweep --ends --out doc/band_ends.csv` sweeps the band's two ends only |
-| `make layout` | pp_core drawn: the kit's PCells (KLayout), placed and wired with gdstk (pushpush/layout.py and its block files) into build/layout/pp_core.gds, and doc/layout_pp_core.png |
+| `make layout` | pp_core drawn: the kit's PCells (KLayout), placed and wired with gdstk: each block's drawer (pushpush/lay_osc.py, lay_buf.py, lay_bank3.py, lay_bank2.py, lay_couple.py) on the primitives of pushpush/lay_prim.py, the core's placement in pushpush/layout.py into build/layout/pp_core.gds, and doc/layout_pp_core.png |
 | `make extract` | `signoff extract signoff/pp_core.toml pp_core` (Magic, C only) into build/extracted/, its fingers merged into the project's netlist build/merged/pp_core.spice (pushpush/merge.py), then tune and osc at tt on it (`signoff sim`) |
 | `make test` | make layout, the extraction and its merge, the pytest cases, `signoff run signoff/pp_core.toml` (drc, lvs, pex, area, tank), `signoff run signoff/pushpush.toml`, each bench's CPU and wall minutes, signoff/pending, both verdict lines |
 | `make model`, `make sweep`, `make datasheet` | not built yet (signoff/pending); they exit 2 |
