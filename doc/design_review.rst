@@ -258,10 +258,11 @@ still planned); "the architecture" is the project's architecture page.
        against TAU_MAX 0.5 ns) and its pulse-free run did not fit its own time limit.
      - Taken up by the issue on phase noise and time: TAU_MAX and T_FIRST from an extracted
        ss_hot run with margin; a 2 ps step only after its accuracy check (row phase_noise).
-     - Open: isf keeps its 1 ps step and TAU_MAX. In the project's CI run of 3dd59d8
-       (2026-12-23) the pulse-free run ended in time and phase_noise was met at tt and ss_hot;
-       isf's own per-run limit is removed since, so the row no longer hangs on the machine's
-       load (note "isf on the extracted core does not fit CI's time").
+     - Open: isf keeps its 1 ps step and TAU_MAX. isf's own per-run limit is removed, so
+       the row no longer hangs on the machine's load (note "isf on the extracted core does not
+       fit CI's time"). CI run of 9bf0b1e (2026-12-23): phase_noise met, -99.7 dBc/Hz at tt,
+       -95.5 at ss_hot; amplitude time constant 0.449 ns at ss_hot against TAU_MAX 0.5 ns;
+       isf 50.6 min wall.
    * - K7. CI's CPU minutes summed each run's wall time; the extracted sign-off run takes about
        an hour against the specification's aim of 30 minutes.
      - Taken up by the issue on phase noise and time: CPU time from the runs' own resource use;
@@ -270,9 +271,13 @@ still planned); "the architecture" is the project's architecture page.
        against 166 before this issue's bias and benches (timed 2026-12-23).
    * - K8. A new user's first command, make osc on a fresh clone, stops because the extraction
        is missing; one pytest case needs it too.
-     - Taken up by the issue on phase noise and time: make osc builds the extraction it
-       simulates (or says it runs the schematic); tests need nothing built.
-     - Open.
+     - make osc, isf, mode and band build pp_core's extraction first when it is missing or
+       older than the core's sources (Makefile); the deck's text no longer needs the file, the
+       run checks it (pushpush/sim.py: require_extracted).
+     - Handled: a fresh clone of 62b4cac with an empty HOME (2026-12-23): `python3 -m pytest -q
+       tests` 86 passed with nothing built; `python3 -m pip install -r requirements.txt && make
+       osc` drew, extracted and merged the core, then printed the figures at tt (21.06 GHz,
+       58.1 dB, 0.13 degrees, 361.8 mV, 10.2 ns, 16.0 mW; 5.6 min wall).
    * - K9. Two pending lines read wrong: startup named tt, where the row is judged at ss_cold
        only; tail_current blamed a moving envelope where the .op was already 10.8 % low.
      - signoff/pending, read line by line against this issue's runs: each reason names the

@@ -101,7 +101,7 @@ benches). Where a run gives no counted oscillation its bench prints the failing 
 | tail_current (own) | <= 10 % | 9.2 % ff_hot (mid band), 8.2 % ss_cold; tt 3.3 | 12.3 % ss_cold | met |
 | bias_settle (own) | <= 1 % | 0.54 % ff_hot | 0.63 | met |
 | bias_at_4ns (own, review K2) | <= 2 % | 1.35 % ss_hot, 0.76 % ss_cold, 0.58 % tt | 33.9 % ss_cold | met |
-| phase_noise | <= -92 dBc/Hz | met at tt and ss_hot in the project's CI run of 3dd59d8 (its figures not printed there); timed out in the CI runs of 56d1987 and ce7fa64 | -96.7 ss_hot (schematic) | met |
+| phase_noise | <= -92 dBc/Hz | -99.7 tt, -95.5 ss_hot (CI run of 9bf0b1e, 2026-12-23); largest shares at ss_hot: the varactor gate resistors -98.9, VBT -100.0, the tail's other devices -107.6; at tt: gates -101.5, VBT -107.7, pp_couple RF -112.4; amplitude time constant 0.449 ns at ss_hot against TAU_MAX 0.5 | -96.7 ss_hot (schematic) | met |
 | mode_lock (own) | <= 3 deg | 0.14 deg at tt and at ss_cold; pull-in at most 9.1 ns (tt), 13.8 ns (ss_cold) (CI run of ce7fa64) | 90 at ss_cold | met |
 | band_table_swing, _rejection, _quadrature (own) | 150 mV, 25 dB, 3 deg | failing values: 3 of 16 points count, nine not settled at 20 ns, four do not oscillate (CI run of ce7fa64) | 8 of 16 count | pending |
 | code_overlap, model_error | 2 %, 1 % | not built | not built | pending |
@@ -129,6 +129,15 @@ dBc/Hz; the largest shares are the varactor gate resistors' (-101.9, K_gate -0.6
 gate), VBT's (-106.1, pushing -96 MHz/mA) and VB_VAR's (-111.3, K_vbvar -2.57 GHz/V);
 isf_linearity 1.006, drift 0.47 mrad. At ss_hot: -96.7 dBc/Hz, the gates' share -99.7, VBT's -102.6
 (pushing -164 MHz/mA), amplitude time constant 0.49 ns against the bench's 0.5 ns bound.
+
+The CI run of 9bf0b1e (`bash .ci/run` in a clean clone beside the project, empty HOME,
+2026-12-23, 8 cores, 15:45 to 16:58) took 73.6 min and ended SIGNOFF PASS pp_core and SIGNOFF
+OPEN pushpush; its pushpush run took 4,400 s: tune 61.9 / 12.8, osc 147.8 / 28.7, mode 77.1 /
+13.5, band 72.6 / 18.2 and isf 330.7 / 50.6 CPU- / wall-min as runtimes reads them (each run's
+wall time summed, review K7). isf's own count of its ngspice children's CPU time
+(getrusage) is 102.8 CPU-min at tt and 133.8 at ss_hot, 236.6 in all against runtimes' 330.7.
+Over the architecture's 60-minute budget; the time (review K7) comes with the issue on phase
+noise and time.
 
 Simulation times (R6, D7, E5) on the extracted core at the 2 ps step: a 20 ns run at tt alone
 takes 247 CPU-s since this issue's bias and benches (166 s before, both timed 2026-12-23 with
