@@ -12,16 +12,22 @@ SHELL  := /bin/bash
 .PHONY: tables osc isf mode band layout extract model sweep datasheet test
 
 # The runs outside signoff simulate pp_core's extraction: drawn, extracted and merged first when
-# it is missing or older than the core's schematics or layout code (a fresh clone builds it).
+# it is missing or older than the core's schematics (the list of signoff/pp_core.toml) or its
+# layout code (a fresh clone builds it).
 MERGED   := build/merged/pp_core.spice
-CORE_SRC := $(addprefix spice/,pp_core.spice pp_osc.spice pp_bank_unit.spice pp_bank3.spice \
-              pp_bank2.spice pp_couple.spice pp_buf.spice) $(wildcard pushpush/lay*.py) \
-            pushpush/merge.py
+CORE_SCH := $(shell $(PYTHON) -c "import tomllib; print(*tomllib.load(open('signoff/pp_core.toml', 'rb'))['library']['schematic'])")
+$(if $(CORE_SCH),,$(error make: no schematic list read from signoff/pp_core.toml))
+CORE_SRC := $(CORE_SCH) $(wildcard pushpush/lay*.py) pushpush/merge.py
 
-$(MERGED): $(CORE_SRC)
+# pp_core drawn, extracted by signoff, its fingers merged (make layout, make extract, make test)
+define EXTRACT
 	$(PYTHON) -m pushpush.layout
 	signoff extract signoff/pp_core.toml pp_core
 	$(PYTHON) -m pushpush.merge
+endef
+
+$(MERGED): $(CORE_SRC)
+	$(EXTRACT)
 
 osc isf mode band: $(MERGED)
 
@@ -43,18 +49,15 @@ band:                         # the band sweep: every core code, both VT ends, e
 layout:                       # pp_core drawn with the kit's PCells -> build/layout/pp_core.gds and its PNG
 	$(PYTHON) -m pushpush.layout
 
-extract: layout               # pp_core's extraction, its fingers merged; tune and osc at tt on it
-	signoff extract signoff/pp_core.toml pp_core
-	$(PYTHON) -m pushpush.merge
+extract:                      # pp_core's extraction, its fingers merged; tune and osc at tt on it
+	$(EXTRACT)
 	signoff sim signoff/pushpush.toml tune osc --corner tt
 
 model sweep datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)" >&2; exit 2
 
 test:                         # the drawn core, the tests, both sign-off runs, bench times, the pending list
-	$(PYTHON) -m pushpush.layout
-	signoff extract signoff/pp_core.toml pp_core
-	$(PYTHON) -m pushpush.merge
+	$(EXTRACT)
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build; status=0; set -o pipefail; \
 	start=$$(date +%s); signoff run signoff/pp_core.toml 2>&1 | tee build/signoff_pp_core.log || status=$$?; \

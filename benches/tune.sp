@@ -60,5 +60,7 @@ tran 2p 20n 0 2p
 set curplottitle = "pushpush tag=tune_hi"
 write tune_hi.raw
 destroy all
+* the run's own CPU time into DECK.cpu beside its deck (pushpush/cpu_time.py, review K7)
+shell python3 $ROOT/pushpush/cpu_time.py
 .endc
 .end

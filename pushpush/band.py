@@ -35,8 +35,9 @@ def point(args):
     if os.path.exists(raw_path):
         os.remove(raw_path)
     sim.run_deck(sim.osc_deck(head, code, vt, rcode), work, "osc")
-    d = measure.osc_figures(measure.rename_dut(measure.read_raw(raw_path, tag="osc", tstop=TSTOP)),
-                            vdd, TSTOP)
+    stop = measure.run_stop(raw_path, TSTOP)  # osc.sp's runs stop once settled (review K7)
+    d = measure.osc_figures(measure.rename_dut(measure.read_raw(raw_path, tag="osc", tstop=stop)),
+                            vdd, stop)
     return dict(code=code, vt=vt, rcode=rcode, **{k: d[k] for k in FIELDS[3:]})
 
 

@@ -73,6 +73,30 @@ def read_raw(path, tag=None, tstop=None, plot="Transient Analysis"):
     return raw
 
 
+SETTLE_FROM = 14e-9  # benches/osc.sp stops once settled from here on (review K7)
+
+
+def run_stop(path, tstop):
+    """Stop time of a run of benches/osc.sp or of a deck made from it: where its raw file's title
+    holds the word stop=settled, the deck stopped once settled (review K7) and the run's last
+    time is its stop time, which must lie within [SETTLE_FROM, tstop] (RawError otherwise);
+    else tstop. read_raw then checks the run against it."""
+    path = Path(path)
+    if not path.is_file():
+        raise RawError(f"{path}: no such file")
+    data = path.read_bytes()
+    header, body, binary = _split_header(data, path)
+    title, plotname, flags, n_points, names = _parse_header(header, path)
+    if not re.search(r"(?<!\S)stop=settled(?!\S)", title):
+        return tstop
+    raw = read_raw(path, plot=plotname)
+    t_end = float(raw["time"][-1])
+    if not SETTLE_FROM <= t_end <= tstop * (1 + 1e-6):
+        raise RawError(f"{path}: stopped once settled at {t_end * 1e9:.6g} ns, outside "
+                       f"{SETTLE_FROM * 1e9:.3g} to {tstop * 1e9:.3g} ns")
+    return t_end
+
+
 def rename_dut(raw, instance="xdut"):
     """The same run with the bench's instance prefix dropped: 'v(xdut.ip)' -> 'v(ip)'."""
     return {name.replace(f"({instance}.", "("): vec for name, vec in raw.items()}

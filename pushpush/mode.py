@@ -119,7 +119,7 @@ def mode_deck(osc_text, head, run, streams, times):
         if re.match(r"^\.param\s+code=", line, re.I):
             out.append(".param code=3 vt=0.54")  # mid band, B = 3, VT = 0.54 V (last one holds)
             found["param"] += 1
-    if found != {"noise": 4, "raw": 2, "tag": 1, "param": 1, "table": 1, "drivers": 1}:
+    if found != {"noise": 4, "raw": 2, "tag": 2, "param": 1, "table": 1, "drivers": 1}:
         raise ValueError(f"{DECK}: lines this bench replaces not found as expected: {found}")
     return "\n".join(out) + "\n"
 
@@ -172,8 +172,10 @@ def measure_run(work, run, vdd):
     """One run's raw file: (osc_figures, signed quad_deg or NaN where the run does not count,
     pull_in_ns or NaN, phase track, I and Q swing in mV). The track is read at twice core I's
     own frequency where the output does not give one, to show where an invalid run ended."""
-    raw = measure.rename_dut(measure.read_raw(os.path.join(work, run + ".raw"), tag=run, tstop=TSTOP))
-    d = measure.osc_figures(raw, vdd, TSTOP)
+    path = os.path.join(work, run + ".raw")
+    stop = measure.run_stop(path, TSTOP)  # osc.sp's runs stop once settled (review K7)
+    raw = measure.rename_dut(measure.read_raw(path, tag=run, tstop=stop))
+    d = measure.osc_figures(raw, vdd, stop)
     q = d["quad_deg"] if d["valid"] else math.nan
     t = raw["time"]
     vi, vq = raw["v(ip)"] - raw["v(in)"], raw["v(qp)"] - raw["v(qn)"]
@@ -198,7 +200,7 @@ def parse(argv):
 def main(argv=None):
     corner = parse(sys.argv[1:] if argv is None else argv)
     work, head, vdd, corner = sim.command_setup("mode", corner)
-    osc_text = open(DECK).read()
+    osc_text = sim.bench_text("osc")
     times, runs = stimuli(osc_text)
     decks = {run: mode_deck(osc_text, head, run, streams, times) for run, streams in runs.items()}
 

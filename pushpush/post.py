@@ -30,7 +30,11 @@ def vector(raw, name):
 
 
 def osc(run, vdd):
-    measure.print_figures(measure.osc_figures(read(run, "osc"), vdd, TSTOP))
+    """The osc bench's figures; its run may stop once settled (benches/osc.sp, review K7)."""
+    path = os.path.join(run, "osc.raw")
+    stop = measure.run_stop(path, TSTOP)
+    raw = measure.rename_dut(measure.read_raw(path, tag="osc", tstop=stop))
+    measure.print_figures(measure.osc_figures(raw, vdd, stop))
 
 
 # The tune points: name, core code, VT (benches/tune.sp). The resonator code is the band table's

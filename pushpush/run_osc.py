@@ -20,7 +20,6 @@ A failed or missing simulation: exit 1.
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 
@@ -106,14 +105,16 @@ def main(argv=None):
     start = time.time()
     try:
         sim.run_deck(deck, work, "osc")
-        raw = measure.rename_dut(measure.read_raw(raw_path, tag="osc", tstop=TSTOP))
-        d = measure.osc_figures(raw, vdd, TSTOP)
-    except (sim.SimError, measure.RawError, OSError, subprocess.TimeoutExpired) as e:
+        stop = measure.run_stop(raw_path, TSTOP)  # the deck stops once settled (review K7)
+        raw = measure.rename_dut(measure.read_raw(raw_path, tag="osc", tstop=stop))
+        d = measure.osc_figures(raw, vdd, stop)
+    except (sim.SimError, measure.RawError, OSError) as e:
         print(f"* osc: no figures: {e}")
         return 1
     print(f"* osc: corner {corner}, VDD {vdd:g} V, T {temp:g} C, code {code} "
           f"(resonator code from spice/band_table.spice), VT {vt:g} V, step {step:g} ps; "
-          f"{time.time() - start:.0f} s")
+          f"{time.time() - start:.0f} s; "
+          + (f"stopped once settled at {stop * 1e9:.4g} ns" if stop < TSTOP else "ran to 20 ns"))
     measure.print_figures(d)
     return 0
 

@@ -5,6 +5,7 @@ signoff's header loads for the corners of signoff/pushpush.limits.toml; inside `
 command benches use $SIGNOFF_HEADER instead.
 """
 import os
+import re
 import subprocess
 import tomllib
 
@@ -85,22 +86,32 @@ def spiceinit(d):
     return d
 
 
-def run_deck(text, work, name, timeout=None):
+def run_deck(text, work, name):
     """Write DECK and run ngspice -b in WORK; a failed run raises SimError. No time limit of its
-    own unless TIMEOUT (s) is given: a run's figure must not hang on the machine's load, and each
-    bench's time-out in signoff/pushpush.toml stops a run that does not end (the bench then fails)."""
+    own: a run's figure must not hang on the machine's load, and each bench's time-out in
+    signoff/pushpush.toml stops a run that does not end (the bench then fails). The run's own
+    CPU time (user and system, from the child's rusage; review K7) goes to NAME.cpu as
+    `cpu_s = SECONDS` for pushpush.runtimes, replacing any record the deck made itself."""
     deck = os.path.join(work, name + ".sp")
     log = os.path.join(work, name + ".log")
     with open(deck, "w") as f:
         f.write(text)
     with open(log, "w") as f:
-        r = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=f, stderr=subprocess.STDOUT,
-                           timeout=timeout)
+        p = subprocess.Popen(["ngspice", "-b", deck], cwd=work, stdout=f, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(p.pid, 0)
+        p.returncode = os.waitstatus_to_exitcode(status)
+    with open(os.path.join(work, name + ".cpu"), "w") as f:
+        f.write(f"cpu_s = {usage.ru_utime + usage.ru_stime:.2f}\n")
     text = open(log).read()
+    # "simulation interrupted" alone is a breakpoint's stop (benches/osc.sp stops once settled)
+    # and "Error: measure" a control measure that found nothing (the stop's, guarded there);
+    # "Warning from checkvalid" a control line that read no vector (its test went on false)
     bad = [l for l in text.splitlines()
-           if l.lower().startswith("error") or "timestep too small" in l or "simulation interrupted" in l.lower()]
-    if r.returncode != 0 or bad:
-        raise SimError(f"ngspice failed on {deck} (exit {r.returncode}): {bad[:3]}; see {log}")
+           if l.lower().startswith("error") and not l.lower().startswith("error: measure")
+           or "timestep too small" in l.lower() or "interrupted due to error" in l.lower()
+           or l.startswith("Warning from checkvalid")]
+    if p.returncode != 0 or bad:
+        raise SimError(f"ngspice failed on {deck} (exit {p.returncode}): {bad[:3]}; see {log}")
     return text
 
 
@@ -126,11 +137,17 @@ def command_setup(name, corner="tt", vdd=None, temp=None, upper=True):
     return d, header(corner, vdd, temp) + leaf_includes() + upper, vdd, corner
 
 
+def bench_text(name):
+    """benches/NAME.sp with $ROOT made the project's root, as signoff reads a deck."""
+    text = open(os.path.join(ROOT, "benches", name + ".sp")).read()
+    return re.sub(r"\$ROOT\b|\$\{ROOT\}", ROOT, text)
+
+
 def osc_deck(head, code, vt, rcode=None, title=None):
-    """benches/osc.sp with HEAD (models, options, leaf blocks) after its title line and CODE, VT
-    (and the resonator code RCODE, else the band table's) set after its own lines: ngspice keeps
-    the last .param of a name."""
-    lines = open(os.path.join(ROOT, "benches", "osc.sp")).read().splitlines()
+    """benches/osc.sp, $ROOT made the project's root, with HEAD (models, options, leaf blocks)
+    after its title line and CODE, VT (and the resonator code RCODE, else the band table's) set
+    after its own lines: ngspice keeps the last .param of a name."""
+    lines = bench_text("osc").splitlines()
     body = "\n".join(lines[1:]).rstrip()
     if not body.endswith("\n.end"):
         raise SimError("benches/osc.sp does not end with .end")

@@ -279,3 +279,29 @@ def test_real_ngspice_raw_files(tmp_path):
         (tmp_path / f"two_{name}").write_bytes(data + data)  # a second plot after the first
         with pytest.raises(RawError, match="more data than 'No. Points' says"):
             read_raw(tmp_path / f"two_{name}", tag="real")
+
+
+# ---------------------------------------------------------------------------------------------
+# The stop time of a run that stops once settled (benches/osc.sp, review K7)
+
+def _ascii_raw(path, title, times):
+    rows = "".join(f" {k}\t{t:.6e}\n" for k, t in enumerate(times))
+    path.write_text(f"Title: {title}\nPlotname: Transient Analysis\nFlags: real\n"
+                    f"No. Variables: 1\nNo. Points: {len(times)}\n"
+                    f"Variables:\n\t0\ttime\ttime\nValues:\n{rows}\n")
+    return path
+
+
+def test_run_stop_reads_a_settled_stop_from_the_title(tmp_path):
+    from pushpush.measure import run_stop
+    times = [0.0, 5e-9, 10e-9, 15.0001e-9]
+    assert run_stop(_ascii_raw(tmp_path / "s.raw", "pushpush tag=osc stop=settled", times),
+                    20e-9) == pytest.approx(15.0001e-9)
+    assert run_stop(_ascii_raw(tmp_path / "f.raw", "pushpush tag=osc", times), 20e-9) == 20e-9
+
+
+def test_run_stop_refuses_a_settled_stop_before_the_checks_begin(tmp_path):
+    from pushpush.measure import run_stop
+    path = _ascii_raw(tmp_path / "e.raw", "pushpush tag=osc stop=settled", [0.0, 5e-9, 10e-9])
+    with pytest.raises(RawError, match="stopped once settled at 10 ns"):
+        run_stop(path, 20e-9)
