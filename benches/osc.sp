@@ -27,14 +27,15 @@ shell rm -f osc.raw
 * the run stops if the cores are near quadrature (I to Q within 36 degrees of +-90) and, over
 * [tk - 2 ns, tk - 1 ns] against [tk - 1 ns, tk], the mean of |v| of the output and of both cores
 * (as the mean envelope that the bench's own test of a settled run reads, within 1 %,
-* pushpush.measure.validity) moved under 0.5 % and ten output periods under 1e-4, and the delay
-* from I's rising crossing to Q's (taken into one core period) moved under 0.1 degree of it from
-* tk - 2 ns to tk - 0.3 ns. The envelope still creeps at tt as the bias settles, which this
-* bench's rows, rejection, quadrature and power, do not read. The raw file's title then says
-* stop=settled and its last time is the stop time (pushpush.measure reads it); else the run goes
-* on to 20 ns. Each measure's value is first set to fail its test (a failed measure keeps the
-* old value); signoff/pushpush.toml lists them in may_fail. (In a control line < and > redirect:
-* lt, gt.)
+* pushpush.measure.validity) moved under 0.8 % and ten output periods under 2e-4 (4 MHz), and the
+* delay from I's rising crossing to Q's (taken into one core period) moved under 0.1 degree of it
+* from tk - 2 ns to tk - 0.3 ns. The envelope still creeps by 0.5 to 0.65 % a ns up to 20 ns at
+* tt as the bias settles: a run stopped at 16 ns reads the swing 1.7 % and the power 0.8 % below
+* the same run at 20 ns, rejection and quadrature within 0.4 dB and 0.01 degree (README, Time).
+* The raw file's title then says stop=settled and its last time is the stop time
+* (pushpush.measure reads it); else the run goes on to 20 ns. Each measure's value is first set
+* to fail its test (a failed measure keeps the old value); signoff/pushpush.toml lists them in
+* may_fail. (In a control line < and > redirect: lt, gt.)
 let tk = 14n
 let settled = 0
 stop when time > 14n
@@ -72,9 +73,9 @@ while tk lt 19.5n
   let tcore = abs(stop_pb) / 5
   let stop_da = stop_da + tcore * (stop_da lt 0)
   let stop_db = stop_db + tcore * (stop_db lt 0)
-  let ok_e = abs(stop_eb - stop_ea) lt 5e-3 * abs(stop_eb) & abs(stop_ib - stop_ia) lt 5e-3 * abs(stop_ib)
-  let ok_q = abs(stop_qb - stop_qa) lt 5e-3 * abs(stop_qb) & abs(abs(abs(stop_db) / tcore - 0.5) - 0.25) lt 0.1
-  let ok_f = abs(stop_pb - stop_pa) lt 1e-4 * abs(stop_pb) & abs(stop_db - stop_da) lt tcore / 3600
+  let ok_e = abs(stop_eb - stop_ea) lt 8e-3 * abs(stop_eb) & abs(stop_ib - stop_ia) lt 8e-3 * abs(stop_ib)
+  let ok_q = abs(stop_qb - stop_qa) lt 8e-3 * abs(stop_qb) & abs(abs(abs(stop_db) / tcore - 0.5) - 0.25) lt 0.1
+  let ok_f = abs(stop_pb - stop_pa) lt 2e-4 * abs(stop_pb) & abs(stop_db - stop_da) lt tcore / 3600
   if ok_e & ok_q & ok_f
     let settled = 1
     break

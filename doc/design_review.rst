@@ -258,17 +258,29 @@ still planned); "the architecture" is the project's architecture page.
        against TAU_MAX 0.5 ns) and its pulse-free run did not fit its own time limit.
      - Taken up by the issue on phase noise and time: TAU_MAX and T_FIRST from an extracted
        ss_hot run with margin; a 2 ps step only after its accuracy check (row phase_noise).
-     - Open: isf keeps its 1 ps step and TAU_MAX. isf's own per-run limit is removed, so
-       the row no longer hangs on the machine's load (note "isf on the extracted core does not
-       fit CI's time"). CI run of 9bf0b1e (2026-12-23): phase_noise met, -99.7 dBc/Hz at tt,
-       -95.5 at ss_hot; amplitude time constant 0.449 ns at ss_hot against TAU_MAX 0.5 ns;
-       isf 50.6 min wall.
+     - Bounds set, step kept: TAU_MAX 0.6 ns, a third above the 0.449 ns that the CI run of
+       9bf0b1e read at ss_hot; T_FIRST ends at 38 ns, 8 ns after ss_hot's settling at 30 ns
+       (pushpush/isf_run.py). The 2 ps accuracy check (note "Time step of the extracted runs",
+       isf at 2 ps; ``python3 -m pushpush.isf --corner tt`` at 1 and 2 ps, 2026-12-23) fails:
+       the estimate moves 0.23 dB (-99.74 to -99.50 dBc/Hz), but the drift doubles (0.49 to
+       0.98 mrad), the pulse fits' residuals grow up to 4.8 times, isf_linearity falls from
+       0.989 to 0.938, and the pair's flicker share moves 6.7 dB. So isf keeps 1 ps. At 2 ps
+       and ss_hot tau read 0.481 ns and the first pulse fell at 34 ns. At tt the 1 ps run with
+       the new bounds gave -99.7355 dBc/Hz, the CI run's figure (README, Results: -99.7 at tt,
+       -95.5 at ss_hot, CI run of 9bf0b1e).
    * - K7. CI's CPU minutes summed each run's wall time; the extracted sign-off run takes about
        an hour against the specification's aim of 30 minutes.
      - Taken up by the issue on phase noise and time: CPU time from the runs' own resource use;
        runs that need only a settled lock stop once settled; budgets from single-run costs.
-     - Open: CI still prints runtimes' figures as before; a 20 ns run at tt now costs 247 CPU-s
-       against 166 before this issue's bias and benches (timed 2026-12-23).
+     - CPU time from the runs' own records: pushpush/cpu_time.py (deck benches, from /proc at
+       the end of their .control) and pushpush.sim.run_deck (command benches, the child's
+       rusage); runtimes sums them and prints each bench's budget and the totals against 240
+       CPU-min and 60 min (note "CI's CPU minutes were wall minutes"). benches/osc.sp stops
+       once settled (osc, mode and band run it): ``signoff sim signoff/pushpush.toml osc
+       --corner tt --samples 0`` on one seed stopped at 16 ns with 262 against 346 CPU-s, the
+       same figures within 0.4 dB and 0.01 degree, swing 1.7 % and power 0.8 % lower (README,
+       Time). Open: the budgets from single-run costs sum
+       to 541 CPU-min, isf 236.6 of it at 1 ps; signoff/pending time_budget.
    * - K8. A new user's first command, make osc on a fresh clone, stops because the extraction
        is missing; one pytest case needs it too.
      - make osc, isf, mode and band build pp_core's extraction first when it is missing or

@@ -101,7 +101,7 @@ benches). Where a run gives no counted oscillation its bench prints the failing 
 | tail_current (own) | <= 10 % | 9.2 % ff_hot (mid band), 8.2 % ss_cold; tt 3.3 | 12.3 % ss_cold | met |
 | bias_settle (own) | <= 1 % | 0.54 % ff_hot | 0.63 | met |
 | bias_at_4ns (own, review K2) | <= 2 % | 1.35 % ss_hot, 0.76 % ss_cold, 0.58 % tt | 33.9 % ss_cold | met |
-| phase_noise | <= -92 dBc/Hz | -99.7 tt, -95.5 ss_hot (CI run of 9bf0b1e, 2026-12-23); largest shares at ss_hot: the varactor gate resistors -98.9, VBT -100.0, the tail's other devices -107.6; at tt: gates -101.5, VBT -107.7, pp_couple RF -112.4; amplitude time constant 0.449 ns at ss_hot against TAU_MAX 0.5 | -96.7 ss_hot (schematic) | met |
+| phase_noise | <= -92 dBc/Hz | -99.7 tt, -95.5 ss_hot (CI run of 9bf0b1e, 2026-12-23); largest shares at ss_hot: the varactor gate resistors -98.9, VBT -100.0, the tail's other devices -107.6; at tt: gates -101.5, VBT -107.7, pp_couple RF -112.4; amplitude time constant 0.449 ns at ss_hot against that run's TAU_MAX of 0.5 (now 0.6, review K6) | -96.7 ss_hot (schematic) | met |
 | mode_lock (own) | <= 3 deg | 0.14 deg at tt and at ss_cold; pull-in at most 9.1 ns (tt), 13.8 ns (ss_cold) (CI run of ce7fa64) | 90 at ss_cold | met |
 | band_table_swing, _rejection, _quadrature (own) | 150 mV, 25 dB, 3 deg | failing values: 3 of 16 points count, nine not settled at 20 ns, four do not oscillate (CI run of ce7fa64) | 8 of 16 count | pending |
 | code_overlap, model_error | 2 %, 1 % | not built | not built | pending |
@@ -130,29 +130,67 @@ gate), VBT's (-106.1, pushing -96 MHz/mA) and VB_VAR's (-111.3, K_vbvar -2.57 GH
 isf_linearity 1.006, drift 0.47 mrad. At ss_hot: -96.7 dBc/Hz, the gates' share -99.7, VBT's -102.6
 (pushing -164 MHz/mA), amplitude time constant 0.49 ns against the bench's 0.5 ns bound.
 
-The CI run of 9bf0b1e (`bash .ci/run` in a clean clone beside the project, empty HOME,
-2026-12-23, 8 cores, 15:45 to 16:58) took 73.6 min and ended SIGNOFF PASS pp_core and SIGNOFF
-OPEN pushpush; its pushpush run took 4,400 s: tune 61.9 / 12.8, osc 147.8 / 28.7, mode 77.1 /
-13.5, band 72.6 / 18.2 and isf 330.7 / 50.6 CPU- / wall-min as runtimes reads them (each run's
-wall time summed, review K7). isf's own count of its ngspice children's CPU time
-(getrusage) is 102.8 CPU-min at tt and 133.8 at ss_hot, 236.6 in all against runtimes' 330.7.
-Over the architecture's 60-minute budget; the time (review K7) comes with the issue on phase
-noise and time.
+### Time
 
-Simulation times (R6, D7, E5) on the extracted core at the 2 ps step: a 20 ns run at tt alone
-takes 247 CPU-s since this issue's bias and benches (166 s before, both timed 2026-12-23 with
-`make osc`'s deck outside signoff; 369 s at 1 ps on 56d1987). The CI run of ce7fa64 (`bash
-.ci/run` in a clean clone beside the project, empty HOME, 2026-12-23, 8 cores) took 53.4 min,
-its pushpush run 52.9 min, pp_core's 11 s: tune 61.4 / 12.8, osc 147.8 / 28.9, mode 91.2 /
-16.1, band 87.4 / 22.1 CPU- / wall-min (as runtimes reads them: each run's wall time summed, review K7), and isf
-93.3 / 30.3 before its pulse-free runs hit their 30-minute limit (phase_noise not measured,
-doc/notes/isf-extracted-time.md). The CI run of 56d1987 (2026-12-22) took 57 min. On the schematics,
-the CI run of 3eb7509 (`bash .ci/run` in a clean clone beside the
-project, 2026-12-22, 8 cores) ended SIGNOFF OPEN after 34 min, its signoff run 30.6 min; each
-bench's CPU and wall minutes there (`python3 -m pushpush.runtimes` on its run folders; the band
-bench's figures read again after runtimes learnt to count decks in a bench's own subfolders):
-tune 30.4 / 6.4, osc 65.3 / 12.7, mode 43.7 / 7.6, band 52.9 / 13.5, isf (tt and ss_hot)
-136.4 / 20.3: 329 CPU-min in all.
+The architecture's budget (Budgets, simulation) is the whole `.ci/run` within 60 minutes on 8
+cores and 240 CPU-minutes. Neither is met. The unmet budget stands in signoff/pending as
+time_budget.
+
+**How CI counts CPU time (review K7, doc/notes/cpu-time.md).** CI's last table
+(`python3 -m pushpush.runtimes`) now gives each bench's CPU-minutes from its runs' own
+records, user and system time:
+- A deck bench's .control ends by reading its ngspice process's CPU time from /proc
+  (pushpush/cpu_time.py).
+- A command bench's runs are timed from their own rusage (pushpush.sim.run_deck).
+
+Wall minutes still come from the run folders. Before this, runtimes summed each run's wall
+time: isf's 330.7 "CPU-min" in the CI run of 9bf0b1e was 236.6 by its own count.
+
+**Stopping once settled.** The runs of benches/osc.sp (the osc bench, and the mode and band
+benches, which run the same deck) now stop once settled. From 14 ns on, each whole ns, the deck
+checks four things: the cores near quadrature, the mean envelope of the output and of both
+cores, ten output periods, and the I-to-Q delay, each against the nanosecond before. The run
+stops at the first ns where all four hold.
+
+`signoff sim signoff/pushpush.toml osc --corner tt --samples 0` ran twice on the same seed
+(2026-12-23, one isf chain sharing the cores): once before the stop and once with it.
+
+| run | f | rejection | quadrature error | swing | start-up | power | CPU |
+|---|---|---|---|---|---|---|---|
+| to 20 ns | 21.059 GHz | 58.55 dB | 0.125 deg | 362.3 mV | 10.01 ns | 16.00 mW | 346 s |
+| stopped at 16 ns | 21.058 GHz | 58.18 dB | 0.126 deg | 356.2 mV | 9.74 ns | 15.87 mW | 262 s |
+
+At tt the envelope still creeps by 0.5 to 0.65 % a ns as the bias settles. So a stopped run
+reads the swing about 1.7 % lower, which no row of this bench reads, and the power 0.8 % lower,
+which the power row does read: 15.87 against 16.00 mW, the favourable side of its 20 mW limit
+(the row's margin is 4 mW).
+tune's runs go on to 20 ns: start-up at ss_cold, the tail current and the swing are its rows,
+and its band ends do not settle by 20 ns.
+
+**isf keeps its 1 ps step.** The 2 ps accuracy check failed (review K6, doc/notes/time-step.md):
+the drift doubled and the pulse fits were two to five times worse.
+
+**Budgets from measured single-run costs** (pushpush/runtimes.py, printed beside each bench):
+
+| bench | runs | budget, CPU-min |
+|---|---|---|
+| tune | 5 corners x 3 runs of 20 ns | 61.7 |
+| osc | nominal and 30 mismatch samples at tt | 127.6 |
+| mode | tt and ss_cold x 6 starts | 49.4 |
+| band | 16 points at tt | 65.9 |
+| isf | tt and ss_hot (the CI run of 9bf0b1e) | 236.6 |
+| all | | 541.2, against 240 |
+
+A 20 ns run costs 247 CPU-s alone. On this 8-core machine the same run under load costs
+340 to 430 CPU-s (the runs above).
+
+**Measured wall times:**
+- The last CI run with a measured time, of 9bf0b1e (a clean clone beside the project, empty
+  HOME, 2026-12-23), took 73.6 min. Its pushpush run took 4,400 s and isf 50.6 min of it.
+  signoff starts isf after the deck benches.
+- The CI run of a706c82 took 100.5 min, with two isf chains outside it sharing the cores for
+  its first 28 minutes.
+- On the schematics, the CI run of 3eb7509 (2026-12-22) took 34 min.
 
 Only `signoff`'s last line decides: SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failing item is on signoff/pending, which CI prints.
@@ -175,7 +213,7 @@ verdict lines again.
 |---|---|
 | `make tables` | gm/ID, fT, gm/gds and current-density tables of sg13_lv_nmos and _pmos at tt, and an inverter delay table, into tables/ (every size in spice/ cites a row) |
 | `make osc CORNER=tt VDD=1.2 T=27 CODE=3 VT=0.54` | a transient of the whole oscillator from EN; prints frequency, 10 GHz rejection, swing, quadrature error and start-up time. Any corner of signoff/pushpush.toml, any VDD, T, CODE 0 to 7, VT 0 to 1.32 V; bad arguments give a one-line error and exit 2 |
-| `make isf CORNER=tt` | the phase-noise estimate: impulse sensitivity per tank node, .noise densities, pushing and bias sensitivities |
+| `make isf CORNER=tt` | the phase-noise estimate: impulse sensitivity per tank node, .noise densities, pushing and bias sensitivities (pushpush/isf.py, the chain and its method; isf_run.py its runs, isf_pulse.py the impulse sensitivity, isf_noise.py the densities and their sum) |
 | `make mode CORNER=tt` | the mode bench: five seeded starts and an in-phase start, the phase each settles to |
 | `make osc ... STEP=1` | the same with a 1 ps time step instead of the benches' 2 ps (the step's accuracy check, doc/notes/time-step.md) |
 | `make band CORNER=tt` | the band sweep: every core code at both VT ends against every resonator code, into doc/band_sweep.csv; `python3 -m pushpush.band --sweep --ends --out doc/band_ends.csv` sweeps the band's two ends only |

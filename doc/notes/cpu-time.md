@@ -45,7 +45,10 @@
   - The peak-to-peak of a 1 ns window follows the envelope's last peaks, not its mean. A run
     stopped at 15 ns on peak-to-peak (0.24 % apart) failed the bench's own test, because its
     mean envelopes were 2.06 % apart. The deck now compares the mean of |v|.
+  - The envelope creeps by 0.5 to 0.65 % a ns up to 20 ns at tt. Ten output periods move
+    about 1.2e-4 from one ns to the next. With 0.5 % and 1e-4, the signoff run below went on
+    to 20 ns. The deck now allows 0.8 % and 2e-4 (4 MHz), inside the bench's own 1 %.
 - **Runs that show it:** `signoff sim signoff/pushpush.toml osc --corner tt --samples 0`
-  (2026-12-23, before the stop) left run.cpu = 338 s beside run.sp; three isf runs shared the
-  cores at the time. The stop was tried with `make osc` on a copy of the project; the figures
-  are in the README's Time section.
+  (2026-12-23) left run.cpu = 338 s beside run.sp before the stop, with three isf runs sharing
+  the cores. The same command on one seed, before and after the stop: 346 s to 20 ns, and 262 s
+  stopped at 16 ns. The figures of both are in the README's Time section.

@@ -35,3 +35,39 @@ Frequency, rejection and quadrature agree within what the rows resolve; the swin
   isf keeps its own 1 ps (its pulses and fits were not part of this check).
 - Runs that need only a frequency were not shortened: every bench here judges swing,
   rejection or quadrature in the same run as its frequency, and those need the settled envelope.
+
+## isf at 2 ps: the accuracy check fails, isf keeps 1 ps
+
+Review K6 allows isf the 2 ps step only if its drift, its pulse fits and the estimate hold at
+2 ps. The check ran `python3 -m pushpush.isf --corner tt` twice on copies of the project as of
+this change (2026-12-23, TAU_MAX 0.6 ns and T_FIRST up to 38 ns; pp_core's merged
+extraction). One run used the 1 ps step and start-up noise of 5.3 uA. The other used 2 ps
+(TSTEP 2e-12, ISIG 3.75e-6, as the deck benches). A third run, at 2 ps and ss_hot, gave the
+amplitude time constant. Three to four isf chains shared the 8 cores, so the CPU figures below
+carry that load.
+
+| tt | 1 ps | 2 ps | change |
+|---|---|---|---|
+| pn_1mhz_dbc | -99.74 | -99.50 | +0.23 dB |
+| pn_white_dbc, pn_lowf_dbc | -109.35, -100.24 | -108.79, -100.05 | +0.56, +0.19 dB |
+| isf_drift_rad (pulse-free run, same instants) | 0.49 mrad | 0.98 mrad | x 2.0, against steps of 2.6 mrad rms |
+| ISF fit residual rms, rad/pC (ip in qp qn x y) | 0.022 0.022 0.023 0.049 0.030 0.018 | 0.052 0.036 0.107 0.045 0.039 0.036 | up to x 4.8 (qp) |
+| isf_linearity (standard error) | 0.989 (0.017) | 0.938 (0.038) | -5 % |
+| share_pair, share_pair_flicker | -120.19, -126.54 | -117.37, -119.79 | +2.8, +6.7 dB |
+| share_gates, share_vbt | -101.53, -107.72 | -101.46, -107.26 | +0.1, +0.5 dB |
+| amp_tau_ns | 0.335 | 0.363 | +8 % |
+| ngspice CPU time of the chain | 214.7 CPU-min (4911 s wall) | 118.3 CPU-min (2991 s wall) | -45 % |
+
+The 2 ps run doubles the numerical drift. It makes the pulse fits two to five times worse, and
+it moves the two largest flicker shares by 3 to 7 dB. The total moves only 0.23 dB, because the
+gate resistors and VBT dominate it, and those are read on .noise and on the sensitivity steps.
+The check fails, so isf keeps TSTEP = 1 ps (pushpush/isf_run.py). The 1 ps run gave -99.7355
+dBc/Hz, the same to the last digit as the CI run of 9bf0b1e with TAU_MAX 0.5 ns and T_FIRST up
+to 34 ns: at tt neither bound is reached.
+
+At ss_hot and 2 ps the amplitude time constant read 0.481 ns and the first pulse fell at 34 ns.
+The CI run of 9bf0b1e read 0.449 ns at 1 ps, and the CI run of 5c3f050 found the settling at
+30 ns. TAU_MAX is now 0.6 ns, a third above 0.449 ns and a quarter above 0.481 ns. T_FIRST now
+ends at 38 ns, 8 ns after 30 ns (review K6). The 2 ps ss_hot run also drifted 2.28 mrad against
+steps of 4.16 mrad rms, with residuals up to 0.295 rad/pC. That is one more reason not to take
+isf to 2 ps.
