@@ -85,3 +85,25 @@ the after-fits start at 1.55 ns. It took 1041 s (pulse-free stage 429 s, pulse r
 49.1 CPU-min, with 419 ns of transient. The old chain would need 462 ns there, with a spacing
 below 5 tau. pn_1mhz_dbc = -87.86 (share_vbt -88.65 with a pushing of -405 MHz/mA),
 isf_linearity 0.989, isf_drift_rad 0.00066 against steps of 5.3 mrad rms.
+
+## The chain in four modules, with the same figures
+
+isf.py held a quarter of the project's Python in 1,030 lines. It is now split where it divides:
+- pushpush/isf_run.py: constants, decks, running ngspice and reading raw files.
+- pushpush/isf_pulse.py: the impulse sensitivity (fits, pulse plan, pulse runs).
+- pushpush/isf_noise.py: the noise densities and their sum into the figures.
+- pushpush/isf.py: the method's docstring, the chain stage by stage, and the command.
+
+Each module imports only the ones below it. Function bodies were moved unchanged, apart from
+these renames: _core and _out became core_v and out_v, _tstop and _tstop_pulses became
+drift_tstop and pulse_tstop, and the other leading underscores were dropped. The one new function is
+phase_noise_figures, which is the part of _estimate that sums the shares. An ast comparison of
+every old function against its new body, with the renames mapped, found no other difference.
+All 40 constants have the same values.
+
+The same run before and after: `python3 -m pushpush.isf --corner tt`, 1 ps, TAU_MAX 0.6 ns and
+T_FIRST up to 38 ns, on copies of the project (2026-12-23). The copy before had isf.py whole
+(the 1 ps run of doc/notes/time-step.md); the copy after had the four modules. Both printed
+the same 62 figures to the last digit (pn_1mhz_dbc = -99.7355) and the same note lines,
+apart from their run times: 4911 s and 214.7 CPU-min before, 4270 s and 204.8 CPU-min after,
+with other runs sharing the cores.
