@@ -258,16 +258,18 @@ still planned); "the architecture" is the project's architecture page.
        against TAU_MAX 0.5 ns) and its pulse-free run did not fit its own time limit.
      - Taken up by the issue on phase noise and time: TAU_MAX and T_FIRST from an extracted
        ss_hot run with margin; a 2 ps step only after its accuracy check (row phase_noise).
-     - Bounds set, step kept: TAU_MAX 0.6 ns, a third above the 0.449 ns that the CI run of
-       9bf0b1e read at ss_hot; T_FIRST ends at 38 ns, 8 ns after ss_hot's settling at 30 ns
-       (pushpush/isf_run.py). The 2 ps accuracy check (note "Time step of the extracted runs",
+     - Bounds set, step kept: TAU_MAX 0.55 ns, a fifth above the 0.449 ns that the CI run of
+       9bf0b1e read at ss_hot; T_FIRST ends at 34 ns, 4 ns after ss_hot's settling at 30 ns
+       (pushpush/isf_run.py). Wider bounds (0.6 ns, 38 ns) made the pulse-free run 77 ns and
+       isf too long for CI in the CI run of 1eff2d8 (note "Time step of the extracted runs"). The 2 ps accuracy check (note "Time step of the extracted runs",
        isf at 2 ps; ``python3 -m pushpush.isf --corner tt`` at 1 and 2 ps, 2026-12-23) fails:
        the estimate moves 0.23 dB (-99.74 to -99.50 dBc/Hz), but the drift doubles (0.49 to
        0.98 mrad), the pulse fits' residuals grow up to 4.8 times, isf_linearity falls from
        0.989 to 0.938, and the pair's flicker share moves 6.7 dB. So isf keeps 1 ps. At 2 ps
        and ss_hot tau read 0.481 ns and the first pulse fell at 34 ns. At tt the 1 ps run with
-       the new bounds gave -99.7355 dBc/Hz, the CI run's figure (README, Results: -99.7 at tt,
-       -95.5 at ss_hot, CI run of 9bf0b1e).
+       bounds 0.6 ns and 38 ns gave -99.7355 dBc/Hz, the CI run's figure (README, Results: -99.7
+       at tt, -95.5 at ss_hot, CI run of 9bf0b1e). Open: a margin wider than this wants a
+       shorter chain first.
    * - K7. CI's CPU minutes summed each run's wall time; the extracted sign-off run takes about
        an hour against the specification's aim of 30 minutes.
      - Taken up by the issue on phase noise and time: CPU time from the runs' own resource use;

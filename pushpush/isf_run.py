@@ -16,12 +16,13 @@ NODES = ["ip", "in", "qp", "qn", "x", "y"]
 CORE_OF = {"ip": "i", "in": "i", "x": "i", "qp": "q", "qn": "q", "y": "q"}
 CORE_NODES = {"i": ("ip", "in"), "q": ("qp", "qn")}
 K = 12                  # pulses a node: 6 of each size, 9 coefficients of the M_ISF fit, 3 to spare
-T_FIRST = (20e-9, 38e-9)  # first pulse: the first whole ns in this span at which the pulse-free
+T_FIRST = (20e-9, 34e-9)  # first pulse: the first whole ns in this span at which the pulse-free
                         # run has settled (start-up, quadrature pull-in, the fast-start's end at
                         # 12 ns and the frequency's settling after it). The extracted core settles
-                        # at 20 ns at tt and 30 ns at ss_hot (review K6, CI run of 5c3f050): the
-                        # end is 30 ns plus 8 ns of margin. Not earlier: at tt the drift read at 16
-                        # to 19 ns is 1.3 to 1.4 mrad, against 0.5 to 0.8 mrad from 20 ns
+                        # at 20 ns at tt and 30 ns at ss_hot (review K6, CI run of 5c3f050): 4 ns
+                        # of margin. 38 ns made the pulse-free run 77 ns and isf too long for CI
+                        # (doc/notes/time-step.md). Not earlier: at tt the drift read at 16 to 19 ns
+                        # is 1.3 to 1.4 mrad, against 0.5 to 0.8 mrad from 20 ns
                         # (doc/notes/isf-chain.md)
 F_OUT_MIN = 15e9        # lowest output frequency the pulse-free run's length allows for
 T_NOISE_OFF = 8e-9      # start-up noise gated off here
@@ -32,9 +33,9 @@ G_BEFORE, G_AFTER, N_FIT = 0.15e-9, 1.0e-9, 12   # phase-step fit windows: the o
                         # mode), so the after-fit starts at 1 ns; 12 crossings (0.58 ns) a fit
                         # leave the ISF fit residual no larger than 20 did
 AMP_SPAN = 5            # amplitude time constants the spacing holds at least (architecture)
-TAU_MAX = 0.6e-9        # largest amplitude time constant the pulse-free run's length allows for:
-                        # 0.449 ns on the extraction at ss_hot (CI run of 9bf0b1e), the largest
-                        # read, and a third more (review K6)
+TAU_MAX = 0.55e-9       # largest amplitude time constant the pulse-free run's length allows for:
+                        # 0.449 ns on the extraction at ss_hot (CI run of 9bf0b1e) and a fifth
+                        # more (review K6); 0.6 ns with T_FIRST to 38 ns made isf too long for CI
 M_ISF, M_LIN = 4, 3     # harmonics of the ISF fit and of the linearity fit
 K_FR = 16               # frozen points of the cycle for the RF .noise
 FM = 1e6                # offset frequency

@@ -101,7 +101,7 @@ benches). Where a run gives no counted oscillation its bench prints the failing 
 | tail_current (own) | <= 10 % | 9.2 % ff_hot (mid band), 8.2 % ss_cold; tt 3.3 | 12.3 % ss_cold | met |
 | bias_settle (own) | <= 1 % | 0.54 % ff_hot | 0.63 | met |
 | bias_at_4ns (own, review K2) | <= 2 % | 1.35 % ss_hot, 0.76 % ss_cold, 0.58 % tt | 33.9 % ss_cold | met |
-| phase_noise | <= -92 dBc/Hz | -99.7 tt, -95.5 ss_hot (CI run of 9bf0b1e, 2026-12-23); largest shares at ss_hot: the varactor gate resistors -98.9, VBT -100.0, the tail's other devices -107.6; at tt: gates -101.5, VBT -107.7, pp_couple RF -112.4; amplitude time constant 0.449 ns at ss_hot against that run's TAU_MAX of 0.5 (now 0.6, review K6) | -96.7 ss_hot (schematic) | met |
+| phase_noise | <= -92 dBc/Hz | -99.7 tt, -95.5 ss_hot (CI run of 9bf0b1e, 2026-12-23); largest shares at ss_hot: the varactor gate resistors -98.9, VBT -100.0, the tail's other devices -107.6; at tt: gates -101.5, VBT -107.7, pp_couple RF -112.4; amplitude time constant 0.449 ns at ss_hot against that run's TAU_MAX of 0.5 (now 0.55, review K6) | -96.7 ss_hot (schematic) | met |
 | mode_lock (own) | <= 3 deg | 0.14 deg at tt and at ss_cold; pull-in at most 9.1 ns (tt), 13.8 ns (ss_cold) (CI run of ce7fa64) | 90 at ss_cold | met |
 | band_table_swing, _rejection, _quadrature (own) | 150 mV, 25 dB, 3 deg | failing values: 3 of 16 points count, nine not settled at 20 ns, four do not oscillate (CI run of ce7fa64) | 8 of 16 count | pending |
 | code_overlap, model_error | 2 %, 1 % | not built | not built | pending |

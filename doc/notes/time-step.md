@@ -39,8 +39,8 @@ Frequency, rejection and quadrature agree within what the rows resolve; the swin
 ## isf at 2 ps: the accuracy check fails, isf keeps 1 ps
 
 Review K6 allows isf the 2 ps step only if its drift, its pulse fits and the estimate hold at
-2 ps. The check ran `python3 -m pushpush.isf --corner tt` twice on copies of the project as of
-this change (2026-12-23, TAU_MAX 0.6 ns and T_FIRST up to 38 ns; pp_core's merged
+2 ps. The check ran `python3 -m pushpush.isf --corner tt` twice on copies of the project with the
+bounds of 1eff2d8 (2026-12-23, TAU_MAX 0.6 ns and T_FIRST up to 38 ns; pp_core's merged
 extraction). One run used the 1 ps step and start-up noise of 5.3 uA. The other used 2 ps
 (TSTEP 2e-12, ISIG 3.75e-6, as the deck benches). A third run, at 2 ps and ss_hot, gave the
 amplitude time constant. Three to four isf chains shared the 8 cores, so the CPU figures below
@@ -67,7 +67,15 @@ to 34 ns: at tt neither bound is reached.
 
 At ss_hot and 2 ps the amplitude time constant read 0.481 ns and the first pulse fell at 34 ns.
 The CI run of 9bf0b1e read 0.449 ns at 1 ps, and the CI run of 5c3f050 found the settling at
-30 ns. TAU_MAX is now 0.6 ns, a third above 0.449 ns and a quarter above 0.481 ns. T_FIRST now
-ends at 38 ns, 8 ns after 30 ns (review K6). The 2 ps ss_hot run also drifted 2.28 mrad against
+30 ns.
+
+Bounds (review K6). The runs above used TAU_MAX 0.6 ns and T_FIRST up to 38 ns. Those bounds
+make the pulse-free run 77 ns at 1 ps, against 65.6 ns before. In the CI run of 1eff2d8
+(2026-12-23, started 23:24), isf began 31 min in. At 78 min in, its two pulse-free runs had
+used 37.6 CPU-min each and were still running, with the pulse round still to come. That was
+on course to pass isf's 90-minute limit and CI's 120 minutes. The bounds are now TAU_MAX
+0.55 ns, a fifth above 0.449 ns, and T_FIRST up to 34 ns, 4 ns after 30 ns. That makes the
+pulse-free run 68.6 ns. The 0.481 ns read at 2 ps lies within 0.55 ns; the 34 ns settling read
+at 2 ps lies at the bound itself. The 2 ps ss_hot run also drifted 2.28 mrad against
 steps of 4.16 mrad rms, with residuals up to 0.295 rad/pC. That is one more reason not to take
 isf to 2 ps.
