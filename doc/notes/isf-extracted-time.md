@@ -23,3 +23,30 @@
   limit unless given one, and isf gives none); the bench's own 90 minutes in
   signoff/pushpush.toml still stop a run that does not end, and then isf fails. The 2 ps step
   (review K6) remains the fix of isf's time; it comes with the issue on phase noise and time.
+- **Again, with wider bounds:** the CI run of 1eff2d8 (`bash .ci/run` in a clean clone beside
+  the project, empty HOME, 2026-12-23, 23:24 to 01:26, 122 min, nothing else running) ended
+  SIGNOFF PASS pp_core and SIGNOFF FAIL pushpush on phase_noise alone. At both corners isf had
+  not finished after its 90 minutes. signoff started isf 31 min in. The pulse-free runs took
+  48 min: 77 ns at 1 ps, from TAU_MAX 0.6 ns and T_FIRST to 38 ns (review K6). The two pulse
+  rounds then put 12 runs on the 8 cores from 00:44. They had used about 27 CPU-min a run by
+  01:24, and the time-out came at 01:25. runtimes read these CPU figures from the runs' own
+  records:
+
+  | bench | CPU-min | wall min |
+  |---|---|---|
+  | tune | 100.8 | 21.1 |
+  | osc (31 runs, each stopped once settled at 16 to 18 ns) | 165.2 | 38.3 |
+  | mode | 67.4 | 22.1 |
+  | band | 86.1 | 30.3 |
+  | isf (unfinished, its 9 running decks uncounted) | 268.7 | 90.6 |
+  | all benches | 688.2 | 121.2 |
+
+  The same 20 ns run costs about 1.3 to 1.7 times on this machine what it cost in the last
+  session: osc took 320 CPU-s for 16 ns here, against 247 CPU-s for 20 ns alone there.
+- **Fix made, not yet run in CI:** 7331105 sets TAU_MAX 0.55 ns and T_FIRST to 34 ns, which
+  makes the pulse-free run 68.6 ns (65.6 ns in the CI run of 9bf0b1e, which fitted in 73.6
+  min). On this machine the estimate is about 40 min for the pulse-free stage and about 42 min
+  for the pulse round. That is still close to the 90 minutes. The lasting fix is a shorter
+  chain, not more minutes: a pulse-free run sized after the first stage has read tau and the
+  settling, or pulse runs that start from the settled state. That is open with review K6 and
+  K7.
