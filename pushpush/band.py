@@ -35,9 +35,8 @@ def point(args):
     if os.path.exists(raw_path):
         os.remove(raw_path)
     sim.run_deck(sim.osc_deck(head, code, vt, rcode), work, "osc")
-    stop = measure.run_stop(raw_path, TSTOP)  # osc.sp's runs stop once settled (review K7)
-    d = measure.osc_figures(measure.rename_dut(measure.read_raw(raw_path, tag="osc", tstop=stop)),
-                            vdd, stop)
+    raw, stop = measure.read_osc_run(raw_path, "osc", TSTOP)
+    d = measure.osc_figures(raw, vdd, stop)
     return dict(code=code, vt=vt, rcode=rcode, **{k: d[k] for k in FIELDS[3:]})
 
 

@@ -97,6 +97,14 @@ def run_stop(path, tstop):
     return t_end
 
 
+def read_osc_run(path, tag, tstop):
+    """(run with the bench's instance prefix dropped, its stop time) of a run of benches/osc.sp
+    or of a deck made from it, which may stop once settled (run_stop, review K7): the osc, mode
+    and band benches and make osc read their runs so."""
+    stop = run_stop(path, tstop)
+    return rename_dut(read_raw(path, tag=tag, tstop=stop)), stop
+
+
 def rename_dut(raw, instance="xdut"):
     """The same run with the bench's instance prefix dropped: 'v(xdut.ip)' -> 'v(ip)'."""
     return {name.replace(f"({instance}.", "("): vec for name, vec in raw.items()}

@@ -172,9 +172,7 @@ def measure_run(work, run, vdd):
     """One run's raw file: (osc_figures, signed quad_deg or NaN where the run does not count,
     pull_in_ns or NaN, phase track, I and Q swing in mV). The track is read at twice core I's
     own frequency where the output does not give one, to show where an invalid run ended."""
-    path = os.path.join(work, run + ".raw")
-    stop = measure.run_stop(path, TSTOP)  # osc.sp's runs stop once settled (review K7)
-    raw = measure.rename_dut(measure.read_raw(path, tag=run, tstop=stop))
+    raw, stop = measure.read_osc_run(os.path.join(work, run + ".raw"), run, TSTOP)
     d = measure.osc_figures(raw, vdd, stop)
     q = d["quad_deg"] if d["valid"] else math.nan
     t = raw["time"]

@@ -31,9 +31,7 @@ def vector(raw, name):
 
 def osc(run, vdd):
     """The osc bench's figures; its run may stop once settled (benches/osc.sp, review K7)."""
-    path = os.path.join(run, "osc.raw")
-    stop = measure.run_stop(path, TSTOP)
-    raw = measure.rename_dut(measure.read_raw(path, tag="osc", tstop=stop))
+    raw, stop = measure.read_osc_run(os.path.join(run, "osc.raw"), "osc", TSTOP)
     measure.print_figures(measure.osc_figures(raw, vdd, stop))
 
 

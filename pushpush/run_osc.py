@@ -105,8 +105,7 @@ def main(argv=None):
     start = time.time()
     try:
         sim.run_deck(deck, work, "osc")
-        stop = measure.run_stop(raw_path, TSTOP)  # the deck stops once settled (review K7)
-        raw = measure.rename_dut(measure.read_raw(raw_path, tag="osc", tstop=stop))
+        raw, stop = measure.read_osc_run(raw_path, "osc", TSTOP)
         d = measure.osc_figures(raw, vdd, stop)
     except (sim.SimError, measure.RawError, OSError) as e:
         print(f"* osc: no figures: {e}")
