@@ -7,18 +7,14 @@ osc: the whole oscillator at mid band (B = 3, VT = 0.54 V) from EN
 .include spice/pushpush.spice
 .param code=3 vt=0.54
 .include spice/band_table.spice
-* tank noise: 4kT/Rp with Rp = 300 ohm a side, white to 1/(2 x 2 ps): sigma = 3.75 uA; 2 ps step (doc/notes/time-step.md)
-.param tstep=2p isig=3.75u
 XDUT vdd 0 en iref vt b0 b1 b2 r0 r1 outp outn pushpush
 * the pins' sources, each through its source impedance (VT from a loop filter, the rest
 * from CMOS drivers with real edges; K10)
 .include benches/drivers.spice
 CLP outp 0 20f
 CLN outn 0 20f
-INIP xdut.ip 0 trrandom(2 {tstep} 0 {isig} 0)
-ININ xdut.in 0 trrandom(2 {tstep} 0 {isig} 0)
-INQP xdut.qp 0 trrandom(2 {tstep} 0 {isig} 0)
-INQN xdut.qn 0 trrandom(2 {tstep} 0 {isig} 0)
+* seeded tank noise a tank node to 8 ns (R12; no breakpoint after it, doc/notes/start-noise.md)
+.include benches/start_noise.spice
 .save v(outp) v(outn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(xdut.x) v(xdut.y) i(vdd)
 .control
 set num_threads=1

@@ -10,18 +10,14 @@ tune: the band ends and mid band of the whole oscillator, each from EN
 .include spice/pushpush.spice
 .param code=7 vt=0.1
 .include spice/band_table.spice
-* tank noise: 4kT/Rp with Rp = 300 ohm a side, white to 1/(2 x 2 ps): sigma = 3.75 uA; 2 ps step (doc/notes/time-step.md)
-.param tstep=2p isig=3.75u
 XDUT vdd 0 en iref vt b0 b1 b2 r0 r1 outp outn pushpush
 * the pins' sources, each through its source impedance (VT from a loop filter, the rest
 * from CMOS drivers with real edges; K10)
 .include benches/drivers.spice
 CLP outp 0 20f
 CLN outn 0 20f
-INIP xdut.ip 0 trrandom(2 {tstep} 0 {isig} 0)
-ININ xdut.in 0 trrandom(2 {tstep} 0 {isig} 0)
-INQP xdut.qp 0 trrandom(2 {tstep} 0 {isig} 0)
-INQN xdut.qn 0 trrandom(2 {tstep} 0 {isig} 0)
+* seeded tank noise a tank node to 8 ns (R12; no breakpoint after it, doc/notes/start-noise.md)
+.include benches/start_noise.spice
 * Saved: the output, tank, X/Y nodes and supply current (the osc figures); the bit levels and VT
 * as applied (the bank switches' gates, the varactors' channel) and every swinging node of the
 * tank-side devices (stress); the tank coils' halves (each core's current from the centre tap);

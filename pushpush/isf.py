@@ -32,8 +32,8 @@ ngspice has no phase-noise analysis; this estimate joins three kinds of simulati
    pulses, read at the same instants, bounds the numerical drift (isf_drift_rad); it runs first,
    beside the sensitivity run and the DC .noise (part 3), and its core frequency before the
    first pulse schedules the pulses.
-   Seeded start-up noise: osc.sp's trrandom currents, gated off at T_NOISE_OFF so that they
-   do not move the phase during the readings (the draws still come from signoff's seed).
+   Seeded start-up noise: the benches' PWL currents (benches/start_noise.spice), which end at
+   8 ns, so that they do not move the phase during the readings (drawn from signoff's seed).
 2. RF (white) sources: .noise at K_FR frozen points of one core cycle of the pulse-free run.
    At each point the six tank and common nodes are held by ideal sources at their voltages of
    that instant (each source's current is the Norton noise current into that node), and the

@@ -16,16 +16,15 @@ NODES = ["ip", "in", "qp", "qn", "x", "y"]
 CORE_OF = {"ip": "i", "in": "i", "x": "i", "qp": "q", "qn": "q", "y": "q"}
 CORE_NODES = {"i": ("ip", "in"), "q": ("qp", "qn")}
 K = 12                  # pulses a node: 6 of each size, 9 coefficients of the M_ISF fit, 3 to spare
-T_FIRST = (20e-9, 34e-9)  # first pulse: the first whole ns in this span at which the pulse-free
+T_FIRST = (20e-9, 40e-9)  # first pulse: the first whole ns in this span at which the pulse-free
                         # run has settled (start-up, quadrature pull-in, the fast-start's end at
                         # 12 ns and the frequency's settling after it). The extracted core settles
-                        # at 20 ns at tt and 30 ns at ss_hot (review K6, CI run of 5c3f050): 4 ns
-                        # of margin. 38 ns made the pulse-free run 77 ns and isf too long for CI
-                        # (doc/notes/time-step.md). Not earlier: at tt the drift read at 16 to 19 ns
-                        # is 1.3 to 1.4 mrad, against 0.5 to 0.8 mrad from 20 ns
-                        # (doc/notes/isf-chain.md)
+                        # at 20 ns at tt and 33 ns at ss_hot (review K6; make isf at ss_hot,
+                        # 2026-12-24, doc/notes/time-step.md): 7 ns of margin, which the runs'
+                        # cost now allows (doc/notes/start-noise.md). Not earlier: at tt the
+                        # drift read at 16 to 19 ns is 1.3 to 1.4 mrad, against 0.5 to 0.8 mrad
+                        # from 20 ns (doc/notes/isf-chain.md)
 F_OUT_MIN = 15e9        # lowest output frequency the pulse-free run's length allows for
-T_NOISE_OFF = 8e-9      # start-up noise gated off here
 PULSE = 2e-12           # triangular current pulse, base width
 Q_SMALL, Q_LARGE = 2e-15, 4e-15   # about 0.5% and 1% of a tank node's 0.4 pC charge swing
 G_BEFORE, G_AFTER, N_FIT = 0.15e-9, 1.0e-9, 12   # phase-step fit windows: the output's step
@@ -33,14 +32,14 @@ G_BEFORE, G_AFTER, N_FIT = 0.15e-9, 1.0e-9, 12   # phase-step fit windows: the o
                         # mode), so the after-fit starts at 1 ns; 12 crossings (0.58 ns) a fit
                         # leave the ISF fit residual no larger than 20 did
 AMP_SPAN = 5            # amplitude time constants the spacing holds at least (architecture)
-TAU_MAX = 0.55e-9       # largest amplitude time constant the pulse-free run's length allows for:
-                        # 0.449 ns on the extraction at ss_hot (CI run of 9bf0b1e) and a fifth
-                        # more (review K6); 0.6 ns with T_FIRST to 38 ns made isf too long for CI
+TAU_MAX = 0.6e-9        # largest amplitude time constant the pulse-free run's length allows for:
+                        # 0.447 ns on the extraction at ss_hot (make isf, 2026-12-24; 0.449 in the
+                        # CI run of 9bf0b1e) and a third more (review K6). With T_FIRST, a pulse-
+                        # free run of 77.6 ns
 M_ISF, M_LIN = 4, 3     # harmonics of the ISF fit and of the linearity fit
 K_FR = 16               # frozen points of the cycle for the RF .noise
 FM = 1e6                # offset frequency
 TSTEP = 1e-12           # transient step and maximum step
-ISIG = 5.3e-6           # start-up noise as benches/osc.sp: 4kT/300 ohm white to 1/(2 x 1 ps)
 SETTLE_TOL = 0.005      # envelope change allowed between the two 1 ns windows before it
 FREQ_TOL = 3e-5         # and frequency change (a curving drift biases the phase steps)
 # Sensitivity run: three steps from SENS_START, 3 ns apart (_t_steps), each read over [t + 1 ns,
@@ -86,14 +85,9 @@ def stimulus(en_dc=False):
 
 
 def startup_noise():
-    """benches/osc.sp's seeded noise current a tank node (R12), gated off at T_NOISE_OFF. The
-    trrandom draws go into 1 ohm (a trrandom voltage source stops the run at EN's edge)."""
-    lines = [f"VNGATE ngate 0 pwl(0 1 {T_NOISE_OFF:.4e} 1 {T_NOISE_OFF + 0.1e-9:.4e} 0)"]
-    for n in ["ip", "in", "qp", "qn"]:
-        lines += [f"INS{n} 0 ns{n} trrandom(2 {TSTEP:.4e} 0 {ISIG:.4e} 0)",
-                  f"RNS{n} ns{n} 0 1",
-                  f"BNS{n} xdut.{n} 0 I=v(ns{n})*v(ngate)"]
-    return "\n".join(lines) + "\n"
+    """The benches' seeded tank noise (benches/start_noise.spice, R12): a PWL current a tank node
+    to start_noise.T_END (8 ns), drawn from signoff's seed, with no breakpoint after it."""
+    return f".include {sim.ROOT}/benches/start_noise.spice\n"
 
 
 def transient_deck(name, head, tstop, extra, saves):

@@ -210,9 +210,48 @@ def _last(t, v, window_ns):
 
 
 def _rising_crossings(t, v):
-    """Times where v rises through zero, linearly interpolated between the samples either side."""
+    """Times where v rises through zero: the root, between the samples either side, of the cubic
+    through those two and their outer neighbours (linear where a neighbour is missing). A straight
+    line between samples 2 ps apart misplaces a 20 GHz crossing by up to some 20 fs, varying with
+    where the grid falls on the wave: 2 to 3 mrad of phase, as large as the pulse steps isf reads
+    (doc/notes/time-step.md, Method and tolerance); the cubic's error goes as the step's fourth
+    power."""
     k = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
-    return t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    t0, t1 = t[k], t[k + 1]
+    x = t0 - v[k] * (t1 - t0) / (v[k + 1] - v[k])
+    inner = (k >= 1) & (k + 2 < len(t))
+    if not np.any(inner):
+        return x
+    j = k[inner]
+    nodes = np.stack([t[j - 1], t[j], t[j + 1], t[j + 2]], axis=1)
+    vals = np.stack([v[j - 1], v[j], v[j + 1], v[j + 2]], axis=1)
+    lo, hi = t[j], t[j + 1]
+    xi = x[inner].copy()
+    for _ in range(6):   # Newton on the Lagrange cubic, from the straight line's root
+        p, dp = _lagrange(nodes, vals, xi)
+        step = np.where(dp > 0, p / np.where(dp > 0, dp, 1.0), 0.0)
+        xi = np.clip(xi - step, lo, hi)
+    x[inner] = xi
+    return x
+
+
+def _lagrange(nodes, vals, x):
+    """The cubic through four (node, value) pairs a row, and its slope, at x (one a row)."""
+    p = np.zeros_like(x)
+    dp = np.zeros_like(x)
+    for i in range(4):
+        li = np.ones_like(x)
+        dli = np.zeros_like(x)
+        for m in range(4):
+            if m == i:
+                continue
+            den = nodes[:, i] - nodes[:, m]
+            term = (x - nodes[:, m]) / den
+            dli = dli * term + li / den
+            li = li * term
+        p += vals[:, i] * li
+        dp += vals[:, i] * dli
+    return p, dp
 
 
 def _wrap_deg(x):

@@ -4,11 +4,12 @@ python3 -m pushpush.mode [--corner tt]     (the flag only outside signoff; insid
 or `signoff run` the corner, header and netlist come from signoff through sim.command_setup)
 
 Six transients of the whole oscillator at mid band, each benches/osc.sp itself (same stimulus,
-loads, EN at 0.2 ns, 20 ns, its step) with its trrandom tank noise replaced by PWL currents
-written here from fixed numpy seeds, so that the seeds are this bench's own and not signoff's:
-  s1 .. s5   one independent stream a tank node (IP, IN, QP, QN) from seed 1 .. 5, sigma and
-             step as osc.sp's (tstep and isig);
-  inphase    the same 20 ps current kick into IP and into QP just after EN, so that both cores
+loads, EN at 0.2 ns, 20 ns, its step) with its tank noise (benches/start_noise.spice, drawn by
+ngspice from signoff's seed) replaced by PWL currents written here from fixed numpy seeds, so
+that the seeds are this bench's own and not signoff's:
+  s1 .. s5   one independent stream a tank node (IP, IN, QP, QN) from seed 1 .. 5, on the grid
+             and sigma of benches/start_noise.spice (pushpush.start_noise: every 20 ps to 8 ns);
+  inphase    the same 20 ps current kick (its own PWL source) into IP and into QP just after EN, so that both cores
              start with the same differential phase, over seed 1's noise scaled down 10x: the
              cores must leave the in-phase state (R1's failing case locks there).
 Each raw file is read by measure.read_raw (its own tag, the stop time) and gated by
@@ -27,7 +28,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from pushpush import measure, sim
+from pushpush import measure, sim, start_noise
 
 DECK = os.path.join(sim.ROOT, "benches", "osc.sp")
 TSTOP = 20e-9
@@ -35,30 +36,12 @@ T_EN = 0.2e-9
 WORKERS = 3                       # ngspice processes at once (one thread each)
 SEEDS = [1, 2, 3, 4, 5]
 NODES = ["ip", "in", "qp", "qn"]  # tank nodes, one noise stream each (R12)
-NOISE_LINES = {"INIP": "ip", "ININ": "in", "INQP": "qp", "INQN": "qn"}
 # In-phase start: 1 mA for 20 ps (20 fC, about 40 mV on a tank side) into IP and QP at 0.3 ns,
 # some 1000 times the tank's own noise (kT/C: 90 uV, 9 uV once scaled down 10x).
 KICK_A, KICK_T, KICK_W = 1e-3, 0.3e-9, 20e-12
 INPHASE_SEED, INPHASE_NOISE = 1, 0.1
+KICK_NODES = ("ip", "qp")
 TOL_DEG = 3                       # pull-in: phase within this of its final value
-
-
-def spice_number(text):
-    """A SPICE number with its scale suffix ('5.3u', '1p', '20n') as a float."""
-    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-             "p": 1e-12, "f": 1e-15}
-    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not m:
-        raise ValueError(f"not a SPICE number: '{text}'")
-    return float(m.group(1)) * scale.get(m.group(2), 1.0)
-
-
-def deck_param(text, name):
-    """The value of `.param ... name=value` in the deck text (a plain number, not an expression)."""
-    m = re.search(r"^\.param\b.*?\b" + name + r"=(\S+)", text, re.M | re.I)
-    if not m:
-        raise ValueError(f"{DECK}: no .param {name}")
-    return spice_number(m.group(1))
 
 
 def noise_streams(seed, n, sigma):
@@ -76,15 +59,18 @@ def pwl(name, node, times, values):
     return "\n".join(lines)
 
 
-def kick(times):
-    """The in-phase kick: KICK_A from KICK_T for KICK_W, with 1 ps edges, on the time grid."""
-    return np.where((times >= KICK_T) & (times <= KICK_T + KICK_W), KICK_A, 0.0)
+def kick_source(node):
+    """The in-phase kick into xdut.NODE: KICK_A from KICK_T for KICK_W, with 1 ps edges."""
+    t0, t1 = KICK_T, KICK_T + KICK_W
+    return (f"IKICK{node.upper()} 0 xdut.{node} pwl(0 0 {t0:.6g} 0 {t0 + 1e-12:.6g} {KICK_A:g} "
+            f"{t1 - 1e-12:.6g} {KICK_A:g} {t1:.6g} 0)")
 
 
-def mode_deck(osc_text, head, run, streams, times):
+def mode_deck(osc_text, head, run, streams, times, kicks=()):
     """benches/osc.sp as run RUN: its title replaced, HEAD (models, blocks) in place of its own
-    includes, mid band stated, the four noise sources replaced by PWL streams, raw file and tag
-    renamed. Every line it replaces must be there once, or the bench fails (osc.sp changed)."""
+    includes, mid band stated, its tank noise (the include of benches/start_noise.spice) replaced
+    by the PWL streams and the kicks into the nodes KICKS, raw file and tag renamed. Every line it
+    replaces must be there once, or the bench fails (osc.sp changed)."""
     lines = osc_text.splitlines()
     out = [f"mode {run}: whole oscillator at mid band from EN, tank noise from this bench's seeds",
            head.rstrip("\n")]
@@ -101,14 +87,14 @@ def mode_deck(osc_text, head, run, streams, times):
                 out.append(f".include {sim.ROOT}/benches/drivers.spice")
                 found["drivers"] += 1
                 continue
+            if block == "start_noise":  # the tank noise: this bench's own streams instead
+                out += [pwl(f"IN{node.upper()}", node, times, streams[node]) for node in NODES]
+                out += [kick_source(node) for node in kicks]
+                found["noise"] += 1
+                continue
             if block not in sim.UPPER:
                 raise ValueError(f"{DECK}: unexpected include '{line}'")
             continue  # the head includes the upper levels already
-        if word in NOISE_LINES:
-            node = NOISE_LINES[word]
-            out.append(pwl(word, node, times, streams[node]))
-            found["noise"] += 1
-            continue
         if "osc.raw" in line:
             line = line.replace("osc.raw", f"{run}.raw")
             found["raw"] += 1
@@ -119,20 +105,22 @@ def mode_deck(osc_text, head, run, streams, times):
         if re.match(r"^\.param\s+code=", line, re.I):
             out.append(".param code=3 vt=0.54")  # mid band, B = 3, VT = 0.54 V (last one holds)
             found["param"] += 1
-    if found != {"noise": 4, "raw": 2, "tag": 2, "param": 1, "table": 1, "drivers": 1}:
+    if found != {"noise": 1, "raw": 2, "tag": 2, "param": 1, "table": 1, "drivers": 1}:
         raise ValueError(f"{DECK}: lines this bench replaces not found as expected: {found}")
     return "\n".join(out) + "\n"
 
 
-def stimuli(osc_text):
-    """{run: {node: current values}} on the time grid of osc.sp's noise (tstep, isig)."""
-    tstep, isig = deck_param(osc_text, "tstep"), deck_param(osc_text, "isig")
-    times = np.arange(round(TSTOP / tstep) + 1) * tstep
-    runs = {f"mode_s{s}": noise_streams(s, len(times), isig) for s in SEEDS}
-    quiet = {node: INPHASE_NOISE * v for node, v in noise_streams(INPHASE_SEED, len(times), isig).items()}
-    for node in ("ip", "qp"):
-        quiet[node] = quiet[node] + kick(times)
-    runs["mode_inphase"] = quiet
+def stimuli():
+    """The time grid of benches/start_noise.spice (0 at 0 and at its end) and {run: {node:
+    current values}}: seed s's streams for run mode_sS; for mode_inphase seed 1's scaled down
+    INPHASE_NOISE times (its kicks come from mode_deck)."""
+    n = round(start_noise.T_END / start_noise.T_NOISE)
+    times = np.arange(n + 1) * start_noise.T_NOISE
+    def streams(seed, scale=1.0):
+        inner = noise_streams(seed, n - 1, scale * start_noise.ISIG)
+        return {node: np.concatenate([[0.0], v, [0.0]]) for node, v in inner.items()}
+    runs = {f"mode_s{s}": streams(s) for s in SEEDS}
+    runs["mode_inphase"] = streams(INPHASE_SEED, INPHASE_NOISE)
     return times, runs
 
 
@@ -199,8 +187,10 @@ def main(argv=None):
     corner = parse(sys.argv[1:] if argv is None else argv)
     work, head, vdd, corner = sim.command_setup("mode", corner)
     osc_text = sim.bench_text("osc")
-    times, runs = stimuli(osc_text)
-    decks = {run: mode_deck(osc_text, head, run, streams, times) for run, streams in runs.items()}
+    times, runs = stimuli()
+    decks = {run: mode_deck(osc_text, head, run, streams, times,
+                            KICK_NODES if run == "mode_inphase" else ())
+             for run, streams in runs.items()}
 
     start = time.time()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:

@@ -71,8 +71,8 @@ def parse(argv):
 
 def osc_deck(corner, vdd, temp, code, vt, step=STEP_PS):
     """benches/osc.sp at this corner, supply and temperature, with CODE and VT (sim.osc_deck);
-    a STEP other than the deck's 2 ps replaces the transient's step and largest step and the
-    tank noise's interval (its sigma scaled so that its density stays 4kT/Rp)."""
+    a STEP other than the deck's 2 ps replaces the transient's step and largest step (the tank
+    noise, benches/start_noise.spice, has its own 20 ps points)."""
     head = sim.header(corner, vdd, temp) + sim.leaf_includes()
     title = (f"osc: whole oscillator from EN, corner {corner}, VDD {vdd:g} V, T {temp:g} C, "
              f"code {code}, VT {vt:g} V")
@@ -81,8 +81,7 @@ def osc_deck(corner, vdd, temp, code, vt, step=STEP_PS):
         tran = "tran 2p 20n 0 2p"
         if tran not in deck:
             raise ArgError(f"benches/osc.sp has no '{tran}' line to change the step of")
-        deck = deck.replace(tran, f"tran {step:g}p 20n 0 {step:g}p").replace(
-            "\n.end\n", f"\n.param tstep={step:g}p isig={5.3 / math.sqrt(step):.4g}u\n.end\n")
+        deck = deck.replace(tran, f"tran {step:g}p 20n 0 {step:g}p")
     return deck
 
 

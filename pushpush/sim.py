@@ -12,6 +12,7 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 MODELS = os.path.join(PDK, "libs.tech", "ngspice", "models")
+SEED = 1  # the random seed of runs outside signoff (make osc, isf, mode, band), as fixed as its own
 OSDI = os.path.join(PDK, "libs.tech", "ngspice", "osdi")
 # Leaves: pp_core is drawn, so its extraction (make extract: signoff extract, then pushpush.merge)
 # stands in for its schematic; pp_bias is still a schematic. The benches include the upper levels.
@@ -51,12 +52,14 @@ def options():
 
 
 def header(corner, vdd=None, temp=None):
-    """Models, options, temperature and parameters of a corner, as a deck's first lines."""
+    """Models, options, temperature and parameters of a corner, as a deck's first lines; the
+    random seed (the start noise's draws) fixed at SEED, as signoff fixes its own."""
     c = corners()[corner]
     vdd = c["vdd"] if vdd is None else vdd
     temp = c["temp"] if temp is None else temp
     params = " ".join(f"{k}={v}" for k, v in c.get("params", {}).items())
-    return f"{model_lines(corner)}\n.option {options()}\n.temp {temp}\n.param vdd={vdd} {params}\n"
+    return (f"{model_lines(corner)}\n.option seed={SEED} {options()}\n.temp {temp}\n"
+            f".param vdd={vdd} {params}\n")
 
 
 def require_extracted():

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pushpush.measure import (FAILING, RawError, frequency_ghz, osc_figures, phase_step,
+from pushpush.measure import (FAILING, RawError, _rising_crossings, frequency_ghz, osc_figures, phase_step,
                               power_mw, print_figures, quad_deg, quad_err_deg, read_raw,
                               rejection_db, swing_mv, tones, validity, vstress_max_v)
 
@@ -305,3 +305,23 @@ def test_run_stop_refuses_a_settled_stop_before_the_checks_begin(tmp_path):
     path = _ascii_raw(tmp_path / "e.raw", "pushpush tag=osc stop=settled", [0.0, 5e-9, 10e-9])
     with pytest.raises(RawError, match="stopped once settled at 10 ns"):
         run_stop(path, 20e-9)
+
+
+def test_rising_crossings_cubic_on_a_2ps_grid():
+    # a 20 GHz tone with a third harmonic, sampled every 2 ps off its phase: the true crossings
+    # from a 0.01 fs grid; the cubic's error stays within 3 fs where a straight line's reaches 20
+    f, h = 20.3e9, 2e-12
+    wave = lambda t: np.sin(2 * np.pi * f * t) + 0.2 * np.sin(6 * np.pi * f * t + 0.4)
+    t = np.arange(0, 2e-9, h) + 0.37e-12
+    got = _rising_crossings(t, wave(t))
+    k = np.arange(1, 40)
+    truth = []
+    for n in k:   # bisection on each rising crossing near n / f
+        lo, hi = (n - 0.25) / f, (n + 0.25) / f
+        for _ in range(60):
+            mid = (lo + hi) / 2
+            lo, hi = (mid, hi) if wave(mid) < 0 else (lo, mid)
+        truth.append((lo + hi) / 2)
+    truth = np.array(truth)
+    near = np.array([got[np.argmin(np.abs(got - x))] for x in truth])
+    assert np.max(np.abs(near - truth)) < 3e-15

@@ -36,6 +36,92 @@ Frequency, rejection and quadrature agree within what the rows resolve; the swin
 - Runs that need only a frequency were not shortened: every bench here judges swing,
   rejection or quadrature in the same run as its frequency, and those need the settled envelope.
 
+## Method and tolerance: trapezoidal at reltol 1e-3
+
+The check above ran with the old trrandom noise, whose breakpoints every 2 ps held the steps
+at 0.2 to 0.8 ps whatever the largest step was (doc/notes/start-noise.md). With that noise
+gone after 8 ns, the truncation error sets the step: gear at reltol 1e-4 steps about 1.04 ps
+from 8 ns on, so its "2 ps" and "1 ps" runs cost the same. The check was run again with
+benches/start_noise.spice, on method and tolerance as well as the step.
+
+Runs: `make osc` at tt, code 3, VT 0.54 V, with STEP as given. Each ran on a copy of the
+project with [spice] options set as in the table. All used seed 1 on pp_core's merged
+extraction, 2026-12-24, four to six at once on the 8 cores. The 0.5 ps runs of both methods
+are the reference.
+
+| method, reltol | step | f (GHz) | rejection (dB) | quad. error (deg) | swing (mV) | start-up (ns) | power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| trap, 1e-4 | 0.5 ps | 21.0587 | 58.45 | 0.107 | 375.3 | 9.584 | 15.921 | 228 |
+| gear, 1e-4 | 0.5 ps | 21.0482 | 58.31 | 0.106 | 373.3 | 9.593 | 15.918 | 227 |
+| gear, 1e-4 | 1 ps | 21.0128 | 58.03 | 0.108 | 365.0 | 9.689 | 15.889 | 154 |
+| gear, 1e-4, trrandom noise (before) | 2 ps | 21.0570 | 58.05 | 0.150 | 356.4 | 9.675 | 15.869 | 236 |
+| gear, 1e-4 | 2 ps | 20.9960 | 57.52 | 0.115 | 360.2 | 9.702 | 15.871 | 153 |
+| gear, 1e-3 | 2 ps | 20.8706 | 55.58 | 0.099 | 312.5 | 9.996 | 15.736 | 76 |
+| gear, 1e-3 | 1 ps | 21.0062 | 57.96 | 0.107 | 364.0 | 9.689 | 15.887 | 133 |
+| trap, 1e-4 | 2 ps | 21.0271 | 57.63 | 0.103 | 370.5 | 9.609 | 15.907 | 129 |
+| trap, 1e-3 | 1 ps | 21.0461 | 58.32 | 0.103 | 373.8 | 9.592 | 15.920 | 130 |
+| **trap, 1e-3** | **2 ps** | **21.0048** | **57.94** | **0.104** | **367.6** | **9.617** | **15.899** | **80** |
+
+- Gear damps the oscillation: at reltol 1e-3 and 2 ps, its swing falls 17 % below the
+  reference. Trapezoidal does not damp it.
+- The run before the change (trrandom noise, whose breakpoints held the step at 0.2 to 0.8 ps
+  at first order) had no fixed seed: its noise differs from the others', and it locked in the
+  other sequence. It ran alone beside the isf checks, the trap run at 2 ps beside it taking
+  90 CPU-s.
+- Against the trapezoidal 0.5 ps run, trap at reltol 1e-3 and 2 ps reads:
+  - the frequency 0.26 % low (gear at 1e-4 and 2 ps with the new noise: 0.30 %; before: 0.01 %);
+  - the swing 2.0 % low (gear: 4.0 %; before: 5.0 %);
+  - the rejection 0.5 dB low (gear: 0.9 dB; before: 0.4 dB);
+  - the quadrature error within 0.003 degree (gear: 0.008; before: 0.043);
+  - the start-up 0.03 ns late (gear: 0.12 ns; before: 0.09 ns);
+  - the power 0.14 % low (gear: 0.31 %; before: 0.33 %).
+- It costs 80 to 90 CPU-s against 153 for gear at 1e-4 and 236 before. Only the frequency was
+  nearer the reference before: 0.26 % is 55 MHz at 21 GHz, against margins of 600 MHz and more
+  on the band rows where the runs count.
+
+The same pair at two more points, each to its stop or to 20 ns, 2026-12-24:
+
+| point | trap, 1e-3, 2 ps | gear, 1e-4, 1 ps |
+|---|---|---|
+| ff_hot, code 0, VT 0.98 V | 23.7782 GHz, 38.10 dB, 0.380 deg, 170.0 mV, 6.53 ns; 73 s | 23.7951 GHz, 37.74 dB, 0.406 deg, 166.3 mV, 6.44 ns; 119 s |
+| ss_cold, code 7, VT 0.1 V | 17.9410 GHz, not settled (1.30 %); 77 s | 17.9415 GHz, not settled (1.32 %); 143 s |
+
+Neither method stopped with 'timestep too small' (kit notes) at these three points.
+**Fix:** [spice] options in signoff/pushpush.toml are `method=trap reltol=1e-3`, and the
+decks keep their 2 ps step.
+
+### isf under trapezoidal at reltol 1e-3: 1 ps kept
+
+isf's own check was run again under the new options (review K6: its drift, its pulse fits and
+the estimate at 1 and 2 ps). Each row is `make isf` at tt (or ss_hot) on a copy of the project,
+2026-12-24, with TSTEP and reltol as given. Two to three chains shared the 8 cores, so the CPU
+figures carry that load. Bounds as before (TAU_MAX 0.55 ns, T_FIRST to 34 ns).
+
+The first 2 ps runs read crossings by straight lines between samples. At ss_hot that gave a
+drift of 3.54 mrad against steps of 4.25 mrad rms, because a straight line misplaces a 20 GHz
+crossing by up to about 20 fs on a 2 ps grid. measure's crossings now come from the cubic
+through four samples (tests/test_measure.py: within 3 fs on a 2 ps grid). That took the same
+run's drift to 0.52 mrad. Every row below reads crossings that way.
+
+| tt | trap 1e-3, 1 ps | trap 1e-4, 1 ps | trap 1e-3, 2 ps | trap 1e-4, 2 ps |
+|---|---|---|---|---|
+| pn_1mhz_dbc | -99.47 | -99.36 | -99.64 | -100.55 |
+| pn_white_dbc, pn_lowf_dbc | -109.47, -99.92 | -109.45, -99.81 | -108.73, -100.21 | -108.61, -101.28 |
+| isf_drift_rad | 0.21 mrad | 0.06 mrad | 0.12 mrad | 0.75 mrad |
+| ISF fit residual rms, rad/pC (ip in qp qn x y) | 0.048 0.043 0.034 0.029 0.021 0.040 | 0.048 0.048 0.027 0.023 0.023 0.038 | 0.216 0.205 0.187 0.188 0.185 0.201 | 0.147 0.116 0.144 0.188 0.158 0.187 |
+| isf_linearity | 0.9986 | 0.9905 | 0.792 | 0.838 |
+| share_gates, share_vbt, share_pair_flicker | -101.12, -107.64, -127.21 | -101.01, -107.52, -127.69 | -101.66, -107.16, -126.76 | -102.92, -107.93, -127.98 |
+| ngspice CPU of the chain | 54.0 CPU-min | 60.8 CPU-min | 34.2 CPU-min | 58.2 CPU-min |
+
+- At 2 ps the pulse fits are four to nine times worse than at 1 ps, and isf_linearity falls to
+  0.79 to 0.84. That holds at either reltol, so the step sets it, not the tolerance.
+- At ss_hot, 2 ps and reltol 1e-3 gave the same: residuals of 0.14 to 0.16 rad/pC, linearity
+  0.907, -95.55 dBc/Hz.
+- At 1 ps, the two tolerances agree within 0.11 dB on the estimate. Their residuals and
+  linearity are as good as the gear runs of the check above at 1 ps (0.018 to 0.049 rad/pC,
+  0.989).
+- So the check fails at 2 ps again, and isf keeps TSTEP = 1 ps under the project's options.
+
 ## isf at 2 ps: the accuracy check fails, isf keeps 1 ps
 
 Review K6 allows isf the 2 ps step only if its drift, its pulse fits and the estimate hold at
