@@ -258,18 +258,17 @@ still planned); "the architecture" is the project's architecture page.
        against TAU_MAX 0.5 ns) and its pulse-free run did not fit its own time limit.
      - Taken up by the issue on phase noise and time: TAU_MAX and T_FIRST from an extracted
        ss_hot run with margin; a 2 ps step only after its accuracy check (row phase_noise).
-     - Bounds set, step kept: TAU_MAX 0.55 ns, a fifth above the 0.449 ns that the CI run of
-       9bf0b1e read at ss_hot; T_FIRST ends at 34 ns, 4 ns after ss_hot's settling at 30 ns
-       (pushpush/isf_run.py). Wider bounds (0.6 ns, 38 ns) made the pulse-free run 77 ns and
-       isf too long for CI in the CI run of 1eff2d8 (note "Time step of the extracted runs"). The 2 ps accuracy check (note "Time step of the extracted runs",
-       isf at 2 ps; ``python3 -m pushpush.isf --corner tt`` at 1 and 2 ps, 2026-12-23) fails:
-       the estimate moves 0.23 dB (-99.74 to -99.50 dBc/Hz), but the drift doubles (0.49 to
-       0.98 mrad), the pulse fits' residuals grow up to 4.8 times, isf_linearity falls from
-       0.989 to 0.938, and the pair's flicker share moves 6.7 dB. So isf keeps 1 ps. At 2 ps
-       and ss_hot tau read 0.481 ns and the first pulse fell at 34 ns. At tt the 1 ps run with
-       bounds 0.6 ns and 38 ns gave -99.7355 dBc/Hz, the CI run's figure (README, Results: -99.7
-       at tt, -95.5 at ss_hot, CI run of 9bf0b1e). Open: a margin wider than this wants a
-       shorter chain first.
+     - Bounds with margin, step kept at 1 ps: ``make isf`` at ss_hot (2026-12-24, trapezoidal
+       at reltol 1e-3, 1 ps) read tau 0.433 ns and settled at 35 ns; TAU_MAX is 0.6 ns and
+       T_FIRST ends at 40 ns (pushpush/isf_run.py), a 77.6 ns pulse-free run, which the runs'
+       new cost allows (note "The start noise's breakpoints set the extracted runs' step"). The
+       accuracy check ran again under the new options (note "Time step of the extracted runs",
+       isf under trapezoidal): at 2 ps the pulse fits are four to nine times worse and
+       isf_linearity 0.79 to 0.84, at reltol 1e-3 or 1e-4; at 1 ps the two tolerances agree
+       within 0.11 dB (-99.47 and -99.36 dBc/Hz at tt, linearity 0.999 and 0.991, drift 0.21
+       and 0.06 mrad). So isf keeps 1 ps. At ss_hot the estimate is -96.21 dBc/Hz (linearity
+       1.000, drift 0.45 mrad). Crossings are read on cubics (pushpush/measure.py), which took
+       a 2 ps run's drift from 3.54 to 0.52 mrad.
    * - K7. CI's CPU minutes summed each run's wall time; the extracted sign-off run takes about
        an hour against the specification's aim of 30 minutes.
      - Taken up by the issue on phase noise and time: CPU time from the runs' own resource use;
@@ -278,11 +277,15 @@ still planned); "the architecture" is the project's architecture page.
        the end of their .control) and pushpush.sim.run_deck (command benches, the child's
        rusage); runtimes sums them and prints each bench's budget and the totals against 240
        CPU-min and 60 min (note "CI's CPU minutes were wall minutes"). benches/osc.sp stops
-       once settled (osc, mode and band run it): ``signoff sim signoff/pushpush.toml osc
-       --corner tt --samples 0`` on one seed stopped at 16 ns with 262 against 346 CPU-s, the
-       same figures within 0.4 dB and 0.01 degree, swing 1.7 % and power 0.8 % lower (README,
-       Time). Open: the budgets from single-run costs sum
-       to 541 CPU-min, isf 236.6 of it at 1 ps; signoff/pending time_budget.
+       once settled (osc, mode and band run it). The runs' cost fell threefold: the start
+       noise no longer puts a breakpoint every 2 ps (note "The start noise's breakpoints set
+       the extracted runs' step"), and the options are trapezoidal at reltol 1e-3 (note "Time
+       step of the extracted runs", Method and tolerance). ``make osc`` at tt: 80 to 90 CPU-s
+       against 236, every figure but the frequency nearer the 0.5 ps reference than before.
+       Budgets from single-run costs (84.8 CPU-s a 20 ns run at tt alone; isf 54.0 and 75.0
+       CPU-min at tt and ss_hot) sum to 233.6 CPU-min (README, Time). Whether the whole CI
+       run meets 60 min and 240 CPU-min is read from CI's own print (signoff/pending
+       time_budget while unmet).
    * - K8. A new user's first command, make osc on a fresh clone, stops because the extraction
        is missing; one pytest case needs it too.
      - make osc, isf, mode and band build pp_core's extraction first when it is missing or

@@ -21,17 +21,21 @@ import re
 import sys
 
 # Each bench's CPU budget in minutes: its runs, each at its measured single-run cost, no margin.
-# RUN_CPU_MIN: one 20 ns run of the whole oscillator on the extracted core at the 2 ps step, tt,
-# timed alone: 247 CPU-s (README, Time; 2026-12-23). A run that stops once settled costs less
-# (benches/osc.sp), one at an ss corner more. isf: its own count of its runs' CPU time in the CI
-# run of 9bf0b1e, 102.8 at tt and 133.8 at ss_hot (1 ps step, doc/notes/time-step.md).
-RUN_CPU_MIN = 247 / 60
+# RUN_CPU_MIN: one 20 ns run of the whole oscillator on the extracted core, 2 ps, trapezoidal at
+# reltol 1e-3, tt, timed alone: 84.8 CPU-s (`make osc CODE=7 VT=0.1`, 2026-12-24, README, Time).
+# A run that stops once settled costs less (benches/osc.sp: 84 CPU-s a run to about 16 ns in
+# `signoff sim signoff/pushpush.toml osc --corner tt` beside an isf chain). isf: its own count of
+# its runs' CPU time, make isf at tt and ss_hot (1 ps, doc/notes/time-step.md, 2026-12-24), each
+# beside other runs; the tt chain ran with the bounds before (T_FIRST to 34 ns, TAU_MAX 0.55 ns),
+# which at tt only shorten the pulse-free run, by 9 ns.
+RUN_CPU_MIN = 84.8 / 60
+ISF_TT, ISF_SS_HOT = 54.0, 75.0
 BUDGET_CPU_MIN = {
     "tune": 5 * 3 * RUN_CPU_MIN,    # five corners, three 20 ns runs in one deck
     "osc": 31 * RUN_CPU_MIN,        # tt: the nominal run and the 30 mismatch samples
     "mode": 2 * 6 * RUN_CPU_MIN,    # tt and ss_cold, six starts each
     "band": 16 * RUN_CPU_MIN,       # tt, every core code at both VT ends
-    "isf": 102.8 + 133.8,           # tt and ss_hot
+    "isf": ISF_TT + ISF_SS_HOT,     # tt and ss_hot
 }
 TOTAL_CPU_MIN, TOTAL_WALL_MIN = 240, 60    # architecture, Budgets: the whole .ci/run
 

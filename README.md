@@ -133,64 +133,73 @@ isf_linearity 1.006, drift 0.47 mrad. At ss_hot: -96.7 dBc/Hz, the gates' share 
 ### Time
 
 The architecture's budget (Budgets, simulation) is the whole `.ci/run` within 60 minutes on 8
-cores and 240 CPU-minutes. Neither is met. The unmet budget stands in signoff/pending as
-time_budget.
+cores and 240 CPU-minutes. Both are printed by CI at its end (`python3 -m pushpush.runtimes`).
+The last CI run's figures stand in signoff/pending's time_budget row while they are unmet.
 
-**How CI counts CPU time (review K7, doc/notes/cpu-time.md).** CI's last table
-(`python3 -m pushpush.runtimes`) now gives each bench's CPU-minutes from its runs' own
-records, user and system time:
+**How CI counts CPU time (review K7, doc/notes/cpu-time.md).** Each bench's CPU-minutes come
+from its runs' own records, user and system time:
 - A deck bench's .control ends by reading its ngspice process's CPU time from /proc
   (pushpush/cpu_time.py).
 - A command bench's runs are timed from their own rusage (pushpush.sim.run_deck).
 
-Wall minutes still come from the run folders. Before this, runtimes summed each run's wall
-time: isf's 330.7 "CPU-min" in the CI run of 9bf0b1e was 236.6 by its own count.
+Wall minutes come from the run folders.
 
-**Stopping once settled.** The runs of benches/osc.sp (the osc bench, and the mode and band
-benches, which run the same deck) now stop once settled. From 14 ns on, each whole ns, the deck
-checks four things: the cores near quadrature, the mean envelope of the output and of both
-cores, ten output periods, and the I-to-Q delay, each against the nanosecond before. The run
-stops at the first ns where all four hold.
+**What the runs cost, and why it fell (2026-12-24).** Two changes cut the cost of a run:
+- *The start noise (doc/notes/start-noise.md).* The tank noise's trrandom sources put a
+  breakpoint every 2 ps (every 1 ps in isf) for the whole run. After each one, ngspice cuts the
+  step to a tenth and the order to one, so the runs stepped at 0.2 to 0.8 ps. The noise is now
+  a seeded PWL a tank node to 8 ns (benches/start_noise.spice), with no breakpoint after it.
+- *Method and tolerance (doc/notes/time-step.md, Method and tolerance).* Trapezoidal at reltol
+  1e-3 with the decks' 2 ps step. At tt, mid band, every osc figure lies nearer the 0.5 ps
+  runs of both methods than gear at reltol 1e-4 did.
 
-`signoff sim signoff/pushpush.toml osc --corner tt --samples 0` ran twice on the same seed
-(2026-12-23, one isf chain sharing the cores): once before the stop and once with it.
+`make osc` at tt, mid band, each alone on one core:
 
-| run | f | rejection | quadrature error | swing | start-up | power | CPU |
+| run | f | rejection | quad. error | swing | start-up | power | CPU |
 |---|---|---|---|---|---|---|---|
-| to 20 ns | 21.059 GHz | 58.55 dB | 0.125 deg | 362.3 mV | 10.01 ns | 16.00 mW | 346 s |
-| stopped at 16 ns | 21.058 GHz | 58.18 dB | 0.126 deg | 356.2 mV | 9.74 ns | 15.87 mW | 262 s |
+| before: trrandom, gear 1e-4 | 21.057 GHz | 58.05 dB | 0.150 deg | 356.4 mV | 9.68 ns | 15.87 mW | 236 s |
+| now: start_noise, trap 1e-3 | 21.005 GHz | 57.94 dB | 0.104 deg | 367.6 mV | 9.62 ns | 15.90 mW | 80 to 90 s |
+| reference: trap 1e-4 at 0.5 ps | 21.059 GHz | 58.45 dB | 0.107 deg | 375.3 mV | 9.58 ns | 15.92 mW | 228 s |
 
-At tt the envelope still creeps by 0.5 to 0.65 % a ns as the bias settles. So a stopped run
-reads the swing about 1.7 % lower, which no row of this bench reads, and the power 0.8 % lower,
-which the power row does read: 15.87 against 16.00 mW, the favourable side of its 20 mW limit
-(the row's margin is 4 mW).
-tune's runs go on to 20 ns: start-up at ss_cold, the tail current and the swing are its rows,
-and its band ends do not settle by 20 ns.
+The run before had no fixed seed (runs outside signoff now use seed 1), so its noise and
+sequence differ. Both runs stopped once settled at 16 ns.
 
-**isf keeps its 1 ps step.** The 2 ps accuracy check failed (review K6, doc/notes/time-step.md):
-the drift doubled and the pulse fits were two to five times worse.
+**Stopping once settled.** The runs of benches/osc.sp (osc, mode and band) stop once settled.
+From 14 ns on, each whole ns, the deck checks four things against the nanosecond before: the
+cores near quadrature, the mean envelope of the output and of both cores, ten output periods,
+and the I-to-Q delay. In `signoff sim signoff/pushpush.toml osc --corner tt --samples 0` on one
+seed (2026-12-23, before the two changes above), a run stopped at 16 ns read the swing 1.7 %
+and the power 0.8 % below the same run at 20 ns, rejection and quadrature within 0.4 dB and
+0.01 degree. tune's runs go on to 20 ns: its rows read start-up at ss_cold, the tail current
+and the swing.
+
+**isf keeps its 1 ps step.** At 2 ps its pulse fits are four to nine times worse, at either
+reltol (review K6, doc/notes/time-step.md).
 
 **Budgets from measured single-run costs** (pushpush/runtimes.py, printed beside each bench):
 
-| bench | runs | budget, CPU-min |
-|---|---|---|
-| tune | 5 corners x 3 runs of 20 ns | 61.7 |
-| osc | nominal and 30 mismatch samples at tt | 127.6 |
-| mode | tt and ss_cold x 6 starts | 49.4 |
-| band | 16 points at tt | 65.9 |
-| isf | tt and ss_hot (the CI run of 9bf0b1e) | 236.6 |
-| all | | 541.2, against 240 |
+| bench | runs | single-run cost | budget, CPU-min |
+|---|---|---|---|
+| tune | 5 corners x 3 runs of 20 ns | 84.8 CPU-s (a 20 ns run at tt alone) | 21.2 |
+| osc | nominal and 30 mismatch samples at tt | the same | 43.8 |
+| mode | tt and ss_cold x 6 starts | the same | 17.0 |
+| band | 16 points at tt | the same | 22.6 |
+| isf | tt and ss_hot, each chain 8 transients (pulse-free, sensitivity, 6 pulse runs) and 17 .noise decks | its own count: 54.0 CPU-min at tt, 75.0 at ss_hot (`make isf`, 1 ps, beside other runs) | 129.0 |
+| all | | | 233.6, against 240 |
 
-A 20 ns run costs 247 CPU-s alone. On this 8-core machine the same run under load costs
-340 to 430 CPU-s (the runs above).
+`signoff sim signoff/pushpush.toml osc --corner tt` (2026-12-24, an isf chain beside it) took
+6.9 min and 43.3 CPU-min for its 31 runs, 84 CPU-s a run, each stopped at about 16 ns. Before
+the two changes, the CI run of 1eff2d8 counted 165.2 CPU-min for the same 31 runs.
 
-**Measured wall times:**
-- The last CI run with a measured time, of 9bf0b1e (a clean clone beside the project, empty
-  HOME, 2026-12-23), took 73.6 min. Its pushpush run took 4,400 s and isf 50.6 min of it.
-  signoff starts isf after the deck benches.
-- The CI run of a706c82 took 100.5 min, with two isf chains outside it sharing the cores for
-  its first 28 minutes.
-- On the schematics, the CI run of 3eb7509 (2026-12-22) took 34 min.
+**Measured wall times** (`bash .ci/run` in a clean clone beside the project, empty HOME, 8 cores):
+- The CI run of 1eff2d8 (2026-12-23), before the two changes, took 122 min and failed: isf had
+  not finished after its 90 minutes. It counted 688 CPU-min with isf's running decks left out.
+  The landing CI of 7a9f064 stopped at its 120 minutes.
+- The CI run of 9bf0b1e took 73.6 min with the bounds then narrower.
+- Each bench alone under `signoff sim` at tt on this commit's sources (2026-12-24): osc 6.9 min
+  (31 runs, an isf chain beside it), mode 3.9 min (6 runs), band 8.6 min (16 runs). `make isf`
+  took 24.5 min at ss_hot (beside the signoff sims), and 21.8 min at tt with the bounds
+  before (TAU_MAX 0.55 ns, T_FIRST to 34 ns) beside two other chains.
 
 Only `signoff`'s last line decides: SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failing item is on signoff/pending, which CI prints.
