@@ -279,13 +279,14 @@ still planned); "the architecture" is the project's architecture page.
        CPU-min and 60 min (note "CI's CPU minutes were wall minutes"). benches/osc.sp stops
        once settled (osc, mode and band run it). The runs' cost fell threefold: the start
        noise no longer puts a breakpoint every 2 ps (note "The start noise's breakpoints set
-       the extracted runs' step"), and the options are trapezoidal at reltol 1e-3 (note "Time
-       step of the extracted runs", Method and tolerance). ``make osc`` at tt: 80 to 90 CPU-s
+       the extracted runs' step"), the options are trapezoidal at reltol 1e-3 (note "Time
+       step of the extracted runs", Method and tolerance) and the solver KLU (the same note,
+       The sparse solver; isf's .noise decks keep Sparse 1.3). ``make osc`` at tt: 54 CPU-s
        against 236, every figure but the frequency nearer the 0.5 ps reference than before.
-       Budgets from single-run costs (84.8 CPU-s a 20 ns run at tt alone; isf 54.0 and 75.0
-       CPU-min at tt and ss_hot) sum to 233.6 CPU-min (README, Time). Whether the whole CI
-       run meets 60 min and 240 CPU-min is read from CI's own print (signoff/pending
-       time_budget while unmet).
+       The CI run of df09f40 (before KLU) took 36.3 min and 246.0 CPU-min. Budgets from
+       single-run costs (65.7 CPU-s a 20 ns run at tt; isf 40.0 and 49.6 CPU-min at tt and
+       ss_hot) sum to 170.6 CPU-min (README, Time). Whether the whole CI run meets 60 min
+       and 240 CPU-min is read from CI's own print (signoff/pending time_budget while unmet).
    * - K8. A new user's first command, make osc on a fresh clone, stops because the extraction
        is missing; one pytest case needs it too.
      - make osc, isf, mode and band build pp_core's extraction first when it is missing or

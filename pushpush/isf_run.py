@@ -113,7 +113,10 @@ def noise_block(name, output, freqs):
 
 
 def noise_deck(title, head, extra, blocks):
-    return (f"isf {title}\n{head}{stimulus(en_dc=True)}"
+    """A deck of .noise analyses (noise_block each). Its solver is Sparse 1.3 whatever the
+    project's options say: ngspice-45 runs no noise analysis with KLU ("Noise simulation is not
+    (yet) supported with 'option KLU'"), and the last .option of a name holds."""
+    return (f"isf {title}\n{head}.option sparse\n{stimulus(en_dc=True)}"
             "vnin nnin 0 dc 0 ac 1\nrnin nnin 0 1k\n"
             f"{extra}.control\nset num_threads=1\n{''.join(blocks)}.endc\n.end\n")
 

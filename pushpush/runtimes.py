@@ -22,14 +22,12 @@ import sys
 
 # Each bench's CPU budget in minutes: its runs, each at its measured single-run cost, no margin.
 # RUN_CPU_MIN: one 20 ns run of the whole oscillator on the extracted core, 2 ps, trapezoidal at
-# reltol 1e-3, tt, timed alone: 84.8 CPU-s (`make osc CODE=7 VT=0.1`, 2026-12-24, README, Time).
-# A run that stops once settled costs less (benches/osc.sp: 84 CPU-s a run to about 16 ns in
-# `signoff sim signoff/pushpush.toml osc --corner tt` beside an isf chain). isf: its own count of
-# its runs' CPU time, make isf at tt and ss_hot (1 ps, doc/notes/time-step.md, 2026-12-24), each
-# beside other runs; the tt chain ran with the bounds before (T_FIRST to 34 ns, TAU_MAX 0.55 ns),
-# which at tt only shorten the pulse-free run, by 9 ns.
-RUN_CPU_MIN = 84.8 / 60
-ISF_TT, ISF_SS_HOT = 54.0, 75.0
+# reltol 1e-3 with KLU, tt: 65.7 CPU-s (`make osc CODE=7 VT=0.1`, 2026-12-24, beside two isf
+# chains; README, Time). A run that stops once settled costs less (benches/osc.sp). isf: its own
+# count of its runs' CPU time, `make isf` at tt and at ss_hot (1 ps, doc/notes/time-step.md,
+# 2026-12-24), the two chains side by side.
+RUN_CPU_MIN = 65.7 / 60
+ISF_TT, ISF_SS_HOT = 40.0, 49.6
 BUDGET_CPU_MIN = {
     "tune": 5 * 3 * RUN_CPU_MIN,    # five corners, three 20 ns runs in one deck
     "osc": 31 * RUN_CPU_MIN,        # tt: the nominal run and the 30 mismatch samples

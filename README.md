@@ -144,7 +144,7 @@ from its runs' own records, user and system time:
 
 Wall minutes come from the run folders.
 
-**What the runs cost, and why it fell (2026-12-24).** Two changes cut the cost of a run:
+**What the runs cost, and why it fell (2026-12-24).** Three changes cut the cost of a run:
 - *The start noise (doc/notes/start-noise.md).* The tank noise's trrandom sources put a
   breakpoint every 2 ps (every 1 ps in isf) for the whole run. After each one, ngspice cuts the
   step to a tenth and the order to one, so the runs stepped at 0.2 to 0.8 ps. The noise is now
@@ -152,17 +152,22 @@ Wall minutes come from the run folders.
 - *Method and tolerance (doc/notes/time-step.md, Method and tolerance).* Trapezoidal at reltol
   1e-3 with the decks' 2 ps step. At tt, mid band, every osc figure lies nearer the 0.5 ps
   runs of both methods than gear at reltol 1e-4 did.
+- *The solver (the same note, The sparse solver).* KLU in place of Sparse 1.3, which spent a
+  third of a run factoring the matrix: the same figures to the digits printed, at two thirds
+  of the CPU. isf's .noise decks keep Sparse 1.3, since ngspice-45 runs no noise analysis with
+  KLU.
 
 `make osc` at tt, mid band, each alone on one core:
 
 | run | f | rejection | quad. error | swing | start-up | power | CPU |
 |---|---|---|---|---|---|---|---|
 | before: trrandom, gear 1e-4 | 21.057 GHz | 58.05 dB | 0.150 deg | 356.4 mV | 9.68 ns | 15.87 mW | 236 s |
-| now: start_noise, trap 1e-3 | 21.005 GHz | 57.94 dB | 0.104 deg | 367.6 mV | 9.62 ns | 15.90 mW | 80 to 90 s |
+| start_noise, trap 1e-3 | 21.005 GHz | 57.94 dB | 0.104 deg | 367.6 mV | 9.62 ns | 15.90 mW | 80 to 90 s |
+| now: the same with KLU | 21.005 GHz | 57.94 dB | 0.104 deg | 367.6 mV | 9.62 ns | 15.90 mW | 54 s |
 | reference: trap 1e-4 at 0.5 ps | 21.059 GHz | 58.45 dB | 0.107 deg | 375.3 mV | 9.58 ns | 15.92 mW | 228 s |
 
 The run before had no fixed seed (runs outside signoff now use seed 1), so its noise and
-sequence differ. Both runs stopped once settled at 16 ns.
+sequence differ. Every run stopped once settled at 16 ns.
 
 **Stopping once settled.** The runs of benches/osc.sp (osc, mode and band) stop once settled.
 From 14 ns on, each whole ns, the deck checks four things against the nanosecond before: the
@@ -174,24 +179,32 @@ and the power 0.8 % below the same run at 20 ns, rejection and quadrature within
 and the swing.
 
 **isf keeps its 1 ps step.** At 2 ps its pulse fits are four to nine times worse, at either
-reltol (review K6, doc/notes/time-step.md).
+reltol (review K6, doc/notes/time-step.md). With KLU, `make isf` gave -99.46 dBc/Hz at tt and
+-96.21 at ss_hot, as without it (-99.47 and -96.21).
 
 **Budgets from measured single-run costs** (pushpush/runtimes.py, printed beside each bench):
 
 | bench | runs | single-run cost | budget, CPU-min |
 |---|---|---|---|
-| tune | 5 corners x 3 runs of 20 ns | 84.8 CPU-s (a 20 ns run at tt alone) | 21.2 |
-| osc | nominal and 30 mismatch samples at tt | the same | 43.8 |
-| mode | tt and ss_cold x 6 starts | the same | 17.0 |
-| band | 16 points at tt | the same | 22.6 |
-| isf | tt and ss_hot, each chain 8 transients (pulse-free, sensitivity, 6 pulse runs) and 17 .noise decks | its own count: 54.0 CPU-min at tt, 75.0 at ss_hot (`make isf`, 1 ps, beside other runs) | 129.0 |
-| all | | | 233.6, against 240 |
+| tune | 5 corners x 3 runs of 20 ns | 65.7 CPU-s (a 20 ns run at tt, `make osc CODE=7 VT=0.1`) | 16.4 |
+| osc | nominal and 30 mismatch samples at tt | the same | 33.9 |
+| mode | tt and ss_cold x 6 starts | the same | 13.1 |
+| band | 16 points at tt | the same | 17.5 |
+| isf | tt and ss_hot, each chain 8 transients (pulse-free, sensitivity, 6 pulse runs) and 17 .noise decks | its own count: 40.0 CPU-min at tt, 49.6 at ss_hot (`make isf`, 1 ps, the two side by side) | 89.6 |
+| all | | | 170.6, against 240 |
 
 `signoff sim signoff/pushpush.toml osc --corner tt` (2026-12-24, an isf chain beside it) took
-6.9 min and 43.3 CPU-min for its 31 runs, 84 CPU-s a run, each stopped at about 16 ns. Before
-the two changes, the CI run of 1eff2d8 counted 165.2 CPU-min for the same 31 runs.
+6.9 min and 43.3 CPU-min for its 31 runs before KLU, 84 CPU-s a run, each stopped at about
+16 ns. Before the start noise and trapezoidal, the CI run of 1eff2d8 counted 165.2 CPU-min for
+the same 31 runs.
 
 **Measured wall times** (`bash .ci/run` in a clean clone beside the project, empty HOME, 8 cores):
+- The CI run of df09f40 (2026-12-24, started 05:19; start noise and trapezoidal, before KLU)
+  took 36.3 min and ended SIGNOFF PASS pp_core and SIGNOFF OPEN pushpush, every failing row on
+  signoff/pending. pushpush.runtimes printed, in CPU-min and wall-min: tune 24.5 and 5.3, osc
+  44.8 and 10.3, mode 19.6 and 6.1, band 26.4 and 9.3, isf 130.6 and 27.6; all 246.0 CPU-min
+  over 35.6 min. That met the 60 minutes, but not the 240 CPU-min, and on 2 cores it would
+  take over CI's 120 minutes; hence KLU.
 - The CI run of 1eff2d8 (2026-12-23), before the two changes, took 122 min and failed: isf had
   not finished after its 90 minutes. It counted 688 CPU-min with isf's running decks left out.
   The landing CI of 7a9f064 stopped at its 120 minutes.

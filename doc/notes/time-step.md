@@ -90,6 +90,22 @@ Neither method stopped with 'timestep too small' (kit notes) at these three poin
 **Fix:** [spice] options in signoff/pushpush.toml are `method=trap reltol=1e-3`, and the
 decks keep their 2 ps step.
 
+### The sparse solver: KLU
+
+The CI run of df09f40 (2026-12-24, trapezoidal at reltol 1e-3, Sparse 1.3 as ngspice's
+solver) took 36.3 min and counted 246.0 CPU-min, over the architecture's 240. On a machine
+of 2 cores that is over CI's 120 minutes. In a 10 ns piece of the osc deck at tt
+(`rusage all`, the two runs side by side on the idle machine, 2026-12-24), Sparse 1.3 spent
+18.1 s of 51.3 s factoring the matrix. KLU (`.option klu`) spent 2.8 s of 28.3 s, with the
+same 19460 iterations and 6211 time points. `make osc` at tt then printed the same figures to
+the digits shown (21.0048 GHz, 57.939 dB, 0.1036 degree, 367.58 mV, 9.617 ns, 15.899 mW) in
+54 CPU-s against 80 to 90. **Fix:** [spice] options add `klu`. ngspice-45 refuses .noise
+with KLU ("Noise simulation is not (yet) supported with 'option KLU'"), so isf's .noise decks
+set `.option sparse` after the header (pushpush/isf_run.py, noise_deck). `make isf` with KLU
+(2026-12-24, tt and ss_hot side by side): -99.46 and -96.21 dBc/Hz against -99.47 and -96.21
+without it, residuals 0.014 to 0.041 rad/pC, isf_linearity 0.997 and 1.000, in 40.0 and 49.6
+CPU-min against 54.0 and 75.0.
+
 ### isf under trapezoidal at reltol 1e-3: 1 ps kept
 
 isf's own check was run again under the new options (review K6: its drift, its pulse fits and
