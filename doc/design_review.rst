@@ -268,7 +268,10 @@ still planned); "the architecture" is the project's architecture page.
        within 0.11 dB (-99.47 and -99.36 dBc/Hz at tt, linearity 0.999 and 0.991, drift 0.21
        and 0.06 mrad). So isf keeps 1 ps. At ss_hot the estimate is -96.21 dBc/Hz (linearity
        1.000, drift 0.45 mrad). Crossings are read on cubics (pushpush/measure.py), which took
-       a 2 ps run's drift from 3.54 to 0.52 mrad.
+       a 2 ps run's drift from 3.54 to 0.52 mrad. Handled: in the CI run of e8c70bf
+       (2026-12-24) isf gave -99.46 dBc/Hz at tt and -96.21 at ss_hot (row phase_noise met),
+       tau 0.433 ns and the first pulse at 35 ns at ss_hot, inside TAU_MAX 0.6 ns and T_FIRST's
+       40 ns.
    * - K7. CI's CPU minutes summed each run's wall time; the extracted sign-off run takes about
        an hour against the specification's aim of 30 minutes.
      - Taken up by the issue on phase noise and time: CPU time from the runs' own resource use;
@@ -285,8 +288,9 @@ still planned); "the architecture" is the project's architecture page.
        against 236, every figure but the frequency nearer the 0.5 ps reference than before.
        The CI run of df09f40 (before KLU) took 36.3 min and 246.0 CPU-min. Budgets from
        single-run costs (65.7 CPU-s a 20 ns run at tt; isf 40.0 and 49.6 CPU-min at tt and
-       ss_hot) sum to 170.6 CPU-min (README, Time). Whether the whole CI run meets 60 min
-       and 240 CPU-min is read from CI's own print (signoff/pending time_budget while unmet).
+       ss_hot) sum to 170.6 CPU-min (README, Time). Handled: the CI run of e8c70bf
+       (2026-12-24) took 24.3 min, its ngspice runs 164.0 CPU-min (tune 16.2, osc 29.4, mode
+       12.8, band 18.4, isf 87.1), against 60 min and 240 CPU-min.
    * - K8. A new user's first command, make osc on a fresh clone, stops because the extraction
        is missing; one pytest case needs it too.
      - make osc, isf, mode and band build pp_core's extraction first when it is missing or
@@ -295,7 +299,11 @@ still planned); "the architecture" is the project's architecture page.
      - Handled: a fresh clone of 62b4cac with an empty HOME (2026-12-23): `python3 -m pytest -q
        tests` 86 passed with nothing built; `python3 -m pip install -r requirements.txt && make
        osc` drew, extracted and merged the core, then printed the figures at tt (21.06 GHz,
-       58.1 dB, 0.13 degrees, 361.8 mV, 10.2 ns, 16.0 mW; 5.6 min wall).
+       58.1 dB, 0.13 degrees, 361.8 mV, 10.2 ns, 16.0 mW; 5.6 min wall). Again on a fresh
+       clone of e8c70bf with an empty HOME (2026-12-24): pytest 96 passed with nothing built;
+       the README's first command drew, extracted and merged the core and printed at tt
+       21.00 GHz, 57.9 dB, 0.10 degree, 367.6 mV, 9.62 ns, 15.90 mW, 65 s for both commands
+       and pytest; the clone's tracked files were unchanged after it.
    * - K9. Two pending lines read wrong: startup named tt, where the row is judged at ss_cold
        only; tail_current blamed a moving envelope where the .op was already 10.8 % low.
      - signoff/pending, read line by line against this issue's runs: each reason names the

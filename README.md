@@ -75,37 +75,35 @@ doc/notes/extracted-run-time.md), which signoff checks against the schematic at 
 
 ## Results
 
-Figures on the drawn core's extraction (pushpush/merge.py's netlist of it), 2026-12-23, the deck
-benches at a 2 ps step, every pin fed through its source impedance (benches/drivers.spice,
-review K10): tune from `signoff sim signoff/pushpush.toml tune --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot` (spice/ of 70afbb2); osc's 30 mismatch samples and the mode
-bench from `signoff sim signoff/pushpush.toml osc --corner tt` and `... mode --corner tt,ss_cold`
-(spice/ of 1a61ba7, whose replica ran at 39/25 of MPD against today's 40/26, 1.3 % less current);
-the band bench, isf and the rows marked so from the CI run of ce7fa64 (`bash .ci/run` in a
-clean clone, 2026-12-23), which gave the same tune figures. The "before" column gives
-the same row in the CI run of 56d1987 (the core drawn, before this issue's bias, banks and
-benches). Where a run gives no counted oscillation its bench prints the failing value (NaN, 0,
-999 or 90) and the row says why. The CI run of this issue prints every figure again.
+Figures on the drawn core's extraction (pushpush/merge.py's netlist of it) from the CI run of
+e8c70bf (`bash .ci/run` in a clean clone beside the project, empty HOME, 2026-12-24, started
+06:30): every bench on one run, the deck benches at a 2 ps step, trapezoidal at reltol 1e-3
+with KLU, the start noise a seeded PWL to 8 ns (README, Time), every pin fed through its source
+impedance (benches/drivers.spice, review K10). The "before" column gives the same row in the
+CI runs of ce7fa64 and 9bf0b1e (2026-12-23: gear at reltol 1e-4, the trrandom noise). Where a
+run gives no counted oscillation its bench prints the failing value (NaN, 0, 999 or 90) and the
+row says why.
 
 | row | limit | extracted: worst figure, where | before | status |
 |---|---|---|---|---|
-| band_low | <= 19.0 GHz | NaN at tt (18.37, not settled), ss_cold (17.96, not settled), ff_cold, ff_hot (no oscillation); ss_hot 18.06 | NaN at ss_cold and ff; tt 18.22 | pending |
-| band_high | >= 22.0 GHz | NaN at tt, ss_cold, ss_hot (23.82, 23.95, 24.01, not settled); ff_cold 23.78, ff_hot 23.86 | NaN at ss; tt 23.51 | pending |
-| rejection | >= 25 dB | 0 (a point not counted at every corner); counted 37.4 to 58.6; mid band tt 58.6 | 0; tt 25.1; mid band 36.7 | pending |
-| swing | >= 150 mV | 0 (a point not counted at every corner); counted 94.6 (ss_hot low end) to 457.8 | tt 60; 0 elsewhere | pending |
-| startup | <= 10 ns | ss_cold 999 (low end and top not settled; mid band 15.8 ns) | ss_cold 999 | pending |
-| quadrature | <= 3 deg | worst of 30 samples 3.31 (sample 22; CI run of ce7fa64), with VT through its source impedance; that sample 2.83 with ideal pins (doc/notes/pin-sources.md) | 2.59 (ideal sources) | pending |
-| power, rejection_mismatch | 20 mW, 25 dB | worst of 30 samples 17.09 mW, 51.3 dB; nominal 16.00 mW, 58.6 dB (CI run of ce7fa64) | 16.56 mW, 35.4 dB | met |
-| vstress (own) | <= 1.5 V | 1.54 V ff_cold, 1.51 ff_hot; tt 1.50 | 1.55 ff_cold | pending |
-| vds_off (own) | <= 1.8 V | 1.54 V ff_cold | 1.55 | met |
-| tail_current (own) | <= 10 % | 9.2 % ff_hot (mid band), 8.2 % ss_cold; tt 3.3 | 12.3 % ss_cold | met |
-| bias_settle (own) | <= 1 % | 0.54 % ff_hot | 0.63 | met |
-| bias_at_4ns (own, review K2) | <= 2 % | 1.35 % ss_hot, 0.76 % ss_cold, 0.58 % tt | 33.9 % ss_cold | met |
-| phase_noise | <= -92 dBc/Hz | -99.7 tt, -95.5 ss_hot (CI run of 9bf0b1e, 2026-12-23); largest shares at ss_hot: the varactor gate resistors -98.9, VBT -100.0, the tail's other devices -107.6; at tt: gates -101.5, VBT -107.7, pp_couple RF -112.4; amplitude time constant 0.449 ns at ss_hot against that run's TAU_MAX of 0.5 (now 0.55, review K6) | -96.7 ss_hot (schematic) | met |
-| mode_lock (own) | <= 3 deg | 0.14 deg at tt and at ss_cold; pull-in at most 9.1 ns (tt), 13.8 ns (ss_cold) (CI run of ce7fa64) | 90 at ss_cold | met |
-| band_table_swing, _rejection, _quadrature (own) | 150 mV, 25 dB, 3 deg | failing values: 3 of 16 points count, nine not settled at 20 ns, four do not oscillate (CI run of ce7fa64) | 8 of 16 count | pending |
+| band_low | <= 19.0 GHz | NaN at tt (46.4 mV out, no quadrature lock), ss_cold (17.94, not settled), ff_cold, ff_hot (no oscillation); ss_hot 18.04 | NaN at tt (18.37, not settled), ss_cold, ff; ss_hot 18.06 | pending |
+| band_high | >= 22.0 GHz | NaN at tt, ss_hot (23.72, 23.92, not settled); ss_cold 23.85, ff_cold 23.68, ff_hot 23.77 | NaN at tt, ss_cold, ss_hot | pending |
+| rejection | >= 25 dB | 0 (a point not counted at every corner); counted 28.8 to 57.9; mid band tt 57.9 | 0; counted 37.4 to 58.6 | pending |
+| swing | >= 150 mV | 0 (a point not counted at every corner); counted 92.5 (ss_hot low end) to 469.4 | 0; counted 94.6 to 457.8 | pending |
+| startup | <= 10 ns | ss_cold 999 (low end not settled; mid band 15.4 ns, top 15.9 ns) | ss_cold 999 | pending |
+| quadrature | <= 3 deg | worst of 30 samples 3.263 (sample 22), with VT through its source impedance | 3.31 (sample 22) | pending |
+| power, rejection_mismatch | 20 mW, 25 dB | nominal 15.90 mW; worst of 30 samples 50.0 dB (sample 4) | 16.00 mW; 51.3 dB | met |
+| vstress (own) | <= 1.5 V | 1.559 V ff_cold, 1.533 ff_hot, 1.519 tt | 1.54 ff_cold | pending |
+| vds_off (own) | <= 1.8 V | 1.559 V ff_cold | 1.54 | met |
+| tail_current (own) | <= 10 % | 9.3 % ff_hot, 8.5 % ff_cold, 8.4 % ss_cold; tt 3.2 | 9.2 % ff_hot | met |
+| bias_settle (own) | <= 1 % | 0.51 % ff_hot | 0.54 | met |
+| bias_at_4ns (own, review K2) | <= 2 % | 1.35 % ss_hot, 0.77 % ss_cold, 0.81 % tt | 1.35 % ss_hot | met |
+| phase_noise | <= -92 dBc/Hz | -99.46 tt, -96.21 ss_hot; largest shares at tt: the varactor gate resistors -101.1, VBT -107.6, pp_couple RF -112.5; at ss_hot: the gate resistors -99.5, VBT -100.9, the tail's other devices -108.4; amplitude time constant 0.433 ns at ss_hot against TAU_MAX 0.6 ns, first pulse at 35 ns against T_FIRST's 40 ns (review K6) | -99.7 tt, -95.5 ss_hot (CI run of 9bf0b1e) | met |
+| phase_noise_stretch | <= -100 dBc/Hz | -99.46 tt, -96.21 ss_hot | -99.7, -95.5 | stretch, missed |
+| mode_lock (own) | <= 3 deg | 0.17 deg at tt, 0.23 at ss_cold; pull-in at most 8.4 ns (tt), 11.9 ns (ss_cold) | 0.14, 0.14 | met |
+| band_table_swing, _rejection, _quadrature (own) | 150 mV, 25 dB, 3 deg | failing values: 3 of 16 points count (codes 0 to 2 at VT 0.1 V: 278 to 284 mV, 49.4 to 62.8 dB, within 0.13 deg), nine not settled at 20 ns, four do not oscillate | 3 of 16 count | pending |
 | code_overlap, model_error | 2 %, 1 % | not built | not built | pending |
-| pp_core: area, iq_asym (pp_core.toml) | 40,000 um2, 1 % | 36,640 um2; 0.13 % ss_cold; pn_asym 0.44 % ss_cold | 0.73 % | met |
+| pp_core: area, iq_asym (pp_core.toml) | 40,000 um2, 1 % | 36,640 um2; PASS, faults 2 of 2 caught (same CI run) | 36,640 um2 | met |
 
 The quadrature design that should take the low band (a PMOS squarer of the other core's tank on
 each common node, review K1) is drawn and was run at every corner, but it is not on main: it
@@ -113,13 +111,16 @@ failed tail_current and bias_at_4ns, which main meets (note "The quadrature lock
 branch quadrature-inject, `signoff sim signoff/pushpush.toml tune osc` on its extraction,
 2026-12-23).
 
-What this issue moved (review K2, K4, K10): the bias reaches 1.35 % of its final value 4 ns after
+What the band issue moved (review K2, K4, K10; CI runs of 2026-12-23): the bias reaches 1.35 % of its final value 4 ns after
 EN at every corner (33.9 % at ss_cold before), so the mode bench now locks at ss_cold; the banks
 on like plates and the output riser moved away from the N wires take mid-band rejection at tt
 from 36.7 to 58.6 dB; with both, the tank lost about 1 % of its capacitance and the band moved up
 about 1 % (tt, code 0 at VT 0.98 V: 23.51 to 23.82 GHz; code 7 at 0.1 V: 18.22 to 18.37 GHz).
 Feeding VT through a loop filter's impedance made the lock weaker against mismatch (quadrature,
-above). A 20 ns run at tt now costs 247 CPU-s against 166 before (timed alone, 2026-12-23).
+above). A 20 ns run at tt then cost 247 CPU-s against 166 before (timed alone, 2026-12-23);
+the phase-noise and time issue took it to 65.7 CPU-s (README, Time). The trapezoidal runs read
+the frequency about 0.3 % below the old ones, whose breakpoint-bound steps were finer (note "Time
+step of the extracted runs", Method and tolerance): tt mid band 21.01 against 21.06 GHz.
 
 On the schematic (results before the core was drawn): mid band (code 3, VT 0.54 V) at tt: 21.19 GHz, 53.8 dB, 360 mV, quadrature 89.91 degrees,
 start-up 8.95 ns, the cores 2.44 and 2.41 mA. The tail's bias is 20 % (tt) to 35 % (ss) off its final
@@ -133,8 +134,8 @@ isf_linearity 1.006, drift 0.47 mrad. At ss_hot: -96.7 dBc/Hz, the gates' share 
 ### Time
 
 The architecture's budget (Budgets, simulation) is the whole `.ci/run` within 60 minutes on 8
-cores and 240 CPU-minutes. Both are printed by CI at its end (`python3 -m pushpush.runtimes`).
-The last CI run's figures stand in signoff/pending's time_budget row while they are unmet.
+cores and 240 CPU-minutes. CI prints both at its end (`python3 -m pushpush.runtimes`). The CI
+run of e8c70bf met them: 24.3 min, and 164.0 CPU-min of ngspice runs (below).
 
 **How CI counts CPU time (review K7, doc/notes/cpu-time.md).** Each bench's CPU-minutes come
 from its runs' own records, user and system time:
@@ -199,6 +200,25 @@ reltol (review K6, doc/notes/time-step.md). With KLU, `make isf` gave -99.46 dBc
 the same 31 runs.
 
 **Measured wall times** (`bash .ci/run` in a clean clone beside the project, empty HOME, 8 cores):
+- The CI run of e8c70bf (2026-12-24, started 06:30; start noise, trapezoidal and KLU) took
+  24.3 min and ended SIGNOFF PASS pp_core and SIGNOFF OPEN pushpush, every failing row on
+  signoff/pending. pushpush.runtimes printed:
+
+  | bench | CPU-min | wall-min | budget, CPU-min |
+  |---|---|---|---|
+  | tune | 16.2 | 3.6 | 16.4 |
+  | osc | 29.4 | 6.7 | 33.9 |
+  | mode | 12.8 | 4.1 | 13.1 |
+  | band | 18.4 | 6.3 | 17.5 (over) |
+  | isf | 87.1 | 18.1 | 89.6 |
+  | all | 164.0 | 23.4 | 170.6 |
+
+  The budget of the whole run is met: 24.3 of 60 minutes. The ngspice runs counted 164.0
+  CPU-min against 240. The rest of the run (pytest, layout, extraction, signoff's own checks,
+  the post scripts) is not counted, but the whole run cannot have used more than 24.3 min on
+  8 cores, 194 CPU-min. On a machine of 2 cores the ngspice runs alone would take at least 82
+  minutes (164.0 CPU-min over 2 cores, an estimate: no run was made on 2 cores), within CI's
+  120.
 - The CI run of df09f40 (2026-12-24, started 05:19; start noise and trapezoidal, before KLU)
   took 36.3 min and ended SIGNOFF PASS pp_core and SIGNOFF OPEN pushpush, every failing row on
   signoff/pending. pushpush.runtimes printed, in CPU-min and wall-min: tune 24.5 and 5.3, osc

@@ -50,3 +50,10 @@
   chain, not more minutes: a pulse-free run sized after the first stage has read tau and the
   settling, or pulse runs that start from the settled state. That is open with review K6 and
   K7.
+- **What fixed it (2026-12-24):** not a shorter chain but cheaper runs. The landing CI of
+  7a9f064, with the bounds of 7331105, also stopped at CI's 120 minutes. The cost came from
+  the start noise's breakpoints (note "The start noise's breakpoints set the extracted runs'
+  step"), from gear's tolerance, and from the Sparse 1.3 solver (note "Time step of the
+  extracted runs", Method and tolerance and The sparse solver). With those changed, the CI run
+  of e8c70bf (2026-12-24) ran isf at both corners in 18.1 min and 87.1 CPU-min, with the wider
+  bounds TAU_MAX 0.6 ns and T_FIRST to 40 ns. The whole run took 24.3 min.
