@@ -9,9 +9,10 @@ ngspice from signoff's seed) replaced by PWL currents written here from fixed nu
 that the seeds are this bench's own and not signoff's:
   s1 .. s5   one independent stream a tank node (IP, IN, QP, QN) from seed 1 .. 5, on the grid
              and sigma of benches/start_noise.spice (pushpush.start_noise: every 20 ps to 8 ns);
-  inphase    the same 20 ps current kick (its own PWL source) into IP and into QP just after EN, so that both cores
-             start with the same differential phase, over seed 1's noise scaled down 10x: the
-             cores must leave the in-phase state (R1's failing case locks there).
+  inphase    the same 20 ps current kick (its own PWL source) into IP and into QP just after
+             EN, so that both cores start with the same differential phase, over seed 1's
+             noise scaled down 10x: the cores must leave the in-phase state (R1's failing case
+             locks there).
 Each raw file is read by measure.read_raw (its own tag, the stop time) and gated by
 measure.osc_figures (R7). Printed: quad_deg_s1 .. quad_deg_s5, quad_deg_inphase (signed,
 NaN where the run does not count), pull_in_ns_* (EN to the last time the phase is more than
@@ -50,15 +51,6 @@ def noise_streams(seed, n, sigma):
     return {node: np.random.default_rng(c).normal(0.0, sigma, n) for node, c in zip(NODES, children)}
 
 
-def pwl(name, node, times, values):
-    """A current source into xdut.NODE holding VALUES at TIMES (linear between), 8 pairs a line."""
-    pairs = [f"{t:.9g} {v:.5e}" for t, v in zip(times, values)]
-    lines = [f"{name} 0 xdut.{node} pwl("]
-    lines += ["+ " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
-    lines.append("+ )")
-    return "\n".join(lines)
-
-
 def kick_source(node):
     """The in-phase kick into xdut.NODE: KICK_A from KICK_T for KICK_W, with 1 ps edges."""
     t0, t1 = KICK_T, KICK_T + KICK_W
@@ -66,7 +58,7 @@ def kick_source(node):
             f"{t1 - 1e-12:.6g} {KICK_A:g} {t1:.6g} 0)")
 
 
-def mode_deck(osc_text, head, run, streams, times, kicks=()):
+def mode_deck(osc_text, head, run, streams, kicks=()):
     """benches/osc.sp as run RUN: its title replaced, HEAD (models, blocks) in place of its own
     includes, mid band stated, its tank noise (the include of benches/start_noise.spice) replaced
     by the PWL streams and the kicks into the nodes KICKS, raw file and tag renamed. Every line it
@@ -87,8 +79,12 @@ def mode_deck(osc_text, head, run, streams, times, kicks=()):
                 out.append(f".include {sim.ROOT}/benches/drivers.spice")
                 found["drivers"] += 1
                 continue
-            if block == "start_noise":  # the tank noise: this bench's own streams instead
-                out += [pwl(f"IN{node.upper()}", node, times, streams[node]) for node in NODES]
+            if block == "start_noise":  # the tank noise: this bench's own streams instead,
+                # written as start_noise writes its own; its sources run from the node to ground,
+                # so each value is negated to put the stream's current into the node
+                for node in NODES:
+                    out += start_noise.source_lines(f"IN{node.upper()}", node,
+                                                    [f"{-x:.5e}" for x in streams[node]])
                 out += [kick_source(node) for node in kicks]
                 found["noise"] += 1
                 continue
@@ -111,17 +107,13 @@ def mode_deck(osc_text, head, run, streams, times, kicks=()):
 
 
 def stimuli():
-    """The time grid of benches/start_noise.spice (0 at 0 and at its end) and {run: {node:
-    current values}}: seed s's streams for run mode_sS; for mode_inphase seed 1's scaled down
-    INPHASE_NOISE times (its kicks come from mode_deck)."""
-    n = round(start_noise.T_END / start_noise.T_NOISE)
-    times = np.arange(n + 1) * start_noise.T_NOISE
-    def streams(seed, scale=1.0):
-        inner = noise_streams(seed, n - 1, scale * start_noise.ISIG)
-        return {node: np.concatenate([[0.0], v, [0.0]]) for node, v in inner.items()}
-    runs = {f"mode_s{s}": streams(s) for s in SEEDS}
-    runs["mode_inphase"] = streams(INPHASE_SEED, INPHASE_NOISE)
-    return times, runs
+    """{run: {node: current values}} at the inner points of benches/start_noise.spice's grid
+    (start_noise.source_lines puts 0 at both ends): seed s's streams for run mode_sS; for
+    mode_inphase seed 1's scaled down INPHASE_NOISE times (its kicks come from mode_deck)."""
+    n = round(start_noise.T_END / start_noise.T_NOISE) - 1
+    runs = {f"mode_s{s}": noise_streams(s, n, start_noise.ISIG) for s in SEEDS}
+    runs["mode_inphase"] = noise_streams(INPHASE_SEED, n, INPHASE_NOISE * start_noise.ISIG)
+    return runs
 
 
 def phase_track(t, vi, vq, f_out_hz, window_ns=0.5, step_ns=0.1):
@@ -187,8 +179,8 @@ def main(argv=None):
     corner = parse(sys.argv[1:] if argv is None else argv)
     work, head, vdd, corner = sim.command_setup("mode", corner)
     osc_text = sim.bench_text("osc")
-    times, runs = stimuli()
-    decks = {run: mode_deck(osc_text, head, run, streams, times,
+    runs = stimuli()
+    decks = {run: mode_deck(osc_text, head, run, streams,
                             KICK_NODES if run == "mode_inphase" else ())
              for run, streams in runs.items()}
 

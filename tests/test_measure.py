@@ -14,9 +14,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pushpush.measure import (FAILING, RawError, _rising_crossings, frequency_ghz, osc_figures, phase_step,
-                              power_mw, print_figures, quad_deg, quad_err_deg, read_raw,
-                              rejection_db, swing_mv, tones, validity, vstress_max_v)
+from pushpush.measure import (FAILING, RawError, _rising_crossings, frequency_ghz, osc_figures,
+                              phase_step, power_mw, print_figures, quad_deg, quad_err_deg,
+                              read_raw, rejection_db, swing_mv, tones, validity, vstress_max_v)
 
 GENERATOR = Path(__file__).parent / "cases" / "make_cases.py"
 TSTOP = 6e-9  # stop time of the generator's osc-style runs
