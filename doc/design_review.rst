@@ -44,12 +44,10 @@ still planned); "the architecture" is the project's architecture page.
        alone could break the phase-noise limit.
      - isf prints each source's share and the pushing it measured (row phase_noise). Note "The
        low-frequency phase-noise share is over its budget".
-     - ``signoff sim signoff/pushpush.toml isf --corner tt`` and ``--corner ss_hot``
-       (2026-12-22,
-       spice/ of 86ebf80): -99.4 and -96.7 dBc/Hz (row phase_noise met); share_vbt -106.1 and
-       -102.6 dBc/Hz with pushing -96 and -164 MHz/mA behind a 10 MOhm / 3 pF filter; the
-       gate resistors' share (-101.9, -99.7) leads (note "The low-frequency phase-noise share
-       is over its budget").
+     - ``signoff sim signoff/pushpush.toml isf --corner tt``, ``--corner ss_hot`` (2026-12-24,
+       476f6e2), the pushing read once settled through MT: -91.67 dBc/Hz at tt (pending),
+       -92.93 at ss_hot; VBC's unfiltered mirror leads (-92.9). Note "The estimate read the
+       tail's pushing too early".
    * - R5. At the ff corners the tanks swing above VDD and stress thin oxide, and no row
        reported device voltages.
      - tune's vstress_max_v (row vstress) at every corner, as corrected by D5 and E1.

@@ -45,19 +45,31 @@ ngspice has no phase-noise analysis; this estimate joins three kinds of simulati
    the frozen density; pairs at f0, Mc at 2 f0 where the X/Y ISF lives). Every other device is
    taken as stationary and read on each harmonic's weights alone at its own frequency m f0,
    m = 1..M_ISF: sum_m c_m^2 / 2 S(m f0). The m = 0 (baseband) term of those is left to part 3.
-3. Low-frequency sources at FM = 1 MHz, weighted by sensitivities measured in one transient
-   with steps from SENS_START, each against the pulse-free run at the same windows (the bias
-   settling cancels): a 1% step of both tail currents (current sinks at X and Y, each 1% of
-   post.CORE_CURRENT_A, a core's design current: pushing), a VB_VAR step (all four varactor
-   gates, precharged) and a step of one gate (GP of core I, the DC fed through its resistor
-   and taken back from VB_VAR). The frequency is read against the
-   window-mean voltage of the gates (quasi-static).
-   - tail current (pp_bias, Rb, Mc, and pp_couple's other devices: the tail source): noise output
-     i(X) + i(Y) of the frozen points at FM, each generator averaged over the cycle in
-     amplitude (a slow source through a periodic gain), weighted by half the pushing per tail;
-     the mirror's part, common to both tails, adds in amplitude by construction.
-   - VB_VAR (pp_bias's varactor bias and its filter) and the four 5 kOhm gate resistors: .noise
-     of the DC operating point at v(vb_var) and at each gate, weighted by K_vbvar and K_gate.
+3. Low-frequency sources at FM = 1 MHz, weighted by sensitivities measured in transients, each
+   against the pulse-free run at the same windows (the bias settling cancels). At 1 MHz the
+   filter capacitors of VBT and VB_VAR hold their charge while the varactor gates, VBC, S and X
+   follow; the runs' steps come after the fast-start has ended, when the same holds.
+   - Settled sensitivities, one run each (isf_run.STEP_START, STEP_READ, STEP_CHECK): the
+     pushing, DI_S (2% of both cores' design current) drawn at S, MT's drain, so that it flows
+     through Mc1 and Mc2 as the tail's noise does, and K_vbc, DI_VBC into VBC. Each is read 24
+     to 26 ns after its step, where the tail's response (time constant about 6 ns at tt) has
+     settled, and read again 30 to 32 ns after: sens_settle_pct, the larger change of the two,
+     is the project's row sens_settled.
+   - The sensitivity run, steps from SENS_START 3 ns apart, each read 1 to 3 ns after: a 1%
+     step of both tail currents (current sinks at X and Y, each 1% of post.CORE_CURRENT_A),
+     whose envelope gives the amplitude time constant (part 1), a VB_VAR step (all four
+     varactor gates, precharged) and a step of one gate (GP of core I, the DC fed through its
+     resistor and taken back from VB_VAR). The frequency is read against the window-mean
+     voltage of the gates (quasi-static).
+   - tail current (Mc's flicker, pp_couple's other devices, MT and Rb, and VBT's filter
+     resistor, whose noise reaches the cores only as MT's current): noise output i(X) + i(Y) of
+     the frozen points at FM, each generator averaged over the cycle in amplitude (a slow
+     source through a periodic gain), weighted by half the pushing per tail.
+   - pp_bias's other devices (the reference, the mirrors, VBC's and VB_VAR's branches): .noise
+     of the DC operating point at FM on K_vbc v(VBC) + K_vbvar v(VB_VAR), so that a device that
+     moves both keeps its correlation; shares vbc and vbvar (VB_VAR's branch).
+   - the four 5 kOhm gate resistors: .noise of the DC operating point at each gate, weighted by
+     K_gate.
    - flicker of the pair transistors: the frozen points' ISF-weighted output at FM, averaged
      over the cycle in amplitude with the sign of the ISF (the c0 of the effective ISF).
    S_phi = S_f / FM^2 for a frequency source, S_(dphi/dt) / (2 pi FM)^2 for a phase-rate one,
@@ -65,14 +77,16 @@ ngspice has no phase-noise analysis; this estimate joins three kinds of simulati
 
 Prints, 'name = value' one a line: pn_1mhz_dbc, pn_white_dbc, pn_lowf_dbc, share_GROUP_dbc for
 each source group (RF_GROUPS and the low-frequency ones), pushing_mhz_per_ma (output frequency
-change per mA more in each tail, both tails), kvbvar_ghz_per_v, kgate_ghz_per_v, tail_isf_deg,
+change per mA more in each tail, both tails, drawn through MT's path), kvbc_ghz_per_v,
+sens_settle_pct, kvbvar_ghz_per_v, kgate_ghz_per_v, tail_isf_deg,
 isf_linearity, isf_drift_rad, f_ghz, amp_tau_ns, pulse_spacing_ns, and each node's harmonics
 isf_cM_NODE_rad_per_pc; comment lines ('* ') say what was read and how well, and the wall and
 CPU time of each stage.
 
-The chain, in three stages: the pulse-free run, the sensitivity run and the DC .noise
-(WORKERS = 3 at once); the six pulse runs at once (PULSE_WORKERS = 6, nothing else running);
-the K_FR frozen points (WORKERS). doc/notes/isf-chain.md gives its times before and after the
+The chain, in three stages: the pulse-free run, the two settled-sensitivity runs, the
+sensitivity run and the DC .noise of the gates (WORKERS = 3 at once); the six pulse runs at once
+(PULSE_WORKERS = 6, nothing else running); the K_FR frozen points and the DC .noise of pp_bias
+(WORKERS). doc/notes/isf-chain.md gives its times before and after the
 shorter chain.
 
 Approximations (each is the estimate's, and is why it is labelled one):
@@ -86,10 +100,14 @@ Approximations (each is the estimate's, and is why it is labelled one):
 - Mc is read on the full ISF at 2 f0, as if its source network did not depend on frequency.
 - One pushing for both tails, and K_gate measured on GP of core I for all four gates (the cores
   are symmetric without mismatch). The part of a gate resistor's noise that reaches the other
-  gates through VB_VAR, and the mirror gate's noise that reaches both VBT and VB_VAR, are left
-  out of the correlations.
-- The VB_VAR and gate densities are those of the DC operating point; the tail's are the cycle
-  average of the frozen points.
+  gates through VB_VAR is left out of the correlations.
+- pp_bias's devices other than VBT's filter resistor are read through VBC and VB_VAR only:
+  their path through VBT's filter (3.9 kHz, 48 dB down at 1 MHz) is left out. Rb's noise is
+  read on the tail current only, not through Mc's gate as VBC's is.
+- The sensitivity run's VB_VAR and gate steps are read 1 to 3 ns after each, while the tail
+  step before them is still settling.
+- The densities of pp_bias and the gates are those of the DC operating point; the tail's are
+  the cycle average of the frozen points.
 
 Every figure comes from this run's simulations; a failed simulation, a raw file that is not
 complete, a failed reading or a NaN makes the command print why and exit non-zero.
@@ -111,15 +129,16 @@ import time
 import numpy as np
 
 from pushpush import measure, sim
-from pushpush.isf_noise import (GATES, frozen_runs, inner_nodes, lowf_part, phase_noise_figures,
-                                sens_extra, sensitivities, white_part)
+from pushpush.isf_noise import (GATES, bias_noise_deck, frozen_runs, inner_nodes, lowf_part,
+                                phase_noise_figures, sens_extra, sensitivities,
+                                settled_sensitivities, step_extra, white_part)
 from pushpush.isf_pulse import (amplitude_tau, drift_tstop, first_pulse, harmonics,
                                 linearity_fit, pulse_plan, pulse_runs, pulse_times, read_isf,
                                 read_step, tail_angle, window_frequency)
-from pushpush.isf_run import (AMP_SPAN, CORE_NODES, FM, IDS_MC1, K, M_ISF, M_LIN, NODES,
+from pushpush.isf_run import (AMP_SPAN, CORE_NODES, FM, IDS_MC1, K, M_ISF, M_LIN, NODE_S, NODES,
                               PULSE_WORKERS, Q_LARGE, TAU_MAX, WORKERS, IsfError, Runner, _t_steps,
-                              core_v, noise_block, noise_deck, out_v, read_tran, transient_deck,
-                              wait)
+                              core_v, noise_block, noise_deck, out_v, read_tran, step_tstop,
+                              transient_deck, wait)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -128,16 +147,21 @@ from pushpush.isf_run import (AMP_SPAN, CORE_NODES, FM, IDS_MC1, K, M_ISF, M_LIN
 def _start(run, head, tail_probe, inner):
     """Stage 1: the pulse-free run, the sensitivity run and the .noise of the DC operating point."""
     drift_saves = (["v(outp)", "v(outn)"] + [f"v(xdut.{n})" for n in NODES + inner]
-                   + ["v(xdut.vb_var)"] + ([IDS_MC1] if tail_probe else []))
+                   + ["v(xdut.vb_var)", "v(xdut.vbc)"] + ([IDS_MC1] if tail_probe else []))
     sens_saves = (["v(outp)", "v(outn)"] + [f"v(xdut.{n})" for n in ("ip", "in", "qp", "qn")]
                   + [f"v(xdut.{g})" for g in GATES] + ["v(xdut.vb_var)"])
+    step_saves = ["v(outp)", "v(outn)", "v(xdut.vbc)", f"v(xdut.{NODE_S})"]
     t_steps = _t_steps()
+    # In this order, WORKERS = 3: the two settled-sensitivity runs, then the sensitivity run and
+    # the DC .noise, end before the longer pulse-free run.
     futures = [run.submit("isf_drift", transient_deck("isf_drift", head, drift_tstop(), "",
-                                                      drift_saves)),
-               run.submit("isf_sens", transient_deck("isf_sens", head, t_steps[-1] + 3e-9,
-                                                     sens_extra(t_steps), sens_saves))]
-    blocks = [noise_block("isf_lf_vbvar", "xdut.vb_var", [FM])]
-    blocks += [noise_block(f"isf_lf_g{k}", f"xdut.{g}", [FM]) for k, g in enumerate(GATES)]
+                                                      drift_saves))]
+    futures += [run.submit(f"isf_{w}", transient_deck(f"isf_{w}", head, step_tstop(),
+                                                      step_extra(w), step_saves))
+                for w in ("push", "vbc")]
+    futures.append(run.submit("isf_sens", transient_deck("isf_sens", head, t_steps[-1] + 3e-9,
+                                                         sens_extra(t_steps), sens_saves)))
+    blocks = [noise_block(f"isf_lf_g{k}", f"xdut.{g}", [FM]) for k, g in enumerate(GATES)]
     futures.append(run.submit("isf_lf", noise_deck("lf: .noise of the DC operating point at 1 MHz",
                                                    head, "", blocks)))
     return futures
@@ -236,17 +260,23 @@ def _estimate(run, work, head, tail_probe, inner, clock):
 
     res = read_isf(work, t_imp, charges, f_core, tstop, t_start, g_after)
     coefs = {n: r[0] for n, r in res.items()}
+    k_vbvar, k_gate, note = sensitivities(sens, drift, f_core)
+    steps = {w: read_tran(os.path.join(work, f"isf_{w}"), f"isf_{w}", step_tstop())
+             for w in ("push", "vbc")}
+    pushing, k_vbc, settle, step_note = settled_sensitivities(steps["push"], steps["vbc"], drift,
+                                                              f_core)
     fu_fr, th_i, th_q = frozen_runs(run, head, drift, coefs, f_core, t_start, inner)
+    fu_fr.append(run.submit("isf_lf_bias", bias_noise_deck(head, k_vbc, k_vbvar)))
     tail_deg, tail_what = tail_angle(drift, coefs, tail_probe, t_start)
-    pushing, k_vbvar, k_gate, note = sensitivities(sens, drift, f_core)
-    notes += [f"tail_isf_deg reads {tail_what} against |h_IP - h_IN|", note]
+    notes += [f"tail_isf_deg reads {tail_what} against |h_IP - h_IN|", note, step_note]
     wait(fu_fr)
     s_phi = white_part(work, f_core)
-    s_phi.update(lowf_part(work, coefs, th_i, th_q, pushing, k_vbvar, k_gate))
+    s_phi.update(lowf_part(work, coefs, th_i, th_q, pushing, k_gate))
 
     fig = phase_noise_figures(s_phi)
     lin = {n: r[1] for n, r in res.items()}
-    fig.update({"pushing_mhz_per_ma": pushing * 1e-9, "kvbvar_ghz_per_v": k_vbvar * 1e-9,
+    fig.update({"pushing_mhz_per_ma": pushing * 1e-9, "kvbc_ghz_per_v": k_vbc * 1e-9,
+                "sens_settle_pct": settle, "kvbvar_ghz_per_v": k_vbvar * 1e-9,
                 "kgate_ghz_per_v": k_gate * 1e-9, "tail_isf_deg": tail_deg,
                 "isf_linearity": linearity_fit([r[3] for r in res.values()],
                                                [r[2] / charges * 1e-12 for r in res.values()],

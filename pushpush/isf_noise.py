@@ -11,8 +11,9 @@ import numpy as np
 
 from pushpush import measure
 from pushpush.isf_pulse import core_phase, h_at, window_frequency, window_mean
-from pushpush.isf_run import (C_GATE_EST, C_VBVAR_EST, CORE_OF, DI_TAIL, DV_VAR, FM, K_FR, M_ISF,
-                              NODES, R_GATE, SENS_START, IsfError, _t_steps, core_v, dedupe_raw,
+from pushpush.isf_run import (C_GATE_EST, C_VBVAR_EST, CORE_OF, DI_S, DI_TAIL, DI_VBC, DV_VAR, FM,
+                              K_FR, M_ISF, NODE_S, NODES, R_GATE, SENS_START, STEP_CHECK,
+                              STEP_READ, STEP_START, IsfError, _t_steps, core_v, dedupe_raw,
                               noise_block, noise_deck, out_v)
 
 GATES = ["xcore.xoi_gp", "xcore.xoi_gn", "xcore.xoq_gp", "xcore.xoq_gn"]
@@ -36,10 +37,20 @@ RF_GROUPS = [
     ("bias_rf", r"xdut\.xbias\.", "stat"),
     ("other_rf", r".", "stat"),
 ]
+# Read on the tail current i(X) + i(Y) of the frozen points, weighted by the pushing: pp_couple's
+# devices and VBT's filter resistor, whose noise reaches the cores only as MT's current.
 TAIL_GROUPS = [
     ("mc_flicker", r"xdut\.xcore\.xc_xmc[12]\."),
-    ("vbt", r"xdut\.xcore\.xc_xrb[12]\.|xdut\.xbias\."),
-    ("tail_other", r"xdut\.xcore\.xc_"),      # every other device of pp_couple: the tail source
+    ("vbt", r"xdut\.xbias\.xrf\."),
+    ("tail_other", r"xdut\.xcore\.xc_"),      # every other device of pp_couple: MT and Rb
+]
+# Read at the DC operating point on K_vbc v(VBC) + K_vbvar v(VB_VAR): every other device of
+# pp_bias, whose noise reaches VBC unfiltered (the reference, the mirrors and VBC's own branch).
+# VB_VAR's branch is named apart; VBT's filter resistor is read on the tail current above.
+BIAS_GROUPS = [
+    ("vbt", r"xdut\.xbias\.xrf\."),
+    ("vbvar", r"xdut\.xbias\.x(mpv|mv1|mv2|mven|mvu|rf2|tv_n|tv_p)\."),
+    ("vbc", r"xdut\.xbias\."),
 ]
 PAIR_DEVICES = {  # device path -> (drain node, source node), for the sign of its ISF
     f"xdut.xcore.xo{c}_xm{k}.": ((p if k == 1 else n), s)
@@ -139,6 +150,17 @@ def _leaf_generators(values):
 # ---------------------------------------------------------------------------------------------
 # The sensitivity run, the frozen points and the sum
 
+def step_extra(what):
+    """The sources of one settled-sensitivity run (WHAT: 'push' or 'vbc'): at STEP_START, DI_S drawn
+    at S or DI_VBC into VBC, each a 20 ps ramp."""
+    t0, w = STEP_START, 20e-12
+    if what == "push":
+        return f"ISS xdut.{NODE_S} 0 pwl(0 0 {t0:.5e} 0 {t0 + w:.5e} {DI_S:.5e})\n"
+    if what == "vbc":
+        return f"ISC 0 xdut.vbc pwl(0 0 {t0:.5e} 0 {t0 + w:.5e} {DI_VBC:.5e})\n"
+    raise ValueError(what)
+
+
 def sens_extra(t_steps):
     """The sensitivity run's steps (the module's docstring, part 3)."""
     t1, t2, t3 = t_steps
@@ -196,15 +218,14 @@ def frozen_runs(run, head, drift, coefs, f_core, t_start, inner):
 
 
 def sensitivities(sens, drift, f_core):
-    """(pushing in Hz per A of each tail, K_vbvar and K_gate in Hz per V, a note). The gates'
-    DC is their mean over whole core periods (they swing 0.4 V at f_core)."""
+    """(K_vbvar and K_gate in Hz per V, a note) from the sensitivity run. The gates' DC is their
+    mean over whole core periods (they swing 0.4 V at f_core)."""
     t_s, t_d = sens["time"], drift["time"]
     wins = [(SENS_START - 2e-9, SENS_START)] + [(t + 1e-9, t + 3e-9) for t in _t_steps()]
     df = [window_frequency(t_s, out_v(sens), a, b) - window_frequency(t_d, out_v(drift), a, b)
           for a, b in wins]
     dv = [[window_mean(t_s, sens[f"v({g})"], a, b, f_core)
            - window_mean(t_d, drift[f"v({g})"], a, b, f_core) for g in GATES] for a, b in wins]
-    pushing = (df[1] - df[0]) / DI_TAIL
     dv_var = float(np.mean(dv[2]) - np.mean(dv[1]))
     dv_gate = dv[3][0] - dv[2][0]
     for what, x in (("VB_VAR", dv_var), ("gate GP", dv_gate)):
@@ -215,7 +236,47 @@ def sensitivities(sens, drift, f_core):
     k_gate = ((df[3] - df[2]) - k_vbvar / len(GATES) * others) / dv_gate
     note = (f"sensitivity run against the pulse-free run before its steps: {df[0] / 1e3:.4g} kHz; "
             f"gate steps {1e3 * dv_var:.4g} mV (all four), {1e3 * dv_gate:.4g} mV (GP)")
-    return pushing, k_vbvar, k_gate, note
+    return k_vbvar, k_gate, note
+
+
+def step_reading(run, drift, f_core, node=None):
+    """A settled-sensitivity run against the pulse-free run over STEP_READ and STEP_CHECK after
+    STEP_START: ([frequency change in Hz], [window-mean change of v(NODE) in V, over whole core
+    periods]) at the two."""
+    wins = [(STEP_START + a, STEP_START + b) for a, b in (STEP_READ, STEP_CHECK)]
+    df = [window_frequency(run["time"], out_v(run), a, b)
+          - window_frequency(drift["time"], out_v(drift), a, b) for a, b in wins]
+    dv = [window_mean(run["time"], run[f"v({node})"], a, b, f_core)
+          - window_mean(drift["time"], drift[f"v({node})"], a, b, f_core)
+          for a, b in wins] if node else []
+    return df, dv
+
+
+def settled_sensitivities(push, vbc, drift, f_core):
+    """(pushing in Hz per A of each tail, K_vbc in Hz per V, settle_pct, a note) from the two
+    settled-sensitivity runs: DI_S drawn at S is DI_S / 2 more in each tail. settle_pct is the
+    larger change of the two figures from the read window to the check window, in percent."""
+    df_p, _ = step_reading(push, drift, f_core)
+    df_c, dv_c = step_reading(vbc, drift, f_core, "vbc")
+    if not all(abs(x) > 2e-3 for x in dv_c):
+        raise IsfError(f"the VBC step moved VBC by {[round(x * 1e3, 3) for x in dv_c]} mV only")
+    pushing = [d / (DI_S / 2) for d in df_p]
+    k_vbc = [d / v for d, v in zip(df_c, dv_c)]
+    settle = 100 * max(abs(pushing[0] / pushing[1] - 1), abs(k_vbc[0] / k_vbc[1] - 1))
+    note = (f"settled sensitivities, {STEP_READ[0] * 1e9:.3g} to {STEP_READ[1] * 1e9:.3g} ns after "
+            f"the steps (checked {STEP_CHECK[0] * 1e9:.3g} to {STEP_CHECK[1] * 1e9:.3g} ns after): "
+            f"{DI_S * 1e6:.4g} uA drawn at S {df_p[0] / 1e6:.4g} MHz ({df_p[1] / 1e6:.4g}), "
+            f"{DI_VBC * 1e6:.3g} uA into VBC {1e3 * dv_c[0]:.4g} mV and {df_c[0] / 1e6:.4g} MHz "
+            f"({1e3 * dv_c[1]:.4g} mV, {df_c[1] / 1e6:.4g} MHz)")
+    return pushing[0], k_vbc[0], settle, note
+
+
+def bias_noise_deck(head, k_vbc, k_vbvar):
+    """.noise of the DC operating point at FM on K_vbc v(VBC) + K_vbvar v(VB_VAR), in Hz: the
+    frequency noise of pp_bias's devices through both (their correlation kept)."""
+    extra = f"BOB ob 0 V={k_vbc:.9g}*v(xdut.vbc)+{k_vbvar:.9g}*v(xdut.vb_var)\n"
+    return noise_deck("lf: pp_bias through VBC and VB_VAR at 1 MHz", head, extra,
+                      [noise_block("isf_lf_bias", "ob", [FM])])
 
 
 def white_part(work, f_core):
@@ -236,7 +297,7 @@ def white_part(work, f_core):
     return {g: v / (2 * np.pi * FM) ** 2 for g, v in s.items()}
 
 
-def lowf_part(work, coefs, th_i, th_q, pushing, k_vbvar, k_gate):
+def lowf_part(work, coefs, th_i, th_q, pushing, k_gate):
     """Low-frequency part: {group: S_phi at FM in rad^2/Hz} (the docstring, part 3)."""
     amp_tail, amp_pair = {}, {}
     for j in range(K_FR):
@@ -260,10 +321,11 @@ def lowf_part(work, coefs, th_i, th_q, pushing, k_vbvar, k_gate):
             raise IsfError(f"{name} missing at some frozen point")
         s[g] = s.get(g, 0.0) + (pushing / 2) ** 2 * np.mean(a) ** 2 / FM ** 2
     s["pair_flicker"] = sum(np.mean(a) ** 2 for a in amp_pair.values()) / (2 * np.pi * FM) ** 2
-    pv = _noise(work, "isf_lf_vbvar", [FM])
-    own = r"xdut\.xcore\.xo[iq]_xrg[pn]\."
-    s["vbvar"] = k_vbvar ** 2 * sum(pv[n] for n in device_totals(list(pv))[0]
-                                    if not re.search(own, n)) / FM ** 2
+    pb = _noise(work, "isf_lf_bias", [FM])
+    for name in device_totals(list(pb))[0]:
+        g = group_of(name, BIAS_GROUPS)
+        if g is not None and g[0] != "vbt":
+            s[g[0]] = s.get(g[0], 0.0) + pb[name] / FM ** 2
     s_gates = 0.0
     for k, g in enumerate(GATES):
         pg = _noise(work, f"isf_lf_g{k}", [FM])
@@ -280,7 +342,7 @@ def phase_noise_figures(s_phi):
     """The figures of the phase noise from the sources' shares s_phi {group: S_phi at FM in
     rad^2/Hz}: pn_1mhz_dbc, pn_white_dbc, pn_lowf_dbc and share_GROUP_dbc."""
     white = sorted({g[0] for g in RF_GROUPS})
-    lowf = ["vbt", "tail_other", "mc_flicker", "pair_flicker", "vbvar", "gates"]
+    lowf = ["vbt", "vbc", "tail_other", "mc_flicker", "pair_flicker", "vbvar", "gates"]
     s_white = sum(s_phi.get(g, 0.0) for g in white)
     s_lowf = sum(s_phi.get(g, 0.0) for g in lowf)
     fig = {"pn_1mhz_dbc": dbc(s_white + s_lowf), "pn_white_dbc": dbc(s_white),

@@ -46,7 +46,23 @@ FREQ_TOL = 3e-5         # and frequency change (a curving drift biases the phase
 # t + 3 ns] against the window before it, [SENS_START - 2 ns, SENS_START] before the first. It is
 # read against the pulse-free run at the same windows, so it need not wait for the settling.
 SENS_START = 16e-9
-DI_TAIL = 0.01 * CORE_CURRENT_A   # 1% of each core's design current, sunk at X and at Y
+DI_TAIL = 0.01 * CORE_CURRENT_A   # 1% of each core's design current, sunk at X and at Y: the
+                        # amplitude time constant's step (isf_pulse.amplitude_tau)
+# The settled sensitivities: two runs, each with one step at STEP_START, read against the
+# pulse-free run over STEP_READ after the step and checked over STEP_CHECK. At 1 MHz the filter
+# capacitors of VBT and VB_VAR (3.9 and 10 kHz) hold their charge, as they do in these runs once
+# the fast-start has ended (17 ns at ss_cold), while the varactor gates, VBC, S and X (corners of
+# tens of MHz) have followed. At tt the response to a step at S settles with a time constant of
+# about 6 ns: read 18 to 20 ns after the step it is 2.7 % short of its value 40 ns after, 24 to
+# 26 ns after 0.8 % short (doc/notes/tail-pushing.md).
+STEP_START = 20e-9
+STEP_READ = (24e-9, 26e-9)
+STEP_CHECK = (30e-9, 32e-9)
+DI_S = 0.02 * 2 * CORE_CURRENT_A  # the pushing's step: 2% of both cores' design current drawn at
+                        # S, MT's drain, so that it flows through Mc1 and Mc2 as the tail's noise
+                        # does; about 12 MHz at tt, against a window's wander of about 0.05 MHz
+DI_VBC = 20e-6          # K_vbc's step into VBC: about 14 mV on MBC and RBC (0.7 kOhm) at tt
+NODE_S = "xcore.xc_s"   # S in pp_core's flat netlist (pp_couple is instance XC)
 DV_VAR = 5e-3           # VB_VAR step, and one gate's step
 C_GATE_EST = 0.60e-12   # precharge estimates only (the step is read on the measured voltages):
 C_VBVAR_EST = 4.0e-12   #   gate island 0.49 pF MIM + varactor; VB_VAR's 4 pF filter MIM
@@ -119,6 +135,11 @@ def noise_deck(title, head, extra, blocks):
     return (f"isf {title}\n{head}.option sparse\n{stimulus(en_dc=True)}"
             "vnin nnin 0 dc 0 ac 1\nrnin nnin 0 1k\n"
             f"{extra}.control\nset num_threads=1\n{''.join(blocks)}.endc\n.end\n")
+
+
+def step_tstop():
+    """Stop time of the two settled-sensitivity runs."""
+    return STEP_START + STEP_CHECK[1]
 
 
 def _t_steps():

@@ -194,9 +194,10 @@ XGN NCB BSTB2 VB0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * --- VBT filter: 10 MOhm (rhigh, 1.49 kOhm/sq, 6700 sq) and 3 pF (44.7 um square MIM) with MT's
 * 0.8 pF and MTRB's 0.3 pF of gate: 3.9 kHz. Its thermal noise at 1 MHz is sqrt(4kT/R)/(2 pi f C)
-* = 1.5 nV (1.7 nV before MTRB's gate), on MT's gm of 43 mS 65 pA of tail current. The current-
-* limited cores push 405 MHz/mA (isf at tt), so 2.5 MOhm / 2 pF (4.6 nV) gave share_vbt
-* -88.7 dBc/Hz and a total of -87.9 against -92 (doc/notes/tail-current.md).
+* = 1.5 nV (1.7 nV before MTRB's gate), on MT's gm of 43 mS 65 pA of tail current. The cores
+* push 253 MHz per mA more in each tail (isf at tt: 2 % of both cores' current drawn at S and
+* read once settled), which makes that share_vbt -104.4 dBc/Hz; 2.5 MOhm / 2 pF (4.6 nV) would
+* give about -95.
 XRF VB0 VBT VSS rhigh w=0.5u l=3350u
 XCF VBT VSS cap_cmim w=44.7u l=44.7u
 * Bypass: transmission gate across RF while FSX is high, 80 um a side (about 500 ohm at ss_cold
@@ -208,8 +209,11 @@ XTF_P VB0 FSXB VBT VB0 sg13_lv_pmos w=80u l=0.13u ng=32
 * --- VBC: MPBC (96 um = 24 of MPD2's 4 um fingers) copies 0.46 mA into MBC (40 um, Mc's current
 * density) above RBC (rppd, about 0.7 kOhm with its heads) and the enable switch MBCEN:
 * VBC = VGS(Mc) + 0.3 V, so that S, MT's drain, sits at about 0.2 V (MT's VDSsat) and X keeps Mc
-* in saturation down to about 0.35 V. VBC is not filtered: its noise moves S, and MT's current
-* only through MT's output conductance.
+* in saturation down to about 0.35 V. VBC is not filtered. Its noise at 1 MHz, 37 nV/rtHz at tt
+* from the reference and mirror chain (MREF, MN2, MPD2, MPBC, MTR, MPD; .noise of the DC
+* operating point), moves the output by 0.87 GHz/V (isf's K_vbc at tt): through S, MT's drain,
+* it moves MT's current and Mc's bias. It is the phase noise's largest share, -92.9 dBc/Hz at tt
+* and -95.6 at ss_hot (doc/notes/tail-pushing.md).
 XMPBC VBC PG2 VDD VDD sg13_lv_pmos w=96u l=0.5u ng=24
 XMBC VBC VBC SBC VSS sg13_lv_nmos w=40u l=0.13u ng=16
 XRBC SBC SBCS VSS rppd w=2u l=3.2u

@@ -208,10 +208,17 @@ def test_device_totals_and_groups():
                               isf_noise.RF_GROUPS)[2] == "full_2f0"
     assert isf_noise.group_of("onoise_n.xdut.xcore.xoq_xrgn.nr1",
                               isf_noise.RF_GROUPS)[0] == "var_rf"
-    assert isf_noise.group_of("onoise_n.xdut.xcore.xc_xrb1.nr1", isf_noise.TAIL_GROUPS)[0] == "vbt"
+    assert isf_noise.group_of("onoise_n.xdut.xbias.xrf.nr1", isf_noise.TAIL_GROUPS)[0] == "vbt"
     assert isf_noise.group_of(totals[1], isf_noise.TAIL_GROUPS) is None
-    # the tail source, whatever pp_couple draws it with (Rs in the first cut, MT after)
-    for dev in ("xmt.nsg13_lv_nmos", "xrs1.nr1"):
+    # pp_bias's other devices are read through VBC and VB_VAR, not on the tail current
+    assert isf_noise.group_of(totals[2], isf_noise.TAIL_GROUPS) is None
+    assert isf_noise.group_of(totals[2], isf_noise.BIAS_GROUPS)[0] == "vbc"
+    assert isf_noise.group_of("onoise_n.xdut.xbias.xmv2.nsg13_lv_nmos",
+                              isf_noise.BIAS_GROUPS)[0] == "vbvar"
+    assert isf_noise.group_of("onoise_n.xdut.xbias.xrf2.nr1", isf_noise.BIAS_GROUPS)[0] == "vbvar"
+    assert isf_noise.group_of("onoise_n.xdut.xbias.xrf.nr1", isf_noise.BIAS_GROUPS)[0] == "vbt"
+    # the tail source, whatever pp_couple draws it with (Rs in the first cut, MT after), and Rb
+    for dev in ("xmt.nsg13_lv_nmos", "xrs1.nr1", "xrb1.nr1"):
         assert isf_noise.group_of(f"onoise_n.xdut.xcore.xc_{dev}",
                                   isf_noise.TAIL_GROUPS)[0] == "tail_other"
     assert isf_noise.group_of("onoise_n.xdut.xcore.xc_xmc1.nsg13_lv_nmos_flicker",
@@ -293,3 +300,38 @@ def test_first_pulse_waits_for_the_frequency_to_settle(monkeypatch):
     monkeypatch.setattr(isf_pulse, "T_FIRST", (3e-9, 5e-9))
     with pytest.raises(isf_run.IsfError):
         isf_pulse.first_pulse(t, v, 10e9)
+
+
+def test_settled_sensitivities_from_steps_of_known_size():
+    """Sines of known frequency: the pulse-free run at 21 GHz; the push run 12 MHz lower from
+    STEP_START (13 MHz lower over the read window, 12 over the check window: an unsettled
+    reading); the VBC run 10 MHz lower with VBC 14 mV higher. The pushing is the read window's
+    change over DI_S / 2, K_vbc its change over VBC's, settle_pct the larger change from the
+    read to the check window."""
+    t = np.arange(0, isf_run.step_tstop() + 1e-12, 1e-12)
+    t0, read, check = isf_run.STEP_START, isf_run.STEP_READ, isf_run.STEP_CHECK
+    def run(f_read, f_check, vbc=0.0):
+        # frequency f_read up to the middle of the two windows, then f_check
+        t_mid = t0 + (read[1] + check[0]) / 2
+        f = np.where(t < t_mid, 21e9 + f_read, 21e9 + f_check)
+        ph = 2 * np.pi * np.concatenate([[0], np.cumsum(f[1:] * np.diff(t))])
+        v = 0.1 * np.sin(ph)
+        return {"time": t, "v(outp)": v, "v(outn)": -v, "v(vbc)": 0.8 + vbc + 0 * t}
+    drift = run(0, 0)
+    push = run(-13e6, -12e6)
+    vbc = run(-10e6, -10e6, vbc=14e-3)
+    pushing, k_vbc, settle, note = isf_noise.settled_sensitivities(push, vbc, drift, 10.5e9)
+    assert pushing == pytest.approx(-13e6 / (isf_run.DI_S / 2), rel=1e-3)
+    assert k_vbc == pytest.approx(-10e6 / 14e-3, rel=1e-3)
+    assert settle == pytest.approx(100 * (13 / 12 - 1), rel=1e-2)
+    assert "uA drawn at S" in note
+
+
+def test_step_sources_are_ramps_at_step_start():
+    """The push run draws DI_S from S to ground, the VBC run drives DI_VBC into VBC."""
+    push, vbc = isf_noise.step_extra("push"), isf_noise.step_extra("vbc")
+    assert push.startswith(f"ISS xdut.{isf_run.NODE_S} 0 pwl(0 0 2.00000e-08 0 ")
+    assert push.rstrip().endswith(f"{isf_run.DI_S:.5e})")
+    assert vbc.startswith("ISC 0 xdut.vbc pwl(0 0 2.00000e-08 0 ")
+    with pytest.raises(ValueError):
+        isf_noise.step_extra("vbt")

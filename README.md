@@ -98,8 +98,9 @@ row says why.
 | tail_current (own) | <= 10 % | 9.3 % ff_hot, 8.5 % ff_cold, 8.4 % ss_cold; tt 3.2 | 9.2 % ff_hot | met |
 | bias_settle (own) | <= 1 % | 0.51 % ff_hot | 0.54 | met |
 | bias_at_4ns (own, review K2) | <= 2 % | 1.35 % ss_hot, 0.77 % ss_cold, 0.81 % tt | 1.35 % ss_hot | met |
-| phase_noise | <= -92 dBc/Hz | -99.46 tt, -96.21 ss_hot; largest shares at tt: the varactor gate resistors -101.1, VBT -107.6, pp_couple RF -112.5; at ss_hot: the gate resistors -99.5, VBT -100.9, the tail's other devices -108.4; amplitude time constant 0.433 ns at ss_hot against TAU_MAX 0.6 ns, first pulse at 35 ns against T_FIRST's 40 ns (review K6) | -99.7 tt, -95.5 ss_hot (CI run of 9bf0b1e) | met |
-| phase_noise_stretch | <= -100 dBc/Hz | -99.46 tt, -96.21 ss_hot | -99.7, -95.5 | stretch, missed |
+| phase_noise | <= -92 dBc/Hz | -91.67 tt (missed by 0.33 dB), -92.93 ss_hot; largest shares at tt: VBC -92.9 (its unfiltered mirror noise, K_vbc -0.87 GHz/V), the varactor gate resistors -101.1, VBT's filter resistor -104.4, MT and Rb -104.2; at ss_hot: VBC -95.6, the gate resistors -99.5, MT and Rb -102.9; pushing -253 and -304 MHz/mA; amplitude time constant 0.433 ns at ss_hot against TAU_MAX 0.6 ns (review K6) (`signoff sim signoff/pushpush.toml isf --corner tt`, `--corner ss_hot`, 2026-12-24, spice/ of 476f6e2; note "The estimate read the tail's pushing too early") | -99.46 tt, -96.21 ss_hot, the pushing read 1 to 3 ns after a step at X and Y (CI run of e8c70bf) | pending |
+| phase_noise_stretch | <= -100 dBc/Hz | -91.67 tt, -92.93 ss_hot | -99.46, -96.21 | stretch, missed |
+| sens_settled (own) | <= 5 % | 0.38 % tt, 0.55 % ss_hot (same runs) | new | met |
 | mode_lock (own) | <= 3 deg | 0.17 deg at tt, 0.23 at ss_cold; pull-in at most 8.4 ns (tt), 11.9 ns (ss_cold) | 0.14, 0.14 | met |
 | band_table_swing, _rejection, _quadrature (own) | 150 mV, 25 dB, 3 deg | failing values: 3 of 16 points count (codes 0 to 2 at VT 0.1 V: 278 to 284 mV, 49.4 to 62.8 dB, within 0.13 deg), nine not settled at 20 ns, four do not oscillate | 3 of 16 count | pending |
 | code_overlap, model_error | 2 %, 1 % | not built | not built | pending |
@@ -125,11 +126,8 @@ step of the extracted runs", Method and tolerance): tt mid band 21.01 against 21
 On the schematic (results before the core was drawn): mid band (code 3, VT 0.54 V) at tt: 21.19 GHz, 53.8 dB, 360 mV, quadrature 89.91 degrees,
 start-up 8.95 ns, the cores 2.44 and 2.41 mA. The tail's bias is 20 % (tt) to 35 % (ss) off its final
 value 4 ns after EN (tune's vbt_4ns_pct), against the architecture's 2 % budget: the fast-start
-settles it by its end (bias_settle), not by 4 ns. isf at tt: white -108.8, low-frequency -99.9
-dBc/Hz; the largest shares are the varactor gate resistors' (-101.9, K_gate -0.69 GHz/V a
-gate), VBT's (-106.1, pushing -96 MHz/mA) and VB_VAR's (-111.3, K_vbvar -2.57 GHz/V);
-isf_linearity 1.006, drift 0.47 mrad. At ss_hot: -96.7 dBc/Hz, the gates' share -99.7, VBT's -102.6
-(pushing -164 MHz/mA), amplitude time constant 0.49 ns against the bench's 0.5 ns bound.
+settles it by its end (bias_settle), not by 4 ns. isf's figures of that time rest on a pushing
+read before it had settled (note "The estimate read the tail's pushing too early").
 
 ### Time
 
@@ -180,8 +178,7 @@ and the power 0.8 % below the same run at 20 ns, rejection and quadrature within
 and the swing.
 
 **isf keeps its 1 ps step.** At 2 ps its pulse fits are four to nine times worse, at either
-reltol (review K6, doc/notes/time-step.md). With KLU, `make isf` gave -99.46 dBc/Hz at tt and
--96.21 at ss_hot, as without it (-99.47 and -96.21).
+reltol (review K6, doc/notes/time-step.md). With KLU it gives the same figures as without it.
 
 **Budgets from measured single-run costs** (pushpush/runtimes.py, printed beside each bench):
 
