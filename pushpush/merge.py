@@ -15,6 +15,11 @@ schematic's time. This script writes the same circuit with
 signoff/pushpush.toml names the result as pp_core's `extracted` netlist; signoff checks that it
 matches the schematic and holds Magic's capacitance.
 
+The merge is required, not only faster: the kit's model scales each device's outer fringe
+capacitance by 1/ng, as for its multi-finger PCells, so the extraction simulated finger by
+finger carries more capacitance at every node and does not hold the band rows; every figure of
+the project is on the merged netlist.
+
 python3 -m pushpush.merge [IN [OUT]]   default build/extracted/pp_core.spice -> build/merged/pp_core.spice
 """
 import os

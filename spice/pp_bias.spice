@@ -2,9 +2,12 @@
 * the cascode and coupling bias, the varactor bias and the buffer bias.
 * Ports: IREF EN VBT VBC VBB VB_VAR VDD VSS
 *   IREF    100 uA from a source at VDD, into the reference stack (RC, MREFC, MREF)
-*   EN      enable, static CMOS; low: every supply current off. IREF then flows through the
-*           reference stack to VSS (the stack is its shunt), so the pin and the mirror gates sit
-*           at their working levels and nothing of the reference slews at EN (review K2)
+*   EN      enable, static CMOS; low: the bias mirrors off and IREF shunted to VSS through the
+*           reference stack (so the pin and the mirror gates sit at their working levels and
+*           nothing of the reference slews at EN, review K2). Low does not turn every current
+*           off: VB0 goes to VSS, but VBT is held by its 10 MOhm / 3 pF filter and VBC is pulled
+*           to VDD, so MT, and the cores, stay on until VBT's filter discharges (tens of
+*           microseconds); the banks' VDD/2 dividers keep drawing current
 *   VBT     tail bias of pp_couple (MT's gate, about 0.46 V at tt), through a 10 MOhm / 3 pF
 *           filter (3.9 kHz with MT's and MTRB's gates, R4); for the first 5 to 9 ns after EN a
 *           boosted replica drives it directly, then a bypass ties it to the replica until FS ends
@@ -143,7 +146,7 @@ XMBCQU VBCQ EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMPR VB0 PG VDD VDD sg13_lv_pmos w=200u l=0.5u ng=40
 XMCR VB0 VBCQ ST VSS sg13_lv_nmos w=80u l=0.13u ng=32
 XMTR ST VB0 VSS VSS sg13_lv_nmos w=80u l=0.26u ng=8
-* VB0 held at VSS while disabled (MT off, so that nothing flows while the gates precharge).
+* VB0 held at VSS while disabled (MTR off, so that nothing flows while the gates precharge).
 XMB0D VB0 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * --- PG2 for VBC and VB_VAR: MN2 (30 um = 3 of MT's 10 um fingers, 3/8 of MTR) with its

@@ -71,7 +71,11 @@ crossed in pp_core's schematic (a circuit slip) and the resonator bank's riser d
 port for Y too (a layout slip, the copy's layout drawn again) are both caught by lvs.
 The rows of signoff/pushpush.toml simulate the project's netlist of the core: Magic's extraction
 with each transistor's fingers merged and its shorted dummies left out (pushpush/merge.py;
-doc/notes/extracted-run-time.md), which signoff checks against the schematic at each run.
+doc/notes/extracted-run-time.md), which signoff checks against the schematic at each run. The
+merge is required, not only faster: the kit's model scales each device's outer fringe
+capacitance by 1/ng, as for its multi-finger PCells, so the extraction simulated finger by
+finger carries more capacitance at every node and does not hold the band rows; every figure here
+is on the merged netlist.
 
 ## Results
 
@@ -266,7 +270,7 @@ verdict lines again.
 | pin | what it is |
 |---|---|
 | VDD, VSS | 1.08 to 1.32 V supply, ground |
-| EN | enable, static CMOS; low: every current off, IREF shunted to VSS |
+| EN | enable, static CMOS; low: the bias mirrors off and IREF shunted to VSS; the tail stays on until VBT's 10 MOhm filter discharges (tens of microseconds), and the banks' VDD/2 dividers keep drawing current |
 | IREF | 100 uA from a source at VDD |
 | VT | tuning voltage, 0.1 to 0.98 V (higher VT: higher frequency) |
 | B2..B0 | core code, static CMOS, shared by both cores (7: lowest band) |
