@@ -24,10 +24,10 @@ import sys
 # RUN_CPU_MIN: one 20 ns run of the whole oscillator on the extracted core, 2 ps, trapezoidal at
 # reltol 1e-3 with KLU, tt: 65.7 CPU-s (`make osc CODE=7 VT=0.1`, 2026-12-24, beside two isf
 # chains; README, Time). A run that stops once settled costs less (benches/osc.sp). isf: its own
-# count of its runs' CPU time, `make isf` at tt and at ss_hot (1 ps, doc/notes/time-step.md,
-# 2026-12-24), the two chains side by side.
+# count of its runs' CPU time, with its two settled-sensitivity runs, `signoff sim
+# signoff/pushpush.toml isf` at tt and at ss_hot, each alone (1 ps, 2026-12-24).
 RUN_CPU_MIN = 65.7 / 60
-ISF_TT, ISF_SS_HOT = 40.0, 49.6
+ISF_TT, ISF_SS_HOT = 42.5, 53.0
 BUDGET_CPU_MIN = {
     "tune": 5 * 3 * RUN_CPU_MIN,    # five corners, three 20 ns runs in one deck
     "osc": 31 * RUN_CPU_MIN,        # tt: the nominal run and the 30 mismatch samples

@@ -192,8 +192,8 @@ reltol (review K6, doc/notes/time-step.md). With KLU it gives the same figures a
 | osc | nominal and 30 mismatch samples at tt | the same | 33.9 |
 | mode | tt and ss_cold x 6 starts | the same | 13.1 |
 | band | 16 points at tt | the same | 17.5 |
-| isf | tt and ss_hot, each chain 8 transients (pulse-free, sensitivity, 6 pulse runs) and 17 .noise decks | its own count: 40.0 CPU-min at tt, 49.6 at ss_hot (`make isf`, 1 ps, the two side by side) | 89.6 |
-| all | | | 170.6, against 240 |
+| isf | tt and ss_hot, each chain 10 transients (pulse-free, two settled-sensitivity runs, sensitivity, 6 pulse runs) and 18 .noise decks | its own count: 42.5 CPU-min at tt, 53.0 at ss_hot (`signoff sim signoff/pushpush.toml isf`, each corner alone, 1 ps, 2026-12-24) | 95.5 |
+| all | | | 176.5, against 240 |
 
 `signoff sim signoff/pushpush.toml osc --corner tt` (2026-12-24, an isf chain beside it) took
 6.9 min and 43.3 CPU-min for its 31 runs before KLU, 84 CPU-s a run, each stopped at about
