@@ -222,8 +222,7 @@ def sensitivities(sens, drift, f_core):
     mean over whole core periods (they swing 0.4 V at f_core)."""
     t_s, t_d = sens["time"], drift["time"]
     wins = [(SENS_START - 2e-9, SENS_START)] + [(t + 1e-9, t + 3e-9) for t in _t_steps()]
-    df = [window_frequency(t_s, out_v(sens), a, b) - window_frequency(t_d, out_v(drift), a, b)
-          for a, b in wins]
+    df, _ = window_changes(sens, drift, wins, f_core)
     dv = [[window_mean(t_s, sens[f"v({g})"], a, b, f_core)
            - window_mean(t_d, drift[f"v({g})"], a, b, f_core) for g in GATES] for a, b in wins]
     dv_var = float(np.mean(dv[2]) - np.mean(dv[1]))
@@ -239,11 +238,9 @@ def sensitivities(sens, drift, f_core):
     return k_vbvar, k_gate, note
 
 
-def step_reading(run, drift, f_core, node=None):
-    """A settled-sensitivity run against the pulse-free run over STEP_READ and STEP_CHECK after
-    STEP_START: ([frequency change in Hz], [window-mean change of v(NODE) in V, over whole core
-    periods]) at the two."""
-    wins = [(STEP_START + a, STEP_START + b) for a, b in (STEP_READ, STEP_CHECK)]
+def window_changes(run, drift, wins, f_core, node=None):
+    """RUN against the pulse-free run over each window of WINS: ([output frequency change in Hz],
+    [window-mean change of v(NODE) in V over whole core periods], empty without NODE)."""
     df = [window_frequency(run["time"], out_v(run), a, b)
           - window_frequency(drift["time"], out_v(drift), a, b) for a, b in wins]
     dv = [window_mean(run["time"], run[f"v({node})"], a, b, f_core)
@@ -254,10 +251,12 @@ def step_reading(run, drift, f_core, node=None):
 
 def settled_sensitivities(push, vbc, drift, f_core):
     """(pushing in Hz per A of each tail, K_vbc in Hz per V, settle_pct, a note) from the two
-    settled-sensitivity runs: DI_S drawn at S is DI_S / 2 more in each tail. settle_pct is the
+    settled-sensitivity runs over STEP_READ and STEP_CHECK after STEP_START: DI_S drawn at S is
+    DI_S / 2 more in each tail. settle_pct is the
     larger change of the two figures from the read window to the check window, in percent."""
-    df_p, _ = step_reading(push, drift, f_core)
-    df_c, dv_c = step_reading(vbc, drift, f_core, "vbc")
+    wins = [(STEP_START + a, STEP_START + b) for a, b in (STEP_READ, STEP_CHECK)]
+    df_p, _ = window_changes(push, drift, wins, f_core)
+    df_c, dv_c = window_changes(vbc, drift, wins, f_core, "vbc")
     if not all(abs(x) > 2e-3 for x in dv_c):
         raise IsfError(f"the VBC step moved VBC by {[round(x * 1e3, 3) for x in dv_c]} mV only")
     pushing = [d / (DI_S / 2) for d in df_p]
